@@ -1,0 +1,40 @@
+# ardlam build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEM ?= xschem
+NGSPICE ?= ngspice
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := ardlam_front ardlam_divider ardlam_adapt ardlam_buffer ardlam_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and undo in memory when several run at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol of $*" >&2; rm -f $@; exit 1; }
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff: netlist
+	$(SIGNOFF) run signoff/ardlam.toml
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

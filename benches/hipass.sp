@@ -1,0 +1,27 @@
+* ardlam hipass: transimpedance from PD current to OUT at three backgrounds
+
+.include spice/ardlam_tile.spice
+.include benches/include/ardlam_bench.spice
+.include benches/include/ardlam_fixture.spice
+
+.param ibg=1n vmset={vm_mid}
+
+vdd VDD 0 {vdd}
+xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xvm 0 VM bench_vm vm={vmset}
+iph0 PD0 0 dc {ibg} ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach bg 100p 1n 10n
+  alterparam ibg = $bg
+  reset
+  op
+  print v(pd0) v(xfix.xtile.xpix0.v1) v(xfix.xtile.xpix0.vpl) v(xfix.xtile.xpix0.xadapt.vb) v(out0) v(vm)
+  ac dec 20 1m 1meg
+  let mag_db = db(v(out0))
+  wrdata hipass_{$bg}.txt mag_db
+end
+.endc
+.end

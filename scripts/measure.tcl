@@ -1,0 +1,421 @@
+# Waveform measurements for the ardlam benches
+
+namespace eval measure {}
+
+# Table input
+
+proc measure::read_table {path} {
+    variable number
+    if {![file isfile $path] || ![file readable $path]} {
+        error "measure: cannot read table $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set rows 0
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+
+        if {[llength $names] == 0} {
+            foreach field $fields {
+                if {[string is double -strict $field]} {
+                    error "measure: $path line $lineNumber: no header, found the number $field"
+                }
+                if {[info exists data($field)]} {
+                    error "measure: $path line $lineNumber: column $field appears twice"
+                }
+                set data($field) {}
+            }
+            set names $fields
+            continue
+        }
+
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $lineNumber: [llength $fields] fields where the header has [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![regexp $number $field] || abs(double($field)) == Inf} {
+                error "measure: $path line $lineNumber: $field in column $name is not a finite number"
+            }
+            lappend data($name) [expr {double($field)}]
+        }
+        incr rows
+    }
+
+    if {[llength $names] == 0} {
+        error "measure: $path is empty"
+    }
+    if {$rows < 3} {
+        error "measure: $path has $rows data rows, at least 3 are needed"
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $data($name)
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column $name in the table (columns: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Helpers
+
+# Plain decimal only, so nan, inf and hex from a broken run never pass as data.
+set measure::number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc measure::IsNumber {text} {
+    variable number
+    return [expr {[regexp $number $text] && abs(double($text)) < Inf}]
+}
+
+proc measure::CheckSeries {what xs ys {least 3}} {
+    if {[llength $xs] != [llength $ys]} {
+        error "measure: $what: [llength $xs] abscissae against [llength $ys] values"
+    }
+    if {[llength $xs] < $least} {
+        error "measure: $what: [llength $xs] samples, at least $least are needed"
+    }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "measure: $what: non-numeric sample ($x, $y)"
+        }
+    }
+}
+
+proc measure::CheckNumber {what value} {
+    if {![string is double -strict $value]} {
+        error "measure: $what must be a number, got '$value'"
+    }
+}
+
+# Abscissa where a straight segment reaches level
+proc measure::Cross {x0 y0 x1 y1 level} {
+    if {$y1 == $y0} {
+        return $x1
+    }
+    return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
+}
+
+proc measure::Log10List {what freqs} {
+    set logs {}
+    foreach f $freqs {
+        if {$f <= 0} {
+            error "measure: $what: frequency $f is not positive"
+        }
+        lappend logs [expr {log10($f)}]
+    }
+    return $logs
+}
+
+# Adaptation
+
+proc measure::adapt_tau {times values t_step} {
+    CheckSeries adapt_tau $times $values
+    CheckNumber "adapt_tau step time" $t_step
+    set count [llength $times]
+    set t_first [lindex $times 0]
+    if {$t_step < $t_first} {
+        error "measure: adapt_tau: step at $t_step precedes the record, which starts at $t_first"
+    }
+
+    # pre-step level over the last tenth before the step
+    set window [expr {$t_step - 0.1 * ($t_step - $t_first)}]
+    set sum 0.0
+    set used 0
+    set last_before -1
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t > $t_step} {
+            break
+        }
+        set last_before $i
+        if {$t >= $window} {
+            set sum [expr {$sum + [lindex $values $i]}]
+            incr used
+        }
+    }
+    set first_after [expr {$last_before + 1}]
+    if {$first_after >= $count} {
+        error "measure: adapt_tau: no sample after the step at $t_step"
+    }
+    set start_level [expr {$used > 0 ? $sum / $used : [lindex $values $last_before]}]
+
+    # extreme and swing direction
+    set after [lrange $values $first_after end]
+    set high [tcl::mathfunc::max {*}$after]
+    set low [tcl::mathfunc::min {*}$after]
+    if {$high - $start_level >= $start_level - $low} {
+        set swing up
+        set extreme $high
+    } else {
+        set swing down
+        set extreme $low
+    }
+    set extreme_index [expr {$first_after + [lsearch -exact -real $after $extreme]}]
+    set final [lindex $values end]
+
+    set start_index -1
+    for {set i $first_after} {$i < $count} {incr i} {
+        if {abs([lindex $values $i] - $extreme) <= 0.002} {
+            set start_index $i
+        }
+    }
+    set t_start [lindex $times $start_index]
+
+    # 63 % recovery towards the final value
+    set target [expr {$extreme + (1.0 - exp(-1.0)) * ($final - $extreme)}]
+    set sense [expr {$final >= $extreme ? 1 : -1}]
+    set t_cross {}
+    for {set i [expr {$start_index + 1}]} {$i < $count} {incr i} {
+        set v [lindex $values $i]
+        if {$sense * ($v - $target) >= 0} {
+            set j [expr {$i - 1}]
+            set t_cross [Cross [lindex $times $j] [lindex $values $j] [lindex $times $i] $v $target]
+            break
+        }
+    }
+    if {$t_cross eq ""} {
+        error "measure: adapt_tau: no 63 % recovery from the $swing extreme $extreme towards $final within the record"
+    }
+
+    # The final value is the last sample, so a short record pulls the 63 %
+    # point early. Five time constants keep that error near 1 %.
+    set tau [expr {$t_cross - $t_start}]
+    if {[lindex $times end] - $t_start < 5.0 * $tau} {
+        error "measure: adapt_tau: record ends [expr {[lindex $times end] - $t_start}] s after the recovery starts, less than five time constants of $tau s"
+    }
+
+    return [dict create tau $tau extreme $extreme \
+        t_extreme [lindex $times $extreme_index] final $final start_level $start_level \
+        t_start $t_start swing $swing]
+}
+
+proc measure::peak_excursion {times values t_step t_end} {
+    CheckSeries peak_excursion $times $values 2
+    CheckNumber "peak_excursion step time" $t_step
+    CheckNumber "peak_excursion end time" $t_end
+
+    set v_pre {}
+    set peak -1.0
+    set signed 0.0
+    foreach t $times v $values {
+        if {$t <= $t_step} {
+            set v_pre $v
+        } elseif {$t <= $t_end} {
+            if {$v_pre eq ""} {
+                break
+            }
+            set delta [expr {$v - $v_pre}]
+            if {abs($delta) > $peak} {
+                set peak [expr {abs($delta)}]
+                set signed $delta
+            }
+        }
+    }
+    if {$v_pre eq ""} {
+        error "measure: peak_excursion: no sample at or before the step at $t_step"
+    }
+    if {$peak < 0} {
+        error "measure: peak_excursion: no sample in ($t_step, $t_end]"
+    }
+    return [dict create peak $peak signed $signed]
+}
+
+# Frequency response
+
+# Plateau point of a band-pass magnitude. Only points at least half the total
+# rise above the lowest-frequency level are candidates, so that the flat floor
+# below the corner is never taken. Flatness is the steeper of the two one-sided
+# slopes in dB per decade, so a resonant peak, whose sides slope both ways,
+# scores badly, and the global maximum is left out altogether.
+proc measure::PlateauIndex {what freqs mag_db} {
+    CheckSeries $what $freqs $mag_db
+    set logs [Log10List $what $freqs]
+    set count [llength $freqs]
+    set floor [lindex $mag_db 0]
+    set top [tcl::mathfunc::max {*}$mag_db]
+    set top_index [lsearch -exact -real $mag_db $top]
+    set rise [expr {$top - $floor}]
+    if {$rise <= 0} {
+        error "measure: $what: the response never rises above its lowest-frequency level $floor dB"
+    }
+
+    set best -1
+    set best_slope Inf
+    for {set i 0} {$i < $count} {incr i} {
+        set m [lindex $mag_db $i]
+        if {$i == $top_index || $m < $floor + 0.5 * $rise} {
+            continue
+        }
+        set slope 0.0
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= $count} {
+                continue
+            }
+            set step [expr {[lindex $logs $j] - [lindex $logs $i]}]
+            if {$step == 0} {
+                error "measure: $what: repeated frequency [lindex $freqs $i]"
+            }
+            set slope [expr {max($slope, abs(([lindex $mag_db $j] - $m) / $step))}]
+        }
+        if {$slope < $best_slope} {
+            set best_slope $slope
+            set best $i
+        }
+    }
+    if {$best < 0} {
+        error "measure: $what: no plateau point apart from the maximum"
+    }
+    return $best
+}
+
+proc measure::highpass {freqs mag_db} {
+    set plateau_index [PlateauIndex highpass $freqs $mag_db]
+    set plateau [lindex $mag_db $plateau_index]
+    set level [expr {$plateau - 3.0}]
+    set logs [Log10List highpass $freqs]
+
+    set fhp {}
+    for {set i $plateau_index} {$i > 0} {incr i -1} {
+        set j [expr {$i - 1}]
+        if {[lindex $mag_db $j] <= $level} {
+            set fhp [expr {10.0 ** [Cross [lindex $logs $j] [lindex $mag_db $j] \
+                [lindex $logs $i] [lindex $mag_db $i] $level]}]
+            break
+        }
+    }
+    if {$fhp eq ""} {
+        error "measure: highpass: no -3 dB crossing below the plateau of $plateau dB at [lindex $freqs $plateau_index] Hz"
+    }
+
+    set peaking [expr {max(0.0, [tcl::mathfunc::max {*}$mag_db] - $plateau)}]
+    return [dict create plateau_db $plateau fhp_hz $fhp peaking_db $peaking \
+        f_plateau_hz [lindex $freqs $plateau_index]]
+}
+
+proc measure::midband_gain {freqs mag_db} {
+    set plateau_index [PlateauIndex midband_gain $freqs $mag_db]
+    return [expr {10.0 ** (([lindex $mag_db $plateau_index] - [lindex $mag_db 0]) / 20.0)}]
+}
+
+# Loop gain T with the feedback sign taken out, so a negative-feedback loop
+# has T(0) at 0 degrees and pm = 180 + phase(T(fc)). The phase is unwrapped
+# from a start within (-180, 180]. A start more than 120 degrees from zero
+# is refused, because it means the sign was left in the data.
+proc measure::loop_margin {freqs mag_db phase_deg} {
+    CheckSeries loop_margin $freqs $mag_db
+    CheckSeries loop_margin $freqs $phase_deg
+    set logs [Log10List loop_margin $freqs]
+    set count [llength $freqs]
+
+    # phase unwrap
+    set previous [lindex $phase_deg 0]
+    set previous [expr {$previous - 360.0 * ceil(($previous - 180.0) / 360.0)}]
+    set phase [list $previous]
+    foreach p [lrange $phase_deg 1 end] {
+        set p [expr {$p - 360.0 * round(($p - $previous) / 360.0)}]
+        lappend phase $p
+        set previous $p
+    }
+    if {abs([lindex $phase 0]) > 120.0} {
+        error "measure: loop_margin: loop gain phase [lindex $phase 0] deg at the lowest frequency, expected near 0 for negative feedback"
+    }
+
+    # gain crossover
+    set fc_index -1
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $mag_db [expr {$i - 1}]] >= 0 && [lindex $mag_db $i] < 0} {
+            set fc_index $i
+            break
+        }
+    }
+    if {$fc_index < 0} {
+        error "measure: loop_margin: the loop gain magnitude never falls through 0 dB"
+    }
+    set j [expr {$fc_index - 1}]
+    set log_fc [Cross [lindex $logs $j] [lindex $mag_db $j] [lindex $logs $fc_index] [lindex $mag_db $fc_index] 0.0]
+    set phase_fc [expr {[lindex $phase $j] + ([lindex $phase $fc_index] - [lindex $phase $j]) \
+        * ($log_fc - [lindex $logs $j]) / ([lindex $logs $fc_index] - [lindex $logs $j])}]
+    set result [dict create fc_hz [expr {10.0 ** $log_fc}] pm_deg [expr {180.0 + $phase_fc}] gm_found 0]
+
+    # phase crossover above fc
+    set a_log $log_fc
+    set a_phase $phase_fc
+    set a_mag 0.0
+    for {set i $fc_index} {$i < $count} {incr i} {
+        set b_log [lindex $logs $i]
+        set b_phase [lindex $phase $i]
+        set b_mag [lindex $mag_db $i]
+        if {($a_phase + 180.0) * ($b_phase + 180.0) <= 0 && $b_phase != $a_phase} {
+            set log_180 [Cross $a_log $a_phase $b_log $b_phase -180.0]
+            set mag_180 [expr {$a_mag + ($b_mag - $a_mag) * ($log_180 - $a_log) / ($b_log - $a_log)}]
+            dict set result gm_found 1
+            dict set result gm_db [expr {-$mag_180}]
+            dict set result f180_hz [expr {10.0 ** $log_180}]
+            break
+        }
+        set a_log $b_log
+        set a_phase $b_phase
+        set a_mag $b_mag
+    }
+    return $result
+}
+
+# Settling and summaries
+
+proc measure::settle_time {times values final tolerance} {
+    CheckSeries settle_time $times $values 1
+    CheckNumber "settle_time final value" $final
+    CheckNumber "settle_time tolerance" $tolerance
+    if {$tolerance <= 0} {
+        error "measure: settle_time: tolerance $tolerance is not positive"
+    }
+    set index [expr {[llength $values] - 1}]
+    if {abs([lindex $values $index] - $final) > $tolerance} {
+        error "measure: settle_time: the last sample [lindex $values $index] is outside $final +- $tolerance"
+    }
+    while {$index > 0 && abs([lindex $values [expr {$index - 1}]] - $final) <= $tolerance} {
+        incr index -1
+    }
+    return [lindex $times $index]
+}
+
+proc measure::worst {values_by_name mode} {
+    if {$mode ni {min max}} {
+        error "measure: worst: mode must be min or max, got '$mode'"
+    }
+    if {[dict size $values_by_name] == 0} {
+        error "measure: worst: no values"
+    }
+    set worst {}
+    dict for {name value} $values_by_name {
+        CheckNumber "worst value of $name" $value
+        if {[llength $worst] == 0
+            || ($mode eq "min" && $value < $worst_value)
+            || ($mode eq "max" && $value > $worst_value)} {
+            set worst [list $name $value]
+            set worst_value $value
+        }
+    }
+    return $worst
+}
+
+proc measure::tau_ratio {tau_a tau_b} {
+    CheckNumber "tau_ratio first time constant" $tau_a
+    CheckNumber "tau_ratio second time constant" $tau_b
+    if {$tau_a <= 0 || $tau_b <= 0} {
+        error "measure: tau_ratio: time constants must be positive, got $tau_a and $tau_b"
+    }
+    return [expr {max($tau_a, $tau_b) / min($tau_a, $tau_b)}]
+}

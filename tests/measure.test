@@ -1,0 +1,588 @@
+# Tests of the waveform measurements and the adapt post script
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set scripts [file join [file dirname $here] scripts]
+source [file join $scripts measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value is not within $tolerance of $expected"
+}
+
+proc near_relative {value expected fraction} {
+    return [near $value $expected [expr {abs($expected) * $fraction}]]
+}
+
+# Signal generators
+
+# Step at sample step_index, clipped level drooping by droop up to
+# release_index, then an exponential recovery with time constant tau
+proc recovery {pre clip final tau step_index release_index count dt {droop 0.0}} {
+    set times {}
+    set values {}
+    set span [expr {double($release_index - $step_index - 1)}]
+    set release [expr {$clip - $droop}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$i * $dt}]
+        if {$i <= $step_index} {
+            lappend values $pre
+        } elseif {$i <= $release_index} {
+            lappend values [expr {$clip - $droop * ($i - $step_index - 1) / $span}]
+        } else {
+            lappend values [expr {$final + ($release - $final) * exp(-($i - $release_index) * $dt / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+proc log_sweep {start stop per_decade} {
+    set freqs {}
+    set count [expr {round(log10($stop / $start) * $per_decade)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend freqs [expr {$start * 10.0 ** (double($i) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# First-order high-pass s/(s + wc)
+proc highpass_db {freqs fc} {
+    set mags {}
+    foreach f $freqs {
+        set x [expr {$f / $fc}]
+        lappend mags [expr {20.0 * log10($x / sqrt(1.0 + $x * $x))}]
+    }
+    return $mags
+}
+
+# Lead-lag from a flat floor to a plateau ratio times higher, then a
+# second-order roll-off with quality factor q
+proc bandpass_db {freqs fp ratio fn q} {
+    set fz [expr {$fp / $ratio}]
+    set mags {}
+    foreach f $freqs {
+        set lead [expr {(1.0 + ($f / $fz) ** 2) / (1.0 + ($f / $fp) ** 2)}]
+        set x [expr {$f / $fn}]
+        set resonance [expr {1.0 / ((1.0 - $x * $x) ** 2 + ($x / $q) ** 2)}]
+        lappend mags [expr {10.0 * log10($lead * $resonance)}]
+    }
+    return $mags
+}
+
+# Loop gain a0 over a product of real poles, magnitude and phase
+proc loop_db {f a0 poles} {
+    set power [expr {$a0 * $a0}]
+    foreach p $poles {
+        set power [expr {$power / (1.0 + ($f / $p) ** 2)}]
+    }
+    return [expr {10.0 * log10($power)}]
+}
+
+proc loop_deg {f poles} {
+    set phase 0.0
+    foreach p $poles {
+        set phase [expr {$phase - atan($f / $p) * 180.0 / acos(-1.0)}]
+    }
+    return $phase
+}
+
+proc loop_sweep {freqs a0 poles} {
+    set mags {}
+    set phases {}
+    foreach f $freqs {
+        lappend mags [loop_db $f $a0 $poles]
+        lappend phases [loop_deg $f $poles]
+    }
+    return [list $mags $phases]
+}
+
+# Root of a monotonic function between low and high, in log frequency
+proc bisect {command low high} {
+    set sign_low [expr {[{*}$command $low] > 0}]
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {([{*}$command $middle] > 0) == $sign_low} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+proc wrap_phase {phases} {
+    set wrapped {}
+    foreach p $phases {
+        lappend wrapped [expr {$p - 360.0 * ceil(($p - 180.0) / 360.0)}]
+    }
+    return $wrapped
+}
+
+proc write_table {path names columns} {
+    set channel [open $path w]
+    puts $channel [join $names "  "]
+    for {set index 0} {$index < [llength [lindex $columns 0]]} {incr index} {
+        set fields {}
+        foreach column $columns {
+            lappend fields [format %.9e [lindex $column $index]]
+        }
+        puts $channel [join $fields "  "]
+    }
+    close $channel
+}
+
+# Tables
+
+test read-1 {ngspice wrdata file reads into columns} -body {
+    set table [measure::read_table [file join $cases good.txt]]
+    list [dict keys $table] [measure::column $table v1] [lindex [measure::column $table time] 2]
+} -result {{time v1 out} {0.5 0.51 0.52} 2e-6}
+
+test read-2 {missing file fails} -body {
+    measure::read_table [file join $cases absent.txt]
+} -returnCodes error -match glob -result {*cannot read table*absent.txt}
+
+test read-3 {empty file fails} -body {
+    measure::read_table [file join $cases empty.txt]
+} -returnCodes error -match glob -result {*empty.txt is empty}
+
+test read-4 {file without header fails} -body {
+    measure::read_table [file join $cases no_header.txt]
+} -returnCodes error -match glob -result {*no_header.txt line 1: no header*}
+
+test read-5 {header alone fails} -body {
+    measure::read_table [file join $cases header_only.txt]
+} -returnCodes error -match glob -result {*header_only.txt has 0 data rows*}
+
+test read-6 {ragged row fails} -body {
+    measure::read_table [file join $cases ragged.txt]
+} -returnCodes error -match glob -result {*ragged.txt line 3: 2 fields where the header has 3}
+
+test read-7 {non-number fails} -body {
+    measure::read_table [file join $cases not_number.txt]
+} -returnCodes error -match glob -result {*not_number.txt line 3: 5.1000x000e-01 in column v1*}
+
+test read-8 {nan fails} -body {
+    measure::read_table [file join $cases nan.txt]
+} -returnCodes error -match glob -result {*nan.txt line 3: nan in column v1*}
+
+test read-9 {two rows fail} -body {
+    measure::read_table [file join $cases two_rows.txt]
+} -returnCodes error -match glob -result {*two_rows.txt has 2 data rows*}
+
+test read-10 {repeated column name fails} -body {
+    measure::read_table [file join $cases duplicate.txt]
+} -returnCodes error -match glob -result {*duplicate.txt line 1: column v1 appears twice}
+
+test read-11 {missing column fails} -body {
+    measure::column [measure::read_table [file join $cases good.txt]] vb
+} -returnCodes error -match glob -result {*no column vb*time v1 out*}
+
+# Adaptation time constant
+
+test tau-1 {up swing, 5 ms recovery after a clipped plateau} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 700 1e-4] times values
+    set result [measure::adapt_tau $times $values 0.01005]
+    list [near_relative [dict get $result tau] 5e-3 0.02] [dict get $result swing] \
+        [dict get $result extreme] [near [dict get $result t_extreme] 0.0101 1e-9] \
+        [near [dict get $result t_start] 0.018 1e-9] [near [dict get $result start_level] 0.40 1e-12] \
+        [near [dict get $result final] 0.50 1e-4]
+} -result {ok up 0.75 ok ok ok ok}
+
+test tau-2 {down swing, 5 ms recovery after a clipped plateau} -body {
+    lassign [recovery 0.60 0.20 0.50 5e-3 100 180 700 1e-4] times values
+    set result [measure::adapt_tau $times $values 0.01005]
+    list [near_relative [dict get $result tau] 5e-3 0.02] [dict get $result swing] \
+        [near [dict get $result extreme] 0.20 0] [near [dict get $result t_start] 0.018 1e-9]
+} -result {ok down ok ok}
+
+test tau-3 {down swing that settles above the pre-step level} -body {
+    lassign [recovery 0.50 0.30 0.62 5e-3 100 180 700 1e-4] times values
+    set result [measure::adapt_tau $times $values 0.01005]
+    list [near_relative [dict get $result tau] 5e-3 0.02] [dict get $result swing]
+} -result {ok down}
+
+test tau-4 {pre-step level is the mean of the last tenth before the step} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 700 1e-4] times values
+    lset values 95 0.45
+    set result [measure::adapt_tau $times $values 0.01005]
+    near [dict get $result start_level] [expr {0.40 + 0.05 / 10}] 1e-9
+} -result ok
+
+test tau-droop {time constant starts where a drooping clip leaves the 2 mV band} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 700 1e-4 0.005] times values
+    set result [measure::adapt_tau $times $values 0.01005]
+    set final [lindex $values end]
+    set target [expr {0.75 + (1.0 - exp(-1.0)) * ($final - 0.75)}]
+    set t_cross [expr {0.018 + 5e-3 * log((0.745 - $final) / ($target - $final))}]
+    list [near [dict get $result t_start] 0.0132 1e-9] \
+        [near_relative [dict get $result tau] [expr {$t_cross - 0.0132}] 0.02]
+} -result {ok ok}
+
+test tau-5 {record that ends on the plateau fails} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 170 1e-4] times values
+    measure::adapt_tau $times $values 0.01005
+} -returnCodes error -match glob -result {*no 63 % recovery*}
+
+test tau-6 {record that ends two time constants after release fails} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 281 1e-4] times values
+    measure::adapt_tau $times $values 0.01005
+} -returnCodes error -match glob -result {*record ends*five*}
+
+test tau-7 {step after the last sample fails} -body {
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 700 1e-4] times values
+    measure::adapt_tau $times $values 1.0
+} -returnCodes error -match glob -result {*no sample after the step*}
+
+test tau-8 {unequal lengths fail} -body {
+    measure::adapt_tau {0 1 2 3} {0 1 2} 0.5
+} -returnCodes error -match glob -result {*4 abscissae against 3 values}
+
+# Peak excursion
+
+proc bumps {first second} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-5}]
+        lappend times $t
+        if {$i < 200} {
+            lappend values 0.95
+        } elseif {$i == 200} {
+            lappend values 1.0
+        } else {
+            lappend values [expr {1.0 + $first * exp(-((($t - 3e-3) / 2e-4) ** 2))
+                + $second * exp(-((($t - 5e-3) / 2e-4) ** 2))
+                - 0.05 * exp(-((($t - 8e-3) / 2e-4) ** 2))}]
+        }
+    }
+    return [list $times $values]
+}
+
+test peak-1 {positive excursion larger than the later negative one} -body {
+    lassign [bumps 0.03 -0.02] times values
+    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
+    list [near [dict get $result peak] 0.03 1e-9] [near [dict get $result signed] 0.03 1e-9]
+} -result {ok ok}
+
+test peak-2 {negative excursion larger than the later positive one} -body {
+    lassign [bumps -0.03 0.02] times values
+    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
+    list [near [dict get $result peak] 0.03 1e-9] [near [dict get $result signed] -0.03 1e-9]
+} -result {ok ok}
+
+test peak-3 {smaller excursion first, larger second} -body {
+    lassign [bumps 0.02 -0.03] times values
+    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
+    near [dict get $result signed] -0.03 1e-9
+} -result ok
+
+test peak-4 {window ends before a later larger excursion} -body {
+    lassign [bumps 0.02 0.03] times values
+    set result [measure::peak_excursion $times $values [lindex $times 200] 4e-3]
+    near [dict get $result signed] 0.02 1e-9
+} -result ok
+
+test peak-5 {empty window fails} -body {
+    lassign [bumps 0.02 0.03] times values
+    measure::peak_excursion $times $values 2.0 3.0
+} -returnCodes error -match glob -result {*no sample in*}
+
+test peak-6 {step before the record fails} -body {
+    lassign [bumps 0.02 0.03] times values
+    measure::peak_excursion $times $values -1.0 3e-3
+} -returnCodes error -match glob -result {*no sample at or before the step*}
+
+# High-pass corner
+
+test hipass-1 {first-order high-pass at 20 points per decade} -body {
+    set freqs [log_sweep 0.1 1e5 20]
+    set result [measure::highpass $freqs [highpass_db $freqs 20.0]]
+    list [near_relative [dict get $result fhp_hz] 20.0 0.02] \
+        [near [dict get $result plateau_db] 0.0 0.01] [near [dict get $result peaking_db] 0.0 0.01]
+} -result {ok ok ok}
+
+test hipass-2 {band-pass with a flat floor and 6 dB of peaking} -body {
+    set freqs [log_sweep 0.01 1e6 20]
+    set mags [bandpass_db $freqs 20.0 12.0 5e4 2.0]
+    set result [measure::highpass $freqs $mags]
+    set g [expr {10.0 ** -0.3}]
+    set expected [expr {20.0 * sqrt((144.0 * $g - 1.0) / (144.0 * (1.0 - $g)))}]
+    set plateau [expr {20.0 * log10(12.0)}]
+    set peaking [expr {[tcl::mathfunc::max {*}$mags] - $plateau}]
+    list [near_relative [dict get $result fhp_hz] $expected 0.02] \
+        [near [dict get $result plateau_db] $plateau 0.02] \
+        [near [dict get $result peaking_db] $peaking 0.02] \
+        [expr {[dict get $result peaking_db] > 5.0}] \
+        [expr {[dict get $result f_plateau_hz] > 100.0 && [dict get $result f_plateau_hz] < 1e4}]
+} -result {ok ok ok 1 1}
+
+# Level difference between the grid points either side of 2 kHz
+proc neighbour_balance {q fn} {
+    lassign [bandpass_db [list [expr {10.0 ** 3.25}] [expr {10.0 ** 3.35}]] 20.0 12.0 $fn $q] below above
+    return [expr {$below - $above}]
+}
+
+test hipass-6 {plateau is read below a sharp peak, not at it} -body {
+    # Place the peak so that its two neighbours are level, where a central
+    # slope reads zero at the maximum.
+    set fn [bisect {neighbour_balance 3.0} 1.5e3 3e3]
+    set freqs [log_sweep 0.01 1e6 20]
+    set result [measure::highpass $freqs [bandpass_db $freqs 20.0 12.0 $fn 3.0]]
+    list [near [dict get $result plateau_db] [expr {20.0 * log10(12.0)}] 0.5] \
+        [expr {[dict get $result peaking_db] > 8.0}] \
+        [expr {[dict get $result f_plateau_hz] > 50.0 && [dict get $result f_plateau_hz] < 1e3}]
+} -result {ok 1 1}
+
+test hipass-3 {midband gain over the flat floor} -body {
+    set freqs [log_sweep 0.01 1e6 20]
+    near_relative [measure::midband_gain $freqs [bandpass_db $freqs 20.0 12.0 5e4 2.0]] 12.0 0.01
+} -result ok
+
+test hipass-4 {sweep that starts above the corner fails} -body {
+    set freqs [log_sweep 100.0 1e5 20]
+    measure::highpass $freqs [highpass_db $freqs 20.0]
+} -returnCodes error -match glob -result {*no -3 dB crossing below the plateau*}
+
+test hipass-5 {falling response fails} -body {
+    measure::highpass {1 10 100 1000} {0 -1 -5 -20}
+} -returnCodes error -match glob -result {*never rises*}
+
+# Loop margins
+
+proc loop_db_at {a0 poles f} {
+    return [loop_db $f $a0 $poles]
+}
+
+proc loop_phase_at {poles f} {
+    return [expr {[loop_deg $f $poles] + 180.0}]
+}
+
+test loop-1 {two-pole loop gain} -body {
+    set poles {100.0 1e5}
+    lassign [loop_sweep [log_sweep 1.0 1e8 20] 1000.0 $poles] mags phases
+    set result [measure::loop_margin [log_sweep 1.0 1e8 20] $mags $phases]
+    set fc [bisect [list loop_db_at 1000.0 $poles] 1e3 1e7]
+    set pm [expr {180.0 + [loop_deg $fc $poles]}]
+    list [near_relative [dict get $result fc_hz] $fc 0.02] [near [dict get $result pm_deg] $pm 1.0] \
+        [dict get $result gm_found] [dict exists $result gm_db] [expr {$pm > 40 && $pm < 60}]
+} -result {ok ok 0 0 1}
+
+test loop-2 {three-pole loop gain with a gain margin} -body {
+    set poles {100.0 2e5 2e6}
+    set freqs [log_sweep 1.0 1e8 20]
+    lassign [loop_sweep $freqs 1000.0 $poles] mags phases
+    set result [measure::loop_margin $freqs $mags $phases]
+    set fc [bisect [list loop_db_at 1000.0 $poles] 1e3 1e7]
+    set f180 [bisect [list loop_phase_at $poles] 1e4 1e8]
+    list [near [dict get $result pm_deg] [expr {180.0 + [loop_deg $fc $poles]}] 1.0] \
+        [dict get $result gm_found] [near [dict get $result gm_db] [expr {-[loop_db $f180 1000.0 $poles]}] 0.5] \
+        [near_relative [dict get $result f180_hz] $f180 0.02]
+} -result {ok 1 ok ok}
+
+test loop-3 {wrapped phase and a start near -360 give the same margins} -body {
+    set poles {100.0 2e5 2e6}
+    set freqs [log_sweep 1.0 1e8 20]
+    lassign [loop_sweep $freqs 1000.0 $poles] mags phases
+    set reference [measure::loop_margin $freqs $mags $phases]
+    set shifted {}
+    foreach p $phases {
+        lappend shifted [expr {$p - 360.0}]
+    }
+    set wrapped [measure::loop_margin $freqs $mags [wrap_phase $phases]]
+    set low [measure::loop_margin $freqs $mags $shifted]
+    list [near [dict get $wrapped pm_deg] [dict get $reference pm_deg] 1e-9] \
+        [near [dict get $wrapped gm_db] [dict get $reference gm_db] 1e-9] \
+        [near [dict get $low pm_deg] [dict get $reference pm_deg] 1e-9] \
+        [near [dict get $low gm_db] [dict get $reference gm_db] 1e-9]
+} -result {ok ok ok ok}
+
+test loop-4 {loop gain with the feedback sign left in fails} -body {
+    set poles {100.0 1e5}
+    set freqs [log_sweep 1.0 1e8 20]
+    lassign [loop_sweep $freqs 1000.0 $poles] mags phases
+    set flipped {}
+    foreach p $phases {
+        lappend flipped [expr {$p + 180.0}]
+    }
+    measure::loop_margin $freqs $mags $flipped
+} -returnCodes error -match glob -result {*expected near 0 for negative feedback}
+
+test loop-5 {loop gain below 0 dB everywhere fails} -body {
+    set poles {100.0 1e5}
+    set freqs [log_sweep 1.0 1e8 20]
+    lassign [loop_sweep $freqs 0.5 $poles] mags phases
+    measure::loop_margin $freqs $mags $phases
+} -returnCodes error -match glob -result {*never falls through 0 dB}
+
+# Settling
+
+proc settling {sign glitch_at} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 1e-6}]
+        lappend times $t
+        set v [expr {1.0 + $sign * exp(-$t / 1e-3)}]
+        if {$i == $glitch_at} {
+            set v 0.95
+        }
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test settle-1 {exponential approach from below} -body {
+    lassign [settling -1 -1] times values
+    near [measure::settle_time $times $values 1.0 0.01] [expr {1e-3 * log(100.0)}] 1.5e-6
+} -result ok
+
+test settle-2 {exponential approach from above} -body {
+    lassign [settling 1 -1] times values
+    near [measure::settle_time $times $values 1.0 0.01] [expr {1e-3 * log(100.0)}] 1.5e-6
+} -result ok
+
+test settle-3 {late excursion restarts the in-band run} -body {
+    lassign [settling -1 7000] times values
+    near [measure::settle_time $times $values 1.0 0.01] 7.001e-3 1e-12
+} -result ok
+
+test settle-4 {last sample out of band fails} -body {
+    lassign [settling -1 10000] times values
+    measure::settle_time $times $values 1.0 0.01
+} -returnCodes error -match glob -result {*last sample 0.95 is outside*}
+
+# Worst case and ratio
+
+test worst-1 {minimum in both orders} -body {
+    list [measure::worst {alpha 3.0 beta -1.5} min] [measure::worst {beta -1.5 alpha 3.0} min]
+} -result {{beta -1.5} {beta -1.5}}
+
+test worst-2 {maximum in both orders} -body {
+    list [measure::worst {alpha 3.0 beta -1.5} max] [measure::worst {beta -1.5 alpha 3.0} max]
+} -result {{alpha 3.0} {alpha 3.0}}
+
+test worst-6 {empty name is a valid name} -body {
+    list [measure::worst {{} 1.0 beta 2.0} max] [measure::worst {beta 2.0 {} 1.0} min]
+} -result {{beta 2.0} {{} 1.0}}
+
+test worst-3 {unknown mode fails} -body {
+    measure::worst {alpha 3.0} mean
+} -returnCodes error -match glob -result {*mode must be min or max*}
+
+test worst-4 {non-number fails} -body {
+    measure::worst {alpha 3.0 beta none} max
+} -returnCodes error -match glob -result {*worst value of beta*}
+
+test worst-5 {no values fail} -body {
+    measure::worst {} max
+} -returnCodes error -match glob -result {*no values}
+
+test ratio-1 {larger over smaller in both orders} -body {
+    list [measure::tau_ratio 2e-3 5e-3] [measure::tau_ratio 5e-3 2e-3]
+} -result {2.5 2.5}
+
+test ratio-2 {zero fails} -body {
+    measure::tau_ratio 0 5e-3
+} -returnCodes error -match glob -result {*must be positive*}
+
+test ratio-3 {negative fails} -body {
+    measure::tau_ratio 5e-3 -2e-3
+} -returnCodes error -match glob -result {*must be positive*}
+
+# Adapt post script
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ardlam_measure_[pid]]
+
+proc adapt_folder {folder up_clip down_clip {meta "t_up 0.01005\nt_down 0.02005\n"}} {
+    file delete -force $folder
+    file mkdir $folder
+    lassign [recovery 0.40 $up_clip 0.50 5e-3 100 180 700 1e-4] times v1
+    set vb {}
+    foreach v $v1 {
+        lappend vb [expr {0.3 + 0.5 * ($v - 0.4)}]
+    }
+    write_table [file join $folder adapt_up.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    lassign [recovery 0.50 $down_clip 0.40 12e-3 200 280 1500 1e-4] times v1
+    set vb {}
+    foreach v $v1 {
+        lappend vb [expr {0.1 + 0.25 * $v}]
+    }
+    write_table [file join $folder adapt_down.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    set channel [open [file join $folder adapt_meta.txt] w]
+    puts -nonewline $channel $meta
+    close $channel
+}
+
+proc run_post {folder} {
+    set script [file join $::scripts post_adapt.tcl]
+    set figures [dict create]
+    foreach line [split [exec env SIGNOFF_DIR=$folder [info nameofexecutable] $script] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } else {
+            error "unparsed line '$line'"
+        }
+    }
+    return $figures
+}
+
+test post-1 {adapt figures from a synthetic folder} -setup {
+    adapt_folder $scratch 0.75 0.20
+} -body {
+    set figures [run_post $scratch]
+    list [lsort [dict keys $figures]] \
+        [near_relative [dict get $figures tau_up_ms] 5.0 0.02] \
+        [near_relative [dict get $figures tau_down_ms] 12.0 0.02] \
+        [near_relative [dict get $figures tau_ratio] 2.4 0.02] \
+        [dict get $figures v1_clip_high_v] [dict get $figures v1_clip_low_v] \
+        [dict get $figures vb_high_v] [dict get $figures vb_low_v]
+} -cleanup {
+    file delete -force $scratch
+} -result {{tau_down_ms tau_ratio tau_up_ms v1_clip_high_v v1_clip_low_v vb_high_v vb_low_v} ok ok ok 0.75 0.2 0.475 0.15}
+
+test post-2 {both records swinging the same way fail} -setup {
+    adapt_folder $scratch 0.75 0.80
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*V1 swings up after both steps*}
+
+test post-3 {missing step time fails} -setup {
+    adapt_folder $scratch 0.75 0.20 "t_up 0.01005\n"
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_meta.txt has no value for t_down*}
+
+test post-4 {garbled step time fails} -setup {
+    adapt_folder $scratch 0.75 0.20 "t_up 0.01005\nt_down 20m\n"
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*line 2: expected a name and a number*}
+
+test post-5 {missing record fails} -setup {
+    adapt_folder $scratch 0.75 0.20
+    file delete [file join $scratch adapt_down.txt]
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*cannot read table*adapt_down.txt*}
+
+test post-6 {unset SIGNOFF_DIR fails} -body {
+    exec env -u SIGNOFF_DIR [info nameofexecutable] [file join $scripts post_adapt.tcl]
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+cleanupTests

@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Q1: floating pMOS resistor, well on VDD; 2 um^2 of gate for matching} -400 -250 0 0 0.2 0.2 {}
+T {Q4: follower from V1; Q3: its diode-connected load with the source on VM} -400 -230 0 0 0.2 0.2 {}
+C {iopin.sym} -380 -150 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -130 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -380 -110 0 0 {name=p3 lab=V1}
+C {iopin.sym} -380 -90 0 0 {name=p4 lab=VPL}
+C {iopin.sym} -380 -70 0 0 {name=p5 lab=VM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=V1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VB}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 1 {name=l4 lab=VPL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=V1}
+C {lab_pin.sym} 220 -100 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 -70 0 1 {name=l8 lab=VB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VB}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=VB}
+C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 220 30 0 1 {name=l12 lab=VM}
