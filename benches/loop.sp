@@ -64,13 +64,21 @@ cout3 OUT3 0 500f
 .control
 set wr_singlescale
 set wr_vecnames
+echo > loop_op.txt
 foreach bg 100p 300p 1n 10n
   alterparam ibg = $bg
   alterparam vac = 1
   alterparam iac = 0
   reset
   op
-  print v(pd0) v(xtile.xpix0.v1) v(xtile.xpix0.vpl) v(xtile.xpix0.vplg)
+  let vdd_op = v(vdd)
+  let pd_op = v(pd0)
+  let v1_op = v(xtile.xpix0.v1)
+  let vpl_op = v(xtile.xpix0.vpl)
+  echo "vdd_$bg $&vdd_op" >> loop_op.txt
+  echo "pd_$bg $&pd_op" >> loop_op.txt
+  echo "v1_$bg $&v1_op" >> loop_op.txt
+  echo "vpl_$bg $&vpl_op" >> loop_op.txt
   ac dec 20 1m 100meg
   let vpl_re = real(v(xtile.xpix0.vpl))
   let vpl_im = imag(v(xtile.xpix0.vpl))

@@ -5,7 +5,19 @@
 
 .param ibg=100p vmset={vm_slow} tramp=10u
 
-vdd VDD 0 pwl(0 0 {tramp} {vdd})
+* The flat points after the ramp are breakpoints, 20 a decade up to 20 ms,
+* so the solver cannot double its step past the early settling and the
+* times resolve to about 12 %. Beyond 20 ms the 2 ms step limit holds.
+vdd VDD 0 pwl(0 0 {tramp} {vdd}
++ 11.2u {vdd} 12.6u {vdd} 14.1u {vdd} 15.8u {vdd} 17.8u {vdd} 20u {vdd} 22.4u {vdd} 25.1u {vdd}
++ 28.2u {vdd} 31.6u {vdd} 35.5u {vdd} 39.8u {vdd} 44.7u {vdd} 50.1u {vdd} 56.2u {vdd} 63.1u {vdd}
++ 70.8u {vdd} 79.4u {vdd} 89.1u {vdd} 100u {vdd} 112u {vdd} 126u {vdd} 141u {vdd} 158u {vdd}
++ 178u {vdd} 200u {vdd} 224u {vdd} 251u {vdd} 282u {vdd} 316u {vdd} 355u {vdd} 398u {vdd}
++ 447u {vdd} 501u {vdd} 562u {vdd} 631u {vdd} 708u {vdd} 794u {vdd} 891u {vdd} 1m {vdd}
++ 1.12m {vdd} 1.26m {vdd} 1.41m {vdd} 1.58m {vdd} 1.78m {vdd} 2m {vdd} 2.24m {vdd} 2.51m {vdd}
++ 2.82m {vdd} 3.16m {vdd} 3.55m {vdd} 3.98m {vdd} 4.47m {vdd} 5.01m {vdd} 5.62m {vdd} 6.31m {vdd}
++ 7.08m {vdd} 7.94m {vdd} 8.91m {vdd} 10m {vdd} 11.2m {vdd} 12.6m {vdd} 14.1m {vdd} 15.8m {vdd}
++ 17.8m {vdd} 20m {vdd})
 xtile VDD 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xvu VDD 0 VU bench_vu
 xvm 0 VM bench_vm vm={vmset}
@@ -38,7 +50,7 @@ set wr_vecnames
 save v(vdd) v(pd0) v(xtile.xpix0.v1) v(xtile.xpix0.vpl) v(out0)
 
 * every node starts at zero
-tran 10n 2 0 200u uic
+tran 10n 2 0 2m uic
 let vdd = v(vdd)
 let pd = v(pd0)
 let v1 = v(xtile.xpix0.v1)

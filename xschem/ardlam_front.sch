@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Q2: wide so PD sits low and gm2 is high at 40 nA} -400 -250 0 0 0.2 0.2 {}
-T {Q6: long for output resistance, keeps the gain above 60} -400 -230 0 0 0.2 0.2 {}
-T {Q5: thick oxide, no gate current onto VPL; 2 um long for a low threshold} -400 -210 0 0 0.2 0.2 {}
+T {Q2 4u/12u: its output resistance sets the gain, 36 at 1 um and 65 at 12 um (tt, 100 pA); 4 um wide keeps PD near 0.14 V} -400 -270 0 0 0.2 0.2 {}
+T {Q6 1u/2u: same size as the bench_vu diode, so it carries the 40 nA VU bench current; its output resistance is 10x Q2's} -400 -250 0 0 0.2 0.2 {}
+T {Q5 2u/2u: thick oxide, no gate current onto VPL; 2 um long because the hv threshold rises at short length} -400 -230 0 0 0.2 0.2 {}
+T {VU: 40 nA into bench_vu, 30 to 60 nA is the phase-margin budget} -400 -210 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -150 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -110 0 0 {name=p3 lab=PD}
@@ -18,7 +19,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=VU}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=V1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=12u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=V1}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=PD}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}

@@ -1,0 +1,131 @@
+# Receptor loop margins from the loop bench's two injection runs
+
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+
+# Loop gain of a break with a series voltage source from VPL to the Q5 gate
+# and a current source into VPL. The voltage run (1 V, 0 A) gives vpl, the
+# current run (0 V, 1 A) gives inj, the current through the voltage source
+# from the gate side into VPL. Solving the break's two-port for both runs
+# gives T = (inj - vpl) / (1 + vpl - inj), which is Tian's loop gain with
+# both sides loaded and the feedback sign taken out.
+proc tian_loop_gain {vpl_re vpl_im inj_re inj_im} {
+    set count [llength $vpl_re]
+    foreach column [list $vpl_im $inj_re $inj_im] {
+        if {[llength $column] != $count} {
+            error "post_loop: injection runs have different lengths"
+        }
+    }
+    set mag_db {}
+    set phase_deg {}
+    foreach xr $vpl_re xi $vpl_im ir $inj_re ii $inj_im {
+        set num_re [expr {$ir - $xr}]
+        set num_im [expr {$ii - $xi}]
+        set den_re [expr {1.0 + $xr - $ir}]
+        set den_im [expr {$xi - $ii}]
+        set den [expr {$den_re * $den_re + $den_im * $den_im}]
+        if {$den == 0} {
+            error "post_loop: loop gain is infinite at one frequency"
+        }
+        set t_re [expr {($num_re * $den_re + $num_im * $den_im) / $den}]
+        set t_im [expr {($num_im * $den_re - $num_re * $den_im) / $den}]
+        set t_mag [expr {hypot($t_re, $t_im)}]
+        if {$t_mag == 0} {
+            error "post_loop: loop gain is zero at one frequency"
+        }
+        lappend mag_db [expr {20.0 * log10($t_mag)}]
+        lappend phase_deg [expr {atan2($t_im, $t_re) * 180.0 / acos(-1.0)}]
+    }
+    return [list $mag_db $phase_deg]
+}
+
+# Without a -180 degree crossing above fc the gain margin is unbounded, so
+# the attenuation where the phase comes closest to -180 stands in for it.
+proc least_phase_attenuation {freqs mag_db phase_deg fc} {
+    set previous [lindex $phase_deg 0]
+    set best_phase Inf
+    set best_db {}
+    foreach f $freqs m $mag_db p $phase_deg {
+        set p [expr {$p - 360.0 * round(($p - $previous) / 360.0)}]
+        set previous $p
+        if {$f > $fc && $p < $best_phase} {
+            set best_phase $p
+            set best_db [expr {-$m}]
+        }
+    }
+    if {$best_db eq ""} {
+        error "post_loop: no sample above the crossover at $fc Hz"
+    }
+    return $best_db
+}
+
+proc amplifier_gain {freqs table} {
+    foreach name {v1_re v1_im pd_re pd_im} {
+        set $name [measure::column $table $name]
+    }
+    # the first sample at or above 10 Hz, well below the amplifier pole
+    foreach f $freqs a $v1_re b $v1_im c $pd_re d $pd_im {
+        if {$f >= 10.0 * (1.0 - 1e-9)} {
+            set pd_mag [expr {hypot($c, $d)}]
+            if {$pd_mag == 0} {
+                error "post_loop: PD does not move at $f Hz"
+            }
+            return [expr {hypot($a, $b) / $pd_mag}]
+        }
+    }
+    error "post_loop: the sweep does not reach 10 Hz"
+}
+
+# report a failure as one line
+if {[catch {
+    set folder [signoff_dir]
+    set op_path [file join $folder loop_op.txt]
+    set op [read_meta $op_path]
+    set backgrounds {100p 0.1 300p 0.3 1n 1 10n 10}
+
+    foreach {label nanoamps} $backgrounds {
+        set voltage [measure::read_table [file join $folder loop_${label}_voltage.txt]]
+        set current [measure::read_table [file join $folder loop_${label}_current.txt]]
+        set freqs [measure::column $voltage frequency]
+        if {$freqs ne [measure::column $current frequency]} {
+            error "post_loop: the two injection runs at $label have different frequencies"
+        }
+        lassign [tian_loop_gain [measure::column $voltage vpl_re] [measure::column $voltage vpl_im] \
+            [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
+        if {[catch {measure::loop_margin $freqs $mag_db $phase_deg} result]} {
+            error "post_loop: at $label: $result"
+        }
+        set margin($label) $result
+        set pm_by_background($nanoamps) [dict get $result pm_deg]
+        set gain_by_background($nanoamps) [amplifier_gain $freqs $voltage]
+        if {$label eq "10n"} {
+            if {[dict get $result gm_found]} {
+                set gm [dict get $result gm_db]
+            } else {
+                set gm [least_phase_attenuation $freqs $mag_db $phase_deg [dict get $result fc_hz]]
+            }
+        }
+    }
+
+    emit pm_deg [dict get $margin(10n) pm_deg]
+    emit fc_hz [dict get $margin(10n) fc_hz]
+    emit gm_db $gm
+    emit gm_found [dict get $margin(10n) gm_found]
+    foreach {label nanoamps} $backgrounds {
+        emit pm_${label}_deg $pm_by_background($nanoamps)
+    }
+    lassign [measure::worst [array get pm_by_background] min] worst_background worst_pm
+    emit pm_min_deg $worst_pm
+    emit pm_min_bg_na $worst_background
+    emit amp_gain_10n $gain_by_background(10)
+    lassign [measure::worst [array get gain_by_background] min] worst_background worst_gain
+    emit amp_gain_min $worst_gain
+    emit amp_gain_min_bg_na $worst_background
+    foreach {label nanoamps} $backgrounds {
+        emit v1_${label}_v [meta_value $op $op_path v1_$label]
+    }
+    emit pd_10n_v [meta_value $op $op_path pd_10n]
+    emit headroom_10n_v [expr {[meta_value $op $op_path vdd_10n] - [meta_value $op $op_path v1_10n]}]
+} message]} {
+    puts stderr $message
+    exit 1
+}
