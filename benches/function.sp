@@ -4,11 +4,11 @@
 .include benches/include/ardlam_bench.spice
 .include benches/include/ardlam_fixture.spice
 
-.param ibg=1n ratio=1.15 tstep=100u vmset=0.3
+.param ibg=1n ratio=1.15 tstep=100u vmset={im_mid}
 
 vdd VDD 0 {vdd}
 xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
-xvm 0 VM bench_vm vm={vmset}
+xvm VDD 0 VM bench_vm im={vmset}
 
 * measured photodiode: step with 10 us linear edges from the adapted state
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})

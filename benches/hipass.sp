@@ -4,11 +4,11 @@
 .include benches/include/ardlam_bench.spice
 .include benches/include/ardlam_fixture.spice
 
-.param ibg=1n vmset={vm_mid}
+.param ibg=1n vmset={im_mid}
 
 vdd VDD 0 {vdd}
 xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
-xvm 0 VM bench_vm vm={vmset}
+xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 dc {ibg} ac 1
 
 .control

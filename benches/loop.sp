@@ -38,7 +38,7 @@ cw_vm VM VSS 4f
 vdd VDD 0 {vdd}
 xtile VDD 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 loop_tile
 xvu VDD 0 VU bench_vu
-xvm 0 VM bench_vm
+xvm VDD 0 VM bench_vm im={im_mid}
 
 * photodiodes
 iph0 PD0 0 {ibg}

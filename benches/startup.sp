@@ -3,7 +3,7 @@
 .include spice/ardlam_tile.spice
 .include benches/include/ardlam_bench.spice
 
-.param ibg=100p vmset={vm_slow} tramp=10u
+.param ibg=100p vmset={im_slow} tramp=10u
 
 * The flat points after the ramp are breakpoints, 20 a decade up to 20 ms,
 * so the solver cannot double its step past the early settling and the
@@ -20,7 +20,7 @@ vdd VDD 0 pwl(0 0 {tramp} {vdd}
 + 17.8m {vdd} 20m {vdd})
 xtile VDD 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xvu VDD 0 VU bench_vu
-xvm 0 VM bench_vm vm={vmset}
+xvm VDD 0 VM bench_vm im={vmset}
 
 * photodiodes, lit before the supply comes up
 iph0 PD0 0 {ibg}

@@ -8,12 +8,13 @@ rline vug VU 10k
 cline VU VSS 1p
 .ends bench_vu
 
-* VM settings: slowest, middle and fastest adaptation
-.param vm_slow=0.25 vm_mid=0.3 vm_fast=0.35
+* VM settings: bench currents for the slowest, middle and fastest adaptation
+.param im_slow=9u im_mid=1u im_fast=0.3u
 
-* VM: bench voltage through the same bias line
-.subckt bench_vm VSS VM vm=0.3
-vset vmg VSS {vm}
+* VM: bench current into a kit resistor, then the bias line
+.subckt bench_vm VDD VSS VM im=1u
+iset VDD vmg {im}
+xres vmg VSS VSS rsil w=1e-6 l=2.86e-3 m=1 b=0
 rline vmg VM 10k
 cline VM VSS 1p
 .ends bench_vm
