@@ -19,21 +19,27 @@ set wr_vecnames
 echo "t_up 1e-3" > adapt_meta.txt
 echo "t_down 1e-3" >> adapt_meta.txt
 
+foreach setting slow mid fast
 * up: adapted at 316 pA, then 3.16 nA
-tran 20u 300m
-let v1 = v(xfix.xtile.xpix0.v1)
-let vb = v(xfix.xtile.xpix0.xadapt.vb)
-let out = v(out0)
-wrdata adapt_up.txt v1 vb out
+  alterparam vmset = im_{$setting}
+  alterparam ibg = 316.2p
+  alterparam ratio = 10
+  reset
+  tran 20u 300m
+  let v1 = v(xfix.xtile.xpix0.v1)
+  let vb = v(xfix.xtile.xpix0.xadapt.vb)
+  let out = v(out0)
+  wrdata adapt_{$setting}_up.txt v1 vb out
 
 * down: adapted at 3.16 nA, then 316 pA
-alterparam ibg = 3.162n
-alterparam ratio = 0.1
-reset
-tran 20u 300m
-let v1 = v(xfix.xtile.xpix0.v1)
-let vb = v(xfix.xtile.xpix0.xadapt.vb)
-let out = v(out0)
-wrdata adapt_down.txt v1 vb out
+  alterparam ibg = 3.162n
+  alterparam ratio = 0.1
+  reset
+  tran 20u 300m
+  let v1 = v(xfix.xtile.xpix0.v1)
+  let vb = v(xfix.xtile.xpix0.xadapt.vb)
+  let out = v(out0)
+  wrdata adapt_{$setting}_down.txt v1 vb out
+end
 .endc
 .end

@@ -14,14 +14,17 @@ iph0 PD0 0 dc {ibg} ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-foreach bg 100p 1n 10n
-  alterparam ibg = $bg
-  reset
-  op
-  print v(pd0) v(xfix.xtile.xpix0.v1) v(xfix.xtile.xpix0.vpl) v(xfix.xtile.xpix0.xadapt.vb) v(out0) v(vm)
-  ac dec 20 1m 1meg
-  let mag_db = db(v(out0))
-  wrdata hipass_{$bg}.txt mag_db
+foreach setting slow mid fast
+  alterparam vmset = im_{$setting}
+  foreach bg 100p 1n 10n
+    alterparam ibg = $bg
+    reset
+    op
+    print v(pd0) v(xfix.xtile.xpix0.v1) v(xfix.xtile.xpix0.vpl) v(xfix.xtile.xpix0.xadapt.vb) v(out0) v(vm)
+    ac dec 20 1m 1meg
+    let mag_db = db(v(out0))
+    wrdata hipass_{$setting}_{$bg}.txt mag_db
+  end
 end
 .endc
 .end

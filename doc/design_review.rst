@@ -20,8 +20,9 @@ signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot.
      - The paper's pair gives Q1's gate the slope a = kappa_4, so with the kit's kappa (0.83 to
        0.85) the corner rises only 3 to 6 times from 100 pA to 10 nA, at every corner.
      - serious
-     - Kappa is extracted first and both pair arrangements are compared before sizing. The kept
-       pair is described in doc/design_notes.md.
+     - Kappa is extracted first and both arrangements were compared. The kept pair has Q3 as
+       Q4's diode-connected load with its source on VM, so a = kappa_4/(1 + kappa_3), about 0.5,
+       and the rise is 17.6 to 21.2.
      - ``make kappa``; hipass (fhp_ratio) at tt, ss_cold, ff_hot
    * - R2
      - A one-decade step clips V1 at both rails by different amounts, so the two adaptation time
@@ -41,8 +42,9 @@ signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot.
      - A thin-oxide feedback transistor leaks more onto VPL through its gate than Q1 carries at
        100 pA.
      - serious
-     - Q5 is a sg13_hv_nmos, whose model has no gate current. Q1's own junction and gate currents
-       count against the same allowance.
+     - Q5 is a sg13_hv_nmos, whose model has no gate current. Q1's own drain junction leaks
+       about 0.2 pA onto VPL at ff_hot even at the kit's least width, so Q1 is 0.15 um wide and
+       carries about 2.9 pA at 100 pA there (leakage 7 % of it).
      - ``make leakage`` (100 pA, ff_hot); hipass at ff_hot
    * - R5
      - Four reference diodes on one IREF pin starve the buffers, or with four times the current
@@ -77,8 +79,8 @@ signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot.
      - The diode-loaded pair cannot pull Q1's gate below VM, so after a down step Q1 is starved
        and the recovery slows by orders of magnitude.
      - serious
-     - Both pairs stay candidates with their weaknesses stated, and the adapt bench prints Vb at
-       each extreme.
+     - Q3 is a thick-oxide diode, whose 0.4 V drop lets VB fall with V1 before it reaches VM, and
+       the pair carries about 0.8 nA. The adapt bench prints VB at each extreme.
      - adapt (vb_high_v, vb_low_v) at every corner
    * - R11
      - Decade steps from 1 nA to 10 nA and to 100 pA end two decades apart, so the symmetry row
@@ -91,11 +93,29 @@ signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot.
      - A fixed VM voltage lets the corner follow V1's level over temperature, and a 125 mV span
        gives only about 7:1 at 70 C.
      - minor
-     - VM comes from a bench model of the bias generator that tracks V1's level, and its span is
-       set for 70 C.
+     - VM comes from one bench model of the bias generator (a kit resistor fed by a bench
+       current) with the same settings at every corner. V1's level is followed inside the pair,
+       because Q3 is a thick-oxide diode like Q5.
      - tuning and hipass at ff_hot
    * - R13
      - A short thick-oxide Q5 has a threshold about 0.3 V higher and takes the headroom.
      - minor
      - Q5 is 2 um long.
      - step at ss_cold
+   * - S1
+     - With V1 clipping at the rails, the clip room moves with the supply and with V1's adapted
+       level over temperature, so the symmetry ratio spreads by about 18 before process.
+     - serious
+     - Held. Clamping V1 against VPL was studied and not built: the slow step is the down step,
+       so a clamp below VPL slows it further, and no kit device on VPL can clamp above it
+       without leaking as much as the budget. The row stays unmet (3.72 to 72.5).
+     - adapt at every corner and VM setting
+   * - S2
+     - VM as a plain bench voltage lets each corner or bench use a VM of its own, a hidden trim,
+       and a setting that the user may choose can fail.
+     - serious
+     - Held. VM now comes from one generator model with the same slow, middle and fast settings
+       at every corner, and step, hipass and adapt print a value at each. This showed that a
+       9 uA slow setting railed the loop at 100 pA, so the slow end was lowered to 5 uA and the
+       tuning row is now unmet.
+     - step, hipass and adapt at every corner and setting; tuning

@@ -381,13 +381,17 @@ proc adapt_folder {folder up_clip down_clip {meta "t_up 0.01005\nt_down 0.02005\
     foreach v $v1 {
         lappend vb [expr {0.3 + 0.5 * ($v - 0.4)}]
     }
-    write_table [file join $folder adapt_up.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    foreach setting {slow mid fast} {
+        write_table [file join $folder adapt_${setting}_up.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    }
     lassign [recovery 0.50 $down_clip 0.40 12e-3 200 280 1500 1e-4] times v1
     set vb {}
     foreach v $v1 {
         lappend vb [expr {0.1 + 0.25 * $v}]
     }
-    write_table [file join $folder adapt_down.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    foreach setting {slow mid fast} {
+        write_table [file join $folder adapt_${setting}_down.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+    }
     set channel [open [file join $folder adapt_meta.txt] w]
     puts -nonewline $channel $meta
     close $channel
@@ -410,15 +414,15 @@ test post-1 {adapt figures from a synthetic folder} -setup {
     adapt_folder $scratch 0.75 0.20
 } -body {
     set figures [run_post $scratch]
-    list [lsort [dict keys $figures]] \
-        [near_relative [dict get $figures tau_up_ms] 5.0 0.02] \
-        [near_relative [dict get $figures tau_down_ms] 12.0 0.02] \
+    list [llength [dict keys $figures]] \
+        [near_relative [dict get $figures tau_up_mid_ms] 5.0 0.02] \
+        [near_relative [dict get $figures tau_down_fast_ms] 12.0 0.02] \
         [near_relative [dict get $figures tau_ratio] 2.4 0.02] \
-        [dict get $figures v1_clip_high_v] [dict get $figures v1_clip_low_v] \
-        [dict get $figures vb_high_v] [dict get $figures vb_low_v]
+        [dict get $figures v1_clip_high_slow_v] [dict get $figures v1_clip_low_slow_v] \
+        [dict get $figures vb_high_mid_v] [dict get $figures vb_low_fast_v]
 } -cleanup {
     file delete -force $scratch
-} -result {{tau_down_ms tau_ratio tau_up_ms v1_clip_high_v v1_clip_low_v vb_high_v vb_low_v} ok ok ok 0.75 0.2 0.475 0.15}
+} -result {19 ok ok ok 0.75 0.2 0.475 0.15}
 
 test post-2 {both records swinging the same way fail} -setup {
     adapt_folder $scratch 0.75 0.80
@@ -426,7 +430,7 @@ test post-2 {both records swinging the same way fail} -setup {
     run_post $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*V1 swings up after both steps*}
+} -returnCodes error -match glob -result {*V1 swings up after both steps at the slow setting*}
 
 test post-3 {missing step time fails} -setup {
     adapt_folder $scratch 0.75 0.20 "t_up 0.01005\n"
@@ -446,12 +450,12 @@ test post-4 {garbled step time fails} -setup {
 
 test post-5 {missing record fails} -setup {
     adapt_folder $scratch 0.75 0.20
-    file delete [file join $scratch adapt_down.txt]
+    file delete [file join $scratch adapt_mid_down.txt]
 } -body {
     run_post $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*cannot read table*adapt_down.txt*}
+} -returnCodes error -match glob -result {*cannot read table*adapt_mid_down.txt*}
 
 test post-6 {unset SIGNOFF_DIR fails} -body {
     exec env -u SIGNOFF_DIR [info nameofexecutable] [file join $scripts post_adapt.tcl]

@@ -10,6 +10,7 @@ source [file join $here helpers.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ardlam_post_[pid]]
 
+# Each figure maps to the list of values printed under its name, in order
 proc run_script {name folder} {
     set figures [dict create]
     set output [exec env SIGNOFF_DIR=$folder [info nameofexecutable] [file join $::scripts $name]]
@@ -17,7 +18,7 @@ proc run_script {name folder} {
         if {![regexp {^(\w+) = (\S+)$} $line -> figure value]} {
             error "unparsed line '$line'"
         }
-        dict set figures $figure $value
+        dict lappend figures $figure $value
     }
     return $figures
 }
@@ -27,9 +28,11 @@ proc hipass_folder {folder corners {gain 10.0} {q 0.9}} {
     file delete -force $folder
     file mkdir $folder
     set freqs [log_sweep 1e-3 1e6 20]
-    foreach background {100p 1n 10n} corner $corners {
-        write_table [file join $folder hipass_$background.txt] {frequency mag_db} \
-            [list $freqs [bandpass_db $freqs $corner $gain 3e4 $q]]
+    foreach setting {slow mid fast} {
+        foreach background {100p 1n 10n} corner $corners {
+            write_table [file join $folder hipass_${setting}_$background.txt] {frequency mag_db} \
+                [list $freqs [bandpass_db $freqs $corner $gain 3e4 $q]]
+        }
     }
 }
 
@@ -39,42 +42,56 @@ test hipass-1 {corners, ratio and gain from a known lead-lag} -setup {
     hipass_folder $scratch {5.0 20.0 80.0}
 } -body {
     set figures [run_script post_hipass.tcl $scratch]
-    list [near_relative [dict get $figures fhp_100p_hz] 5.0 0.05] \
+    set checks [list [near_relative [dict get $figures fhp_100p_hz] 5.0 0.05] \
         [near_relative [dict get $figures fhp_10n_hz] 80.0 0.05] \
-        [near_relative [dict get $figures fhp_ratio] 16.0 0.02] \
-        [near_relative [dict get $figures midband_gain] 10.0 0.05]
+        [llength [dict get $figures fhp_ratio]] [llength [dict get $figures midband_gain]]]
+    foreach ratio [dict get $figures fhp_ratio] {
+        lappend checks [near_relative $ratio 16.0 0.02]
+    }
+    foreach gain [dict get $figures midband_gain] {
+        lappend checks [near_relative $gain 10.0 0.05]
+    }
+    lsort -unique $checks
 } -cleanup {
     file delete -force $scratch
-} -result {ok ok ok ok}
+} -result {3 9 ok}
 
-test hipass-2 {a falling corner gives a ratio below one} -setup {
-    hipass_folder $scratch {80.0 20.0 5.0}
+test hipass-2 {a falling corner at one setting gives its own ratio below one} -setup {
+    hipass_folder $scratch {5.0 20.0 80.0}
+    set freqs [log_sweep 1e-3 1e6 20]
+    foreach background {100p 1n 10n} corner {80.0 20.0 5.0} {
+        write_table [file join $scratch hipass_fast_$background.txt] {frequency mag_db} \
+            [list $freqs [bandpass_db $freqs $corner 10.0 3e4 0.9]]
+    }
 } -body {
-    near_relative [dict get [run_script post_hipass.tcl $scratch] fhp_ratio] 0.0625 0.02
+    set ratios [dict get [run_script post_hipass.tcl $scratch] fhp_ratio]
+    list [near_relative [lindex $ratios 0] 16.0 0.02] [near_relative [lindex $ratios 1] 16.0 0.02] \
+        [near_relative [lindex $ratios 2] 0.0625 0.02]
 } -cleanup {
     file delete -force $scratch
-} -result ok
+} -result {ok ok ok}
 
 test hipass-3 {peaking is the largest of the three backgrounds} -setup {
     hipass_folder $scratch {5.0 20.0 80.0}
     set freqs [log_sweep 1e-3 1e6 20]
-    write_table [file join $scratch hipass_1n.txt] {frequency mag_db} \
+    write_table [file join $scratch hipass_fast_1n.txt] {frequency mag_db} \
         [list $freqs [bandpass_db $freqs 20.0 10.0 3e4 2.0]]
 } -body {
     set figures [run_script post_hipass.tcl $scratch]
-    list [expr {[dict get $figures peaking_db] > 4.0}] [dict get $figures peaking_at_pa]
+    list [expr {[dict get $figures peaking_db] > 4.0}] [dict get $figures peaking_at_pa] \
+        [dict get $figures peaking_setting]
 } -cleanup {
     file delete -force $scratch
-} -result {1 1000}
+} -result {1 1000 2}
 
 test hipass-4 {a missing background fails} -setup {
     hipass_folder $scratch {5.0 20.0 80.0}
-    file delete [file join $scratch hipass_10n.txt]
+    file delete [file join $scratch hipass_slow_10n.txt]
 } -body {
     run_script post_hipass.tcl $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*hipass_10n.txt*}
+} -returnCodes error -match glob -result {*hipass_slow_10n.txt*}
 
 # A 0.4 V swing puts the last sample within 2 mV of the extreme 0.5 % of tau after
 # the release, so tau reads within 2 %

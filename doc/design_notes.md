@@ -1,0 +1,261 @@
+# Design notes
+
+These notes record how the pixel was sized, every design failure met on the way with its cause and fix, and each attempt at a limit that is still missed. All figures are from the schematic (xschem netlists of the five leaf cells with the pixel's estimated wire loads), made with `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make netlist` unless a line names another command. The figures of the whole pixel at the end come from `signoff run signoff/ardlam.toml`.
+
+## Front end
+
+The front end is a common-source amplifier with a feedback transistor. Q2 (lv nMOS) takes PD on its gate and drives V1, Q6 (lv pMOS) is its current-source load biased by VU, and Q5 (sg13_hv_nmos, drain on VDD, gate on VPL) returns the photocurrent into PD in subthreshold. The loop holds PD at the gate voltage that Q2 needs for the amplifier current, so VPL, and after adaptation V1, sit one Q5 gate-source drop above PD and move by U_T/kappa_5 per e-fold of photocurrent.
+
+Every figure below is from the schematic (xschem netlists of the five leaf cells, with the pixel's estimated wire loads).
+
+### Sizes
+
+| Device | W/L | Reason |
+|---|---|---|
+| Q2 | 4u/12u | Its output conductance sets the amplifier gain. The lv nMOS has an Early voltage of only 1 to 2.5 V in weak inversion at 40 nA, almost independent of length, so the gain grows slowly with L. The 4 um width keeps PD at the first cut's 0.14 V at tt. |
+| Q6 | 1u/2u | The size of bench_vu's diode, so the amplifier carries the bench current. Its Early voltage (about 28 V) is ten times Q2's, so a 4 um long Q6 would add only 1 to 4 % of gain. |
+| Q5 | 2u/2u | Thick oxide, so no gate current reaches VPL. The hv threshold rises steeply at short length, so it stays 2 um long. |
+| VU bench current | 40 nA | The phase-margin budget (30 to 60 nA). |
+
+The amplifier current was read once with a 0 V source in series with Q6 in a hand-edited copy of the loop deck (kit default gmin): 40.3 to 40.5 nA at tt, 39.6 to 40.0 nA at ss_cold and 40.8 to 41.1 nA at ff_hot over the four backgrounds.
+
+We kept PD and the adapted V1 at the first cut's levels (V1 at 0.52, 0.59 and 0.67 V for 100 pA, 1 nA and 10 nA at tt), so the adaptive element sees the same operating points. V1 could rise by at most about 65 mV before the ss_cold headroom row is reached. Note that at 1 nA and tt V1 sits near the middle of the supply, whereas the symmetry row asks for about twice as much room below V1 as above it.
+
+### Loop bench
+
+benches/loop.sp breaks the receptor loop at the Q5 gate. Because the break sits inside the pixel, the deck defines its own loop_pixel, identical to ardlam_pixel except that xfront's VPL pin goes to VPLG, and a loop_tile whose xpix0 is loop_pixel and whose other three pixels are ardlam_pixel. Between VPLG and VPL there is a series voltage source, and a current source feeds VPL. Both are 0 V and 0 A at DC, so the operating point is the closed loop's. Two AC runs (1 V, 0 A and 0 V, 1 A) are made at each of 100 pA, 300 pA, 1 nA and 10 nA, from 1 mHz to 100 MHz at 20 points a decade.
+
+scripts/post_loop.tcl solves the break's two-port from the two runs. With x the VPL voltage of the voltage run and i the source current of the current run (flowing from the gate side into VPL), Tian's loop gain with both sides loaded is T = (i - x)/(1 + x - i). A capacitor across the break leaves it unchanged, and tests/post_loop.test checks that, as well as known margins of a loaded two-port. The amplifier gain is |V1/PD| at 10 Hz in the voltage run. Where the phase never reaches -180 degrees above the crossover, gm_db is the attenuation at the most lagging phase and gm_found is 0.
+
+### Start-up bench
+
+benches/startup.sp ramps VDD from zero in 10 us with every node at zero (`uic`), at 100 pA and with VM at the include's vm_slow parameter. The reference currents ramp with the supply, because a source fed from VDD cannot lift its diode above a supply still at zero. bench_vu's current source is on from the start, so VU dips to about -20 mV before it follows VDD up, ending 0.34 V below it. The record is 2 s long, twice the limit, with a 2 ms step limit and breakpoints at 20 points a decade up to 20 ms, so early settling is resolved to about 12 %. This costs about 1300 samples and under 2 s a corner.
+
+Final values are the record's last samples. scripts/post_startup.tcl accepts them only if PD, VPL and OUT each moved less than 2 mV (a fifth of the 10 mV band) over the last 0.5 s, and fails otherwise. settle_ms is the later of the time PD enters its 10 mV band for good and the time V1 last comes within 0.1 V of VDD.
+
+### Results while sizing
+
+These runs were made with the first-cut adaptive element (Q1 1u/2u, an lv diode pair and a fixed 0.3 V VM), before the final pair below, so the ff_hot failures in them belong to that element.
+
+Runs are `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make netlist`.
+
+| Figure (loop) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_deg at 10 nA | 77.7 | 77.8 | 81.0 (by hand) |
+| fc_hz at 10 nA | 145 k | 149 k | 130 k (by hand) |
+| gm_db at 10 nA | 37.8 | 38.7 | 37.0 (by hand) |
+| pm at 100 pA | 100.7 | 96.1 | loop open |
+| pm at 300 pA | 92.5 | 87.2 | 107.1 (by hand) |
+| pm at 1 nA | 77.5 | 73.0 | 89.2 (by hand) |
+| pm_min_deg (background) | 77.5 (1 nA) | 73.0 (1 nA) | bench fails |
+| Amplifier gain, least (background) | 65.4 (100 pA) | 73.9 (100 pA) | 45.5 (300 pA, by hand) |
+| Amplifier gain at 10 nA | 74.8 | 76.9 | 61.2 (by hand) |
+| V1 at 100 pA, 300 pA, 1 nA, 10 nA (V) | 0.516, 0.553, 0.593, 0.671 | 0.674, 0.707, 0.744, 0.815 | 0.027, 0.213, 0.358, 0.478 |
+| VDD less V1 at 10 nA (V) | 0.529 | 0.265 | 0.842 |
+
+At ff_hot the bench fails at 100 pA (see below). The ff_hot figures marked "by hand" come from the same run's files, with the 100 pA records replaced by the 300 pA ones so that scripts/post_loop.tcl would run. The headroom row holds at ss_cold, 1.08 V and 10 nA, where the adapted V1 is 0.815 V, 0.265 V below VDD against the 0.2 V needed.
+
+| Figure (startup) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_ms | 0.197 | 0.046 | bench fails (9.5 with a 5 mV still test) |
+| vpl_settle_ms | 0.096 | 0.107 | (12.0) |
+| out_settle_ms | 2.82 | 0.47 | (40.0) |
+| PD final (V) | 0.143 | 0.194 | (0.083) |
+
+The supply ramp brings V1 up with VDD, Q1 charges VPL within the ramp, and VPL overshoots its final level, so V1 drops to the low rail and recovers within a few milliseconds. Start-up is therefore far inside the 1000 ms limit and the 0.5 s target at ss_cold. With VM at 0.35 V instead of vm_slow (`--at vmset=0.35`) the settle time is 2.02 ms at tt and 0.042 ms at ss_cold.
+
+The crossings were run once with `--at vdd=...`:
+
+| Run | pm_deg at 10 nA | pm_min_deg | Least amplifier gain | settle_ms |
+|---|---|---|---|---|
+| ff_hot at 1.08 V (fast, hot, low supply) | 81.2 | 81.2 (10 nA) | 46.9 (100 pA) | 3.03 |
+| ss_cold at 1.32 V | 76.6 | 71.9 (1 nA) | 77.5 (100 pA) | not run |
+
+### Design failures of the front end
+
+**Amplifier gain of 36 to 43 in the first cut.** The loop bench at tt gave |V1/PD| of 35.5 at 100 pA and 42.5 at 10 nA against the budget of 60. The plan took Q6 as the gain limit, but in single-device sweeps at tt, 40 nA and 0.5 V the lv nMOS gives an intrinsic gain of only 31, 37, 45, 53 and 63 at 0.5, 1, 2, 4 and 8 um, while a 1 um wide lv pMOS has an Early voltage of 15 V at 0.5 um and 28 V at 2 um. A hand sweep of the loop deck at tt (kit default gmin) gave the following, with Q5 at 2u/2u.
+
+| Q2 | Q6 | PD (V) | Gain, 100 pA to 10 nA | pm_min_deg |
+|---|---|---|---|---|
+| 2u/1u | 1u/2u | 0.144 | 35.5 to 42.5 | 94.8 |
+| 2u/4u | 1u/2u | 0.156 | 50.5 to 58.5 | 80.5 |
+| 2u/8u | 1u/2u | 0.168 | 59.7 to 68.0 | 73.6 |
+| 4u/12u | 1u/2u | 0.143 | 65.4 to 74.8 | 77.5 |
+| 4u/12u | 1u/4u | 0.143 | 66.3 to 76.3 | 77.0 |
+| 5u/16u | 1u/4u | 0.138 | 71.3 to 82.0 | 72.0 |
+
+Q2 became 4u/12u. The gain is now above 60 at every background at tt and ss_cold, and at 10 nA at ff_hot. Below 10 nA at ff_hot it is unmet (53.4 at 1 nA, 45.5 at 300 pA), because gm/I falls with temperature and V1 is pulled low by the leakage below. A 5u/16u Q2 with a 1u/4u Q6 gave only 57.8 at 1 nA there, so more length is not the cure. A cascode on Q2 would be, but it would change the architecture.
+
+**Loop open at ff_hot and 100 pA.** At ff_hot the operating point at 100 pA has V1 at 0.027 V with VPL at 0.347 V, so the amplifier sits at its low rail and the loop gain never reaches 0 dB, and the loop bench fails there. The start-up bench fails at ff_hot for the same reason, because OUT still creeps by 2.7 mV over the last 0.5 s. The cause is leakage into VPL from Q1 (ardlam_adapt). With 0.35 V on all its terminals and its well at VDD, each of Q1's p+ diffusions takes 1.56 pA from the well at ff, 70 C and 1.32 V, against 17 fA at tt and 27 C, so Q1 must carry more than a picoampere from VPL to V1. At 1.08 V and 70 C the loop is closed at every background. The front end cannot mend this, so it stays open for the adaptive element.
+
+**Coarse start-up record.** The first start-up run let the solver double its step after the ramp, so PD's settling near 0.2 ms fell between samples about 0.1 ms apart. The supply waveform now carries breakpoints at 20 points a decade up to 20 ms. Note also that V1's end value scatters by about 1.5 mV between solver tolerance settings (reltol 1e-3 to 1e-5, with and without abstol=1e-15), because V1 sits above VPL by an amount set by femtoampere currents. The figures use the project's settings.
+
+## Adaptive element
+
+Q1 is a floating sg13_lv_pmos between V1 and VPL with its n-well on VDD. Its gate VB comes from a source-follower pair: Q4 follows V1, and Q3 is Q4's diode-connected load with its source on VM. The pair takes its current from VDD and returns it into VM, so VM must be a low-impedance bias. Adapted, V1 equals VPL and Q1 only shows its small-signal conductance g_a = I_A/U_T, where I_A is its forward current at zero drain-source voltage. The high-pass corner is g_a/(2 pi C1).
+
+| Device | Kind | W/L | Why |
+|---|---|---|---|
+| Q1 (M1) | sg13_lv_pmos, well on VDD | 0.15u/0.2u | The drain junction and gate overlap on VPL leak in proportion to W, so W is the minimum. L is short so that Q1 carries picoamperes with VB only 0.1 to 0.15 V below V1. |
+| Q4 (M4) | sg13_lv_nmos | 0.15u/16u | The lv threshold is low, so the follower must be long to keep the pair near 1 nA at the middle VM setting. A weaker pair lets VB lag behind a falling V1 and slows the down step. |
+| Q3 (M3) | sg13_hv_nmos, diode | 2u/1u | The thick-oxide drop of about 0.4 V between VB and VM leaves VB room to fall with V1 before Q3 leaves saturation. An lv Q3 pins VB at VM after a down step. |
+
+The slope of VB against V1 is a = kappa4/(1 + kappa3), about 0.5, and the measured rise of the corner from 100 pA to 10 nA is 19 to 20 at every corner. The paper's own arrangement, with Q3 a sink whose gate is on VM, gives a = kappa4 and fails the rise row by a factor of three to four ("Silicon Retina with Adaptive Filtering Properties", section 3.2 gives the law, equations 2 and 3).
+
+The corner is high on purpose. At 70 C and the fast process the drain junction of the narrowest Q1 leaks about 0.2 pA into VPL, about 75 times its value at 27 C. Keeping that leakage under 10 % of Q1's current at 100 pA needs g_a U_T of at least 2 pA there, which puts the corner near 260 Hz at 100 pA and near 770 Hz at 1 nA at typical. The contrast steps still reach 36 mV or more at every corner, because the receptor's own bandwidth at 100 pA is several kilohertz.
+
+### Kappa
+
+`make kappa` runs char/kappa.sp at typical, 1.2 V and 27 C in build/kappa and prints kappa = U_T dln|Id|/dVg at the currents each device carries in the pixel.
+
+| Device | Bias | Id | Vgs (V) | kappa |
+|---|---|---|---|---|
+| Q1 lv pMOS 0.15u/0.2u | source 0.55 V, well 1.2 V, Vds -0.2 V | 1 pA | -0.093 | 0.710 |
+| | | 10 pA | -0.177 | 0.719 |
+| | | 100 pA | -0.259 | 0.722 |
+| Q4 lv nMOS 0.15u/16u | source 0.45 V | 10 pA | 0.037 | 0.869 |
+| | | 100 pA | 0.105 | 0.862 |
+| | | 1 nA | 0.177 | 0.770 |
+| Q3 hv nMOS 2u/1u | source 0.02 V | 10 pA | 0.251 | 0.731 |
+| | | 100 pA | 0.332 | 0.741 |
+| | | 1 nA | 0.412 | 0.749 |
+| Q5 hv nMOS 2u/2u | source 0.14 V | 100 pA | 0.371 | 0.750 |
+| | | 1 nA | 0.450 | 0.754 |
+| | | 10 nA | 0.529 | 0.737 |
+
+At 0.1 pA the Q1 figure drops to 0.63 because junction and gate currents of a few femtoamperes join the channel current. For long devices the exploration sweeps gave 0.85 to 0.86 for a 0.15u/2u Q1 and 0.88 for Q4 at the same source voltages. Note that the short Q1 also couples less from its source, so kappa_p a alone does not predict the rise. The hipass bench is the figure that counts.
+
+### How the symmetry row behaves
+
+Every recovery has a large-signal part, where Q1's current grows exponentially with |V1 - VPL|, and a small-signal tail. A dc sweep of Q1 driven through the pair gives a growth exponent of about 0.5 above VPL and about 0.4 below it. In the long-channel picture these are 1 - kappa_p a and kappa_p a, but the short Q1 takes some of the coupling from its source and drain, so the two add to less than one. The down step ends at 316 pA, where I_A is 10^E times smaller (E about 0.65), so tau_down is the longer one at every corner in this arrangement. Only more room below V1 than above it can make up the difference. At ss_cold V1 sits at 0.71 V at 316 pA and the 1.08 V rail clips the up swing, so the room is 0.59 V below against 0.25 V above and the ratio comes closest to the limit. At ff_hot V1 sits at 0.35 V and only 0.31 V is left below it, which is where the ratio is worst.
+
+A pair with a = kappa4 (the paper's) reverses the imbalance and makes the down step tens to hundreds of times faster. Short lv followers were tried in dc sweeps and keep a at 0.86 to 0.89. A thick-oxide follower gives about 0.79 but puts VB 0.4 V below V1, where Q1 is fully on, so no two-transistor pair in this kit lands near the 0.65 to 0.7 that a balance would need.
+
+### Attempts at the symmetry row
+
+Attempts 1 and 2 were run in single-pixel exploration decks outside the repository, with the committed front end, divider, buffer and bias cells, 10 us edges and the same tau definition (last sample within 2 mV of the extreme to 63 % recovery). Later ones were run with `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` on the tile, with bench_vm replaced by the generator named in the row. Clip levels are V1 and VB at the high and low extremes.
+
+| # | Change | Corner | fhp_ratio | fhp at 1 nA (Hz) | tau_up / tau_down (ms) | tau_ratio | V1, VB high (V) | V1, VB low (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | Paper's pair. Q1 0.15u/2u, Q4 lv 0.15u/2u, Q3 lv 0.15u/10u sink, VM from a 130 pA mirror diode | tt | 3.7 | 15.6 | 6.84 / 0.016 | 415 | 1.169, 1.008 | 0.184, 0.130 |
+| | | ss_cold | 3.8 | 70.3 | 4.28 / 0.013 | 326 | 1.065, 0.815 | 0.408, 0.228 |
+| | | ff_hot | 2.6 | 42.1 | 1.73 / 0.069 | 25.1 | 1.246, 1.138 | 0.047, 0.075 |
+| 2 | Diode pair. Q1 0.15u/0.5u, Q4 0.15u/20u, Q3 hv 2u/1u, VM from an lv 4u/12u diode at 40 nA | tt | 22.6 | 41.9 | 0.093 / 1.12 | 12.0 | 1.053, n/a | 0.035, 0.384 |
+| | | ss_cold | 23.7 | 17.1 | 0.742 / 4.14 | 5.58 | 1.064, n/a | 0.092, 0.551 |
+| | | ff_hot | 23.7 | 162 | 0.008 / 0.960 | 115 | 0.837, n/a | 0.027, 0.185 |
+| 3 | Stronger Q1 and pair. Q1 0.15u/0.2u, Q4 0.15u/8u, Q3 hv 1u/1u, VM from an lv 40u/12u diode at 40 nA | tt | 17.2 | 423 | 0.0059 / 0.094 | 15.9 | 0.973, 0.619 | 0.055, 0.268 |
+| | | ss_cold | 18.9 | 165 | 0.098 / 0.257 | 2.62 | 1.058, 0.688 | 0.096, 0.414 |
+| | | ff_hot | 18.6 | 884 | 0.0052 / 0.152 | 28.9 | 0.782, 0.502 | 0.039, 0.162 |
+| 4 | As 3 with an lv Q3 0.15u/8u and a stack of two lv diodes for VM | tt | 19.3 | 500 | 0.0066 / 0.273 | 41.5 | 0.980, 0.629 | 0.050, 0.301 |
+| | | ss_cold | n/a | n/a | 0.429 / 3.23 | 7.52 | 1.069, 0.742 | 0.087, 0.506 |
+| | | ff_hot | 19.1 | 5188 | 0.0033 / 0.063 | 18.8 | 0.700, 0.414 | 0.049, 0.146 |
+| 5 | Final. Q4 0.15u/16u, Q3 hv 2u/1u, VM from the rsil generator, middle setting 1 uA | tt | 19.3 | 772 | 0.0046 / 0.058 | 12.6 | 0.916, 0.552 | 0.059, 0.257 |
+| | | ss_cold | 20.4 | 631 | 0.0090 / 0.073 | 8.10 | 1.034, 0.613 | 0.124, 0.357 |
+| | | ff_hot | 20.4 | 1156 | 0.0042 / 0.090 | 21.3 | 0.746, 0.462 | 0.040, 0.152 |
+
+Attempt 3 met every row but tuning. Its VM sat only 34 mV above ground at the middle setting, so the fast setting could not go lower and the tuning range was 4.2 at typical. In attempt 4 the ss_cold hipass operating point failed at 100 pA and an lv Q3 let VB rest on VM after down steps. A fixed 0.3 V VM with the lv Q3 gave a ratio of 262 at ff_hot for the same reason.
+
+Other variants were run at typical in the exploration decks. A MIM capacitor of 1.5 to 55 fF from V1 to VB, which pushes VB down with a falling V1, brought tau_down from 1.2 ms to 20 to 40 us between two neighbouring capacitor sizes, so the ratio jumped between 15 and 1.6 with no stable setting in between, and the fast down step was set by the 10 us edge rather than by Q1. It was dropped. With an earlier 2u/1u Q2, shortening Q1 from 2 um to 0.2 um moved the ratio from 6.4 to 4.4 at typical and the rise from 27 to 17. Weaker settings of the final pair (middle setting 4 uA) gave 26.8, 3.9 and 58.6 at tt, ss_cold and ff_hot, so the strong middle setting is kept.
+
+### The corners and the rails
+
+Running adapt at ss_cold and ff_hot on both pairs shows that the clip room does set the ratio, as expected. It does not help to clamp V1 relative to VPL in this arrangement. The long step is the down step, so a clamp below VPL makes it longer, and a clamp above VPL would have to hold V1 within about 0.15 V of VPL while sinking Q6's 40 nA. Kit devices cannot do that on VPL. A thick-oxide pMOS with its gate on VPL (1u/0.45u) needs 0.54 to 0.56 V to conduct 40 nA. A thin-oxide device with its gate on VPL leaks 130 to 200 fA from gate to drain at 0.55 V (ff, 70 C, W = 0.15 um), which is as much as the whole leakage budget. The room below V1 is set by V1's adapted level, which spans 0.39 V (ff_hot) to 0.74 V (ss_cold) at 1 nA because of the thick-oxide Q5 and PD. The symmetry row therefore stays unmet. Its best figure is 2.62 at ss_cold (attempt 3), and the final design gives 8.1 to 21.3 across the corners.
+
+### VM generator
+
+The bench model is a bench current into a kit silicided resistor, fed from the bench supply and passed through the usual 10 kOhm and 1 pF line. The settings are the same at every corner.
+
+```
+.param im_slow=9u im_mid=1u im_fast=0.3u
+
+.subckt bench_vm VDD VSS VM im=1u
+iset VDD vmg {im}
+xres vmg VSS VSS rsil w=1e-6 l=2.86e-3 m=1 b=0
+rline vmg VM 10k
+cline VM VSS 1p
+.ends bench_vm
+```
+
+It is instantiated as `xvm VDD 0 VM bench_vm im={im_mid}` (im_slow in the startup bench, im_slow and im_fast in the tuning bench). About 20 kOhm gives VM of 6, 20 and 180 mV. The pair returns under 2 nA a pixel into VM, which moves it by well under 1 mV. The rsil temperature coefficient of +3100 ppm/K makes the step between settings roughly proportional to absolute temperature, so the tuning ratio changes little with temperature, and its corner spread (-14 % at ff_hot, +14 % at ss_cold) partly cancels the temperature drift.
+
+VM takes the pair's current, and the tracking of V1's level is done inside the pair. Q3 is a thick-oxide diode like Q5, so VB follows V1 through Q4 and Q3 over process and temperature. We tried a VM that tracks PD as well (an lv diode, attempts 2 and 3). It spread the corner at 1 nA over 165 to 884 Hz, against 631 to 1156 Hz with the resistor (final pair) and 406 to 614 Hz with a fixed 33 mV bench voltage (attempt 3's pair), because Q1's own current rises with temperature and with the fast process. The resistor keeps the corner within a factor of 1.8 and leaves room below and above the middle setting for tuning.
+
+### Leakage into VPL
+
+An operating point at 100 pA, ff_hot, middle setting (the ff_hot hipass deck with its control block replaced by `op`) gives the currents of every device on VPL.
+
+| Current | Value |
+|---|---|
+| Q1 small-signal current g_a U_T (gds 98.4 pS) | 2.91 pA |
+| Q1 drain junction (the VPL side) | 203 fA |
+| Q1 gate to drain | 4.6 fA |
+| Q5 gate (thick oxide) | 0 |
+| C1, Cd (cap_cmim) | no leakage in the model |
+| Total into VPL | 207 fA, 7.1 % of Q1's current |
+| V1 - VPL | -2.0 mV |
+
+`make leakage` with the same generator prints the same Q1 figures (q1 = 204 fA of dc current, junction 203 fA, gate to drain 4.6 fA, Q5 gates 0).
+
+### Rows with a 9 uA slow setting
+
+The adaptive element was first signed off with im_slow at 9 uA, before the step, hipass and adapt benches ran at every VM setting. These figures are from that configuration and are kept because the tuning figures below were taken from it.
+
+All figures are from the schematic, `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` with the generator above, except the mismatch line.
+
+| Row | tt | ss_cold | ff_hot | Met |
+|---|---|---|---|---|
+| highpass_rise (fhp_ratio) | 19.3 | 20.4 | 20.4 | yes |
+| midband_gain | 10.20 to 10.57 | 10.48 to 10.60 | 9.22 to 10.16 | yes |
+| adapt_symmetry (tau_ratio) | 12.6 | 8.10 | 21.3 | no |
+| vm_tuning (tau_range) | 16.7 | 23.1 | 11.6 | yes |
+| contrast_step_100p, 10n (mV) | 38.9, 39.0 | 36.8, 36.2 | 39.8, 40.5 | yes |
+| function_corners (mV) | 42.2 | 39.3 | 44.7 | yes |
+| loop_phase_margin, least over backgrounds (deg) | 77.6 | 73.8 | 81.0 | yes |
+| startup (ms) | 1.41 | 0.84 | 1.33 | yes |
+| supply_current (uA) | 0.151 | | | yes |
+
+The mismatch run of hipass at typical (100 samples) gives a corner sigma over mean of 0.43 at 1 nA against the stretch limit of 0.25, with fhp_ratio between 18.8 and 20.3 in every sample. The short Q1 (0.03 um^2) dominates it. The mismatch yield of the step bench was not run. The pair carries 0.81 nA at 1 nA, typical, middle setting, and 1.3 nA at ff_hot.
+
+In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, ss_cold, ff_hot give +27, +35 and -20 mV), because the slowest Q1 is only a few times stronger than the gate and junction currents at 100 pA. With attempt 3's pair the same 9 uA slow setting made the operating point of the tuning bench fail at ss_cold, so the slow end has little room left.
+
+## Bench set-up
+
+**Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
+
+**VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
+
+## The VM range
+
+Running step, hipass and adapt at every setting showed that the slow end of the range was not usable. With im_slow at 9 uA (VM about 180 mV), the operating point at 100 pA and tt has V1 at 0.054 V against VPL at 0.563 V, the amplifier rails and the 100 pA contrast step reads 0.05 mV. Q1 is then too weak at 100 pA to hold VPL against the currents on it. The slow end was moved down until every setting held at every corner.
+
+| im_slow | VM at tt (mV) | Step at 100 pA, slow setting (tt / ss_cold / ff_hot, mV) | tau_range (tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| 9 uA | 180 | 0.05 / not run / not run | 16.7 / 23.1 / 11.6 |
+| 7 uA | 140 | 40.9 / 0.01 / 42.5 | 8.97 / 12.4 / 6.70 |
+| 5 uA | 100 | 40.5 / 38.0 / 41.9 | 4.76 / 6.10 / 3.83 |
+
+The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a copy and in the project. The project keeps 5 uA, so the contrast rows hold over the whole range, and the tuning row is unmet with a best figure of 3.83 at ff_hot. The lever for a later attempt is a stronger Q1 at 100 pA, which lets the slow end rise again. It is bounded by the leakage budget at ff_hot, which is why Q1 is as narrow as the kit allows.
+
+**Mismatch at the slow setting.** The mismatch yield of the step bench (`signoff run`, ss_cold, 100 samples at 0 C and at 70 C) is 0.50 and 0.34 against 0.98. Every failing sample fails at 100 pA and the slow setting, where the loop rails, and gives 30 to 48 mV at the middle and fast settings. Q1 has 0.03 um^2 of gate, so its threshold spread (2.2 mV um over the root of its area, about 13 mV) moves its current by a factor of about 1.7 for one sigma, and the weakest samples lose the loop as the 9 uA setting did at typical. The same samples make the hipass post script fail at the slow setting, so the stretch row on the corner's spread is not measured in that run. A larger Q1 at the same current needs a lower VB and so a stronger pair, and was not tried.
+
+**Start-up at ss_cold.** With the slow setting at 5 uA, the start-up post script refuses the ss_cold record, because OUT still moves by 2.2 mV over the last 0.5 s of the 2 s record. The pixel is adapting there with Q1's small-signal tail at 100 pA, which is seconds long. At tt and ff_hot settle_ms is 0.447 ms and 0.543 ms.
+
+## Whole pixel
+
+`signoff run signoff/ardlam.toml` (schematic, tt, ss_cold and ff_hot, im_slow 5 uA). Rows with a value at each VM setting give the worst over the three.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| contrast_step_100p (mV) | at least 25 | 38.5 | 36.5 | 39.3 | met |
+| contrast_step_10n (mV) | at least 25 | 37.7 | 34.9 | 38.7 | met |
+| function_typical, function_corners (mV) | at least 25 | 42.2 | 39.3 | 44.7 | met |
+| highpass_rise | at least 10 | 17.6 | 19.2 | 18.1 | met |
+| midband_gain | 8 to 14 | 10.17 to 10.59 | 10.45 to 10.63 | 8.63 to 10.16 | met |
+| loop_phase_margin at 10 nA (deg) | at least 45 | 78.1 | 78.7 | 80.9 | met |
+| least margin over the backgrounds (deg) | | 77.2 | 73.6 | 80.9 | |
+| supply_current (uA) | at most 0.5 | 0.151 | | | met |
+| startup (ms) | at most 1000 | 0.447 | not measured | 0.543 | open |
+| adapt_symmetry | at most 2 | 8.97 to 12.6 | 3.72 to 8.10 | 18.2 to 72.5 | unmet |
+| vm_tuning | at least 10 | 4.76 | 6.10 | 3.83 | unmet |
+| mismatch_yield | at least 0.98 | | 0.50 (0 C), 0.34 (70 C) | | unmet |
+| model_highpass | at most 15 % | | | | model not built |
