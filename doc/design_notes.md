@@ -17,7 +17,7 @@ Every figure below is from the schematic (xschem netlists of the five leaf cells
 | Q5 | 2u/2u | Thick oxide, so no gate current reaches VPL. The hv threshold rises steeply at short length, so it stays 2 um long. |
 | VU bench current | 40 nA | The phase-margin budget (30 to 60 nA). |
 
-The amplifier current was read once with a 0 V source in series with Q6 in a hand-edited copy of the loop deck (kit default gmin): 40.3 to 40.5 nA at tt, 39.6 to 40.0 nA at ss_cold and 40.8 to 41.1 nA at ff_hot over the four backgrounds.
+The amplifier current was read once with a 0 V source in series with Q6 in an edited copy of the loop deck (kit default gmin): 40.3 to 40.5 nA at tt, 39.6 to 40.0 nA at ss_cold and 40.8 to 41.1 nA at ff_hot over the four backgrounds.
 
 We kept PD and the adapted V1 at the first cut's levels (V1 at 0.52, 0.59 and 0.67 V for 100 pA, 1 nA and 10 nA at tt), so the adaptive element sees the same operating points. V1 could rise by at most about 65 mV before the ss_cold headroom row is reached. Note that at 1 nA and tt V1 sits near the middle of the supply, whereas the symmetry row asks for about twice as much room below V1 as above it.
 
@@ -41,19 +41,19 @@ Runs are `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` aft
 
 | Figure (loop) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pm_deg at 10 nA | 77.7 | 77.8 | 81.0 (by hand) |
-| fc_hz at 10 nA | 145 k | 149 k | 130 k (by hand) |
-| gm_db at 10 nA | 37.8 | 38.7 | 37.0 (by hand) |
+| pm_deg at 10 nA | 77.7 | 77.8 | 81.0 (edited records) |
+| fc_hz at 10 nA | 145 k | 149 k | 130 k (edited records) |
+| gm_db at 10 nA | 37.8 | 38.7 | 37.0 (edited records) |
 | pm at 100 pA | 100.7 | 96.1 | loop open |
-| pm at 300 pA | 92.5 | 87.2 | 107.1 (by hand) |
-| pm at 1 nA | 77.5 | 73.0 | 89.2 (by hand) |
+| pm at 300 pA | 92.5 | 87.2 | 107.1 (edited records) |
+| pm at 1 nA | 77.5 | 73.0 | 89.2 (edited records) |
 | pm_min_deg (background) | 77.5 (1 nA) | 73.0 (1 nA) | bench fails |
-| Amplifier gain, least (background) | 65.4 (100 pA) | 73.9 (100 pA) | 45.5 (300 pA, by hand) |
-| Amplifier gain at 10 nA | 74.8 | 76.9 | 61.2 (by hand) |
+| Amplifier gain, least (background) | 65.4 (100 pA) | 73.9 (100 pA) | 45.5 (300 pA, edited records) |
+| Amplifier gain at 10 nA | 74.8 | 76.9 | 61.2 (edited records) |
 | V1 at 100 pA, 300 pA, 1 nA, 10 nA (V) | 0.516, 0.553, 0.593, 0.671 | 0.674, 0.707, 0.744, 0.815 | 0.027, 0.213, 0.358, 0.478 |
 | VDD less V1 at 10 nA (V) | 0.529 | 0.265 | 0.842 |
 
-At ff_hot the bench fails at 100 pA (see below). The ff_hot figures marked "by hand" come from the same run's files, with the 100 pA records replaced by the 300 pA ones so that scripts/post_loop.tcl would run. The headroom row holds at ss_cold, 1.08 V and 10 nA, where the adapted V1 is 0.815 V, 0.265 V below VDD against the 0.2 V needed.
+At ff_hot the bench fails at 100 pA (see below). The ff_hot figures marked "edited records" come from the same run's files, with the 100 pA records replaced by the 300 pA ones so that scripts/post_loop.tcl would run. The headroom row holds at ss_cold, 1.08 V and 10 nA, where the adapted V1 is 0.815 V, 0.265 V below VDD against the 0.2 V needed.
 
 | Figure (startup) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -71,9 +71,13 @@ The crossings were run once with `--at vdd=...`:
 | ff_hot at 1.08 V (fast, hot, low supply) | 81.2 | 81.2 (10 nA) | 46.9 (100 pA) | 3.03 |
 | ss_cold at 1.32 V | 76.6 | 71.9 (1 nA) | 77.5 (100 pA) | not run |
 
+### Headroom at ss_cold
+
+With the final adaptive element, the step bench at ss_cold (`signoff sim signoff/ardlam.toml step --corner ss_cold --samples 0`) gives 36.5 mV at 100 pA and 34.9 mV at 10 nA, worst over the three VM settings, so the thick-oxide Q5 at 2 um leaves the contrast swing its room at 1.08 V. The adapted V1 at 10 nA there is 0.815 V, 0.265 V below VDD (loop bench operating point at ss_cold, run while sizing with the first-cut adaptive element; the adapted V1 is set by PD and Q5, not by the pair).
+
 ### Design failures of the front end
 
-**Amplifier gain of 36 to 43 in the first cut.** The loop bench at tt gave |V1/PD| of 35.5 at 100 pA and 42.5 at 10 nA against the budget of 60. The plan took Q6 as the gain limit, but in single-device sweeps at tt, 40 nA and 0.5 V the lv nMOS gives an intrinsic gain of only 31, 37, 45, 53 and 63 at 0.5, 1, 2, 4 and 8 um, while a 1 um wide lv pMOS has an Early voltage of 15 V at 0.5 um and 28 V at 2 um. A hand sweep of the loop deck at tt (kit default gmin) gave the following, with Q5 at 2u/2u.
+**Amplifier gain of 36 to 43 in the first cut.** The loop bench at tt gave |V1/PD| of 35.5 at 100 pA and 42.5 at 10 nA against the budget of 60. The plan took Q6 as the gain limit, but in single-device sweeps at tt, 40 nA and 0.5 V the lv nMOS gives an intrinsic gain of only 31, 37, 45, 53 and 63 at 0.5, 1, 2, 4 and 8 um, while a 1 um wide lv pMOS has an Early voltage of 15 V at 0.5 um and 28 V at 2 um. A sweep of edited copies of the loop deck at tt (kit default gmin) gave the following, with Q5 at 2u/2u.
 
 | Q2 | Q6 | PD (V) | Gain, 100 pA to 10 nA | pm_min_deg |
 |---|---|---|---|---|
