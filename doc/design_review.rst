@@ -5,7 +5,9 @@ The plan was reviewed by reading before any design work, and the findings below 
 architecture. A second reading of the corrected plan added S1 and S2. Each finding keeps its failing
 case, its severity, the fix and the run that shows it fixed. Runs are ``signoff sim
 signoff/ardlam.toml BENCH --corner CORNER`` unless a make target is named, and ``signoff run
-signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot.
+signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted in the
+table are from that run on the schematic, except the leakage figures, which ``make leakage``
+printed (schematic, ff_hot).
 
 .. list-table::
    :header-rows: 1

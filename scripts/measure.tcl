@@ -201,37 +201,6 @@ proc measure::adapt_tau {times values t_step} {
         t_start $t_start swing $swing]
 }
 
-proc measure::peak_excursion {times values t_step t_end} {
-    CheckSeries peak_excursion $times $values 2
-    CheckNumber "peak_excursion step time" $t_step
-    CheckNumber "peak_excursion end time" $t_end
-
-    set v_pre {}
-    set peak -1.0
-    set signed 0.0
-    foreach t $times v $values {
-        if {$t <= $t_step} {
-            set v_pre $v
-        } elseif {$t <= $t_end} {
-            if {$v_pre eq ""} {
-                break
-            }
-            set delta [expr {$v - $v_pre}]
-            if {abs($delta) > $peak} {
-                set peak [expr {abs($delta)}]
-                set signed $delta
-            }
-        }
-    }
-    if {$v_pre eq ""} {
-        error "measure: peak_excursion: no sample at or before the step at $t_step"
-    }
-    if {$peak < 0} {
-        error "measure: peak_excursion: no sample in ($t_step, $t_end]"
-    }
-    return [dict create peak $peak signed $signed]
-}
-
 # Frequency response
 
 # Plateau point of a band-pass magnitude. Only points at least half the total

@@ -117,61 +117,6 @@ test tau-8 {unequal lengths fail} -body {
     measure::adapt_tau {0 1 2 3} {0 1 2} 0.5
 } -returnCodes error -match glob -result {*4 abscissae against 3 values}
 
-# Peak excursion
-
-proc bumps {first second} {
-    set times {}
-    set values {}
-    for {set i 0} {$i <= 1000} {incr i} {
-        set t [expr {$i * 1e-5}]
-        lappend times $t
-        if {$i < 200} {
-            lappend values 0.95
-        } elseif {$i == 200} {
-            lappend values 1.0
-        } else {
-            lappend values [expr {1.0 + $first * exp(-((($t - 3e-3) / 2e-4) ** 2))
-                + $second * exp(-((($t - 5e-3) / 2e-4) ** 2))
-                - 0.05 * exp(-((($t - 8e-3) / 2e-4) ** 2))}]
-        }
-    }
-    return [list $times $values]
-}
-
-test peak-1 {positive excursion larger than the later negative one} -body {
-    lassign [bumps 0.03 -0.02] times values
-    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
-    list [near [dict get $result peak] 0.03 1e-9] [near [dict get $result signed] 0.03 1e-9]
-} -result {ok ok}
-
-test peak-2 {negative excursion larger than the later positive one} -body {
-    lassign [bumps -0.03 0.02] times values
-    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
-    list [near [dict get $result peak] 0.03 1e-9] [near [dict get $result signed] -0.03 1e-9]
-} -result {ok ok}
-
-test peak-3 {smaller excursion first, larger second} -body {
-    lassign [bumps 0.02 -0.03] times values
-    set result [measure::peak_excursion $times $values [lindex $times 200] 6.5e-3]
-    near [dict get $result signed] -0.03 1e-9
-} -result ok
-
-test peak-4 {window ends before a later larger excursion} -body {
-    lassign [bumps 0.02 0.03] times values
-    set result [measure::peak_excursion $times $values [lindex $times 200] 4e-3]
-    near [dict get $result signed] 0.02 1e-9
-} -result ok
-
-test peak-5 {empty window fails} -body {
-    lassign [bumps 0.02 0.03] times values
-    measure::peak_excursion $times $values 2.0 3.0
-} -returnCodes error -match glob -result {*no sample in*}
-
-test peak-6 {step before the record fails} -body {
-    lassign [bumps 0.02 0.03] times values
-    measure::peak_excursion $times $values -1.0 3e-3
-} -returnCodes error -match glob -result {*no sample at or before the step*}
-
 # High-pass corner
 
 test hipass-1 {first-order high-pass at 20 points per decade} -body {

@@ -43,8 +43,9 @@ ff_hot (ff, 1.32 V, 70 C) and over the three VM settings of the bench's bias gen
 | Mismatch yield of the contrast rows | at least 0.98 | 0.34 | ss_cold, 70 C | unmet |
 | Model against transistors | at most 15 % | | | model not built |
 
-The high-pass corner is near 770 Hz at 1 nA, far above the paper's pixel. Q1's drain junction leaks
-about 0.2 pA onto VPL at ff_hot, and Q1 must carry ten times that at 100 pA. Every unmet row, with
+The high-pass corner is near 770 Hz at 1 nA (hipass, tt, middle VM setting, schematic), far above
+the paper's pixel. Q1's drain junction leaks about 0.2 pA onto VPL at ff_hot (`make leakage`,
+schematic), and Q1 must carry ten times that at 100 pA. Every unmet row, with
 its reason, is in signoff/pending, and the attempts are in doc/design_notes.md.
 
 ## Running it

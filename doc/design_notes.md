@@ -224,6 +224,8 @@ In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, 
 
 ## Bench set-up
 
+**Netlists with missing symbols.** The first `make netlist` wrote subcircuits whose MOS devices were marked missing, because the environment's PDK variable named another kit and the kit's xschemrc built its library path from it. The Makefile now sets PDK to ihp-sg13g2 itself, and the netlist rule fails on a missing symbol.
+
 **Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
