@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/tile/ardlam_tile.spice
 
 # xschem needs a writable ~/.xschem, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch
@@ -27,6 +27,12 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol of $*" >&2; rm -f $@; exit 1; }
+
+# the tile in one file, for LVS; the schematic's estimated wire loads stay out
+build/tile/ardlam_tile.spice: $(NETLISTS) spice/ardlam_pixel.spice spice/ardlam_tile.spice
+	@mkdir -p $(@D)
+	cat $(NETLISTS) spice/ardlam_pixel.spice spice/ardlam_tile.spice \
+	  | grep -v -e '^\.include' -e '^cw_' -e '^\.end$$' > $@
 
 test:
 	$(TCLSH) tests/all.tcl

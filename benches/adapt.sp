@@ -1,10 +1,10 @@
-* ardlam adapt: one-decade step centred on 1 nA and its return
+* ardlam adapt: one-decade steps ending at 1 nA, up from 100 pA and down from 10 nA
 
 .include spice/ardlam_tile.spice
 .include benches/include/ardlam_bench.spice
 .include benches/include/ardlam_fixture.spice
 
-.param ibg=316.2p ratio=10 tstep=1m vmset={im_mid}
+.param ibg=100p ratio=10 tstep=1m vmset={im_mid}
 
 vdd VDD 0 {vdd}
 xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
@@ -19,27 +19,37 @@ set wr_vecnames
 echo "t_up 1e-3" > adapt_meta.txt
 echo "t_down 1e-3" >> adapt_meta.txt
 
-foreach setting slow mid fast
-* up: adapted at 316 pA, then 3.16 nA
-  alterparam vmset = im_{$setting}
-  alterparam ibg = 316.2p
-  alterparam ratio = 10
-  reset
-  tran 20u 300m
-  let v1 = v(xfix.xtile.xpix0.v1)
-  let vb = v(xfix.xtile.xpix0.xadapt.vb)
-  let out = v(out0)
-  wrdata adapt_{$setting}_up.txt v1 vb out
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
 
-* down: adapted at 3.16 nA, then 316 pA
-  alterparam ibg = 3.162n
-  alterparam ratio = 0.1
-  reset
-  tran 20u 300m
-  let v1 = v(xfix.xtile.xpix0.v1)
-  let vb = v(xfix.xtile.xpix0.xadapt.vb)
-  let out = v(out0)
-  wrdata adapt_{$setting}_down.txt v1 vb out
+foreach setting slow mid fast
+  alterparam vmset = im_{$setting}
+  foreach start 100p 10n
+    alterparam ibg = $start
+    if $start eq 100p
+      set edge = up
+      alterparam ratio = 10
+    else
+      set edge = down
+      alterparam ratio = 0.1
+    end
+    reset
+    tran 20u 300m
+
+    * adapted before the step, or the record means nothing
+    let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+    meas tran offset_pre find offset at=0.99m
+    if abs(offset_pre) gt 0.03
+      echo "error: pixel 0 is not adapted before the $edge step at the $setting setting (V1 - VPL = $&offset_pre V)"
+      quit 1
+    end
+
+    let v1 = v(xfix.xtile.xpix0.v1)
+    let vb = v(xfix.xtile.xpix0.xadapt.vb)
+    let out = v(out0)
+    wrdata adapt_{$setting}_{$edge}.txt v1 vb out
+  end
 end
 .endc
 .end

@@ -14,25 +14,38 @@ xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 
 .control
-tran 1u 2m
-meas tran out_pre find v(out0) at=100u
-meas tran out_max max v(out0) from=100u
-let up_mv = 1000*(out_max - out_pre)
-set up = $&up_mv
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
 
-alterparam ratio = 0.8695652174
-reset
-tran 1u 2m
-meas tran out_pre find v(out0) at=100u
-meas tran out_min min v(out0) from=100u
-let down_mv = 1000*(out_pre - out_min)
-let up_mv = $up
-let peak_mv = up_mv
-if down_mv lt up_mv
-  let peak_mv = down_mv
+let peak_mv = 1e9
+foreach ratio 1.15 0.8695652174
+  alterparam ratio = $ratio
+  reset
+  tran 1u 2m
+
+  * adapted before the step, or the peak means nothing
+  let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+  meas tran offset_pre find offset at=99u
+  if abs(offset_pre) gt 0.03
+    echo "error: pixel 0 is not adapted before the step (V1 - VPL = $&offset_pre V)"
+    quit 1
+  end
+
+  meas tran out_pre find v(out0) at=100u
+  meas tran out_max max v(out0) from=100u
+  meas tran out_min min v(out0) from=100u
+  if $ratio gt 1
+    let swing_mv = 1000*(out_max - out_pre)
+    echo "up_mv = $&swing_mv"
+  else
+    let swing_mv = 1000*(out_pre - out_min)
+    echo "down_mv = $&swing_mv"
+  end
+  if swing_mv lt peak_mv
+    let peak_mv = swing_mv
+  end
 end
-echo "up_mv = $&up_mv"
-echo "down_mv = $&down_mv"
 echo "peak_mv = $&peak_mv"
 .endc
 .end

@@ -14,6 +14,10 @@ iph0 PD0 0 dc {ibg} ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
+
 foreach setting slow mid fast
   alterparam vmset = im_{$setting}
   foreach bg 100p 1n 10n
@@ -21,6 +25,14 @@ foreach setting slow mid fast
     reset
     op
     print v(pd0) v(xfix.xtile.xpix0.v1) v(xfix.xtile.xpix0.vpl) v(xfix.xtile.xpix0.xadapt.vb) v(out0) v(vm)
+
+    * the small-signal corner is only the pixel's at the adapted point
+    let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+    if abs(offset) gt 0.03
+      echo "error: pixel 0 is not adapted at $bg and the $setting setting (V1 - VPL = $&offset V)"
+      quit 1
+    end
+
     ac dec 20 1m 1meg
     let mag_db = db(v(out0))
     wrdata hipass_{$setting}_{$bg}.txt mag_db

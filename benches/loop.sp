@@ -64,6 +64,10 @@ cout3 OUT3 0 500f
 .control
 set wr_singlescale
 set wr_vecnames
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
+
 echo > loop_op.txt
 foreach bg 100p 300p 1n 10n
   alterparam ibg = $bg
@@ -71,6 +75,11 @@ foreach bg 100p 300p 1n 10n
   alterparam iac = 0
   reset
   op
+  let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
+  if abs(offset) gt 0.03
+    echo "error: pixel 0 is not adapted at $bg (V1 - VPL = $&offset V)"
+    quit 1
+  end
   let vdd_op = v(vdd)
   let pd_op = v(pd0)
   let v1_op = v(xtile.xpix0.v1)

@@ -14,43 +14,49 @@ xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 
 .control
-* figures are kept in variables because each tran opens a new plot
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
+
 set all_meet = 1
 foreach setting slow mid fast
   alterparam vmset = im_{$setting}
   foreach bg 100p 10n
     alterparam ibg = $bg
-    alterparam ratio = 1.15
-    reset
-    if $bg eq 100p
-      tran 2u 3m
-    else
-      tran 1u 1m
-    end
-    meas tran out_pre find v(out0) at=100u
-    meas tran out_max max v(out0) from=100u
-    let up_mv = 1000*(out_max - out_pre)
-    set up = $&up_mv
+    let peak_mv = 1e9
+    foreach ratio 1.15 0.8695652174
+      alterparam ratio = $ratio
+      reset
+      if $bg eq 100p
+        tran 2u 3m
+      else
+        tran 1u 1m
+      end
 
-    alterparam ratio = 0.8695652174
-    reset
-    if $bg eq 100p
-      tran 2u 3m
-    else
-      tran 1u 1m
+      * adapted before the step, or the peak means nothing
+      let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+      meas tran offset_pre find offset at=99u
+      if abs(offset_pre) gt 0.03
+        echo "error: pixel 0 is not adapted before the step at $bg and the $setting setting (V1 - VPL = $&offset_pre V)"
+        quit 1
+      end
+
+      meas tran out_pre find v(out0) at=100u
+      meas tran out_max max v(out0) from=100u
+      meas tran out_min min v(out0) from=100u
+      if $ratio gt 1
+        let swing_mv = 1000*(out_max - out_pre)
+        echo "up_{$bg}_{$setting}_mv = $&swing_mv"
+      else
+        let swing_mv = 1000*(out_pre - out_min)
+        echo "down_{$bg}_{$setting}_mv = $&swing_mv"
+      end
+      if swing_mv lt peak_mv
+        let peak_mv = swing_mv
+      end
     end
-    meas tran out_pre find v(out0) at=100u
-    meas tran out_min min v(out0) from=100u
-    let down_mv = 1000*(out_pre - out_min)
-    let up_mv = $up
-    let smaller = up_mv
-    if down_mv lt up_mv
-      let smaller = down_mv
-    end
-    echo "up_{$bg}_{$setting}_mv = $&up_mv"
-    echo "down_{$bg}_{$setting}_mv = $&down_mv"
-    echo "peak_{$bg}_mv = $&smaller"
-    if smaller lt 25
+    echo "peak_{$bg}_mv = $&peak_mv"
+    if peak_mv lt 25
       set all_meet = 0
     end
   end

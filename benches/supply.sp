@@ -18,6 +18,10 @@ iph0 PD0 0 {ibg}
 .save @n.xfix.xtile.xpix3.xbuf.xm2.nsg13_lv_nmos[ids]
 
 .control
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
+
 foreach bg 100p 1n 10n
   alterparam ibg = $bg
   reset

@@ -17,16 +17,26 @@ set wr_singlescale
 set wr_vecnames
 echo "t_step 1e-3" > tuning_meta.txt
 
-tran 20u 300m
-let v1 = v(xfix.xtile.xpix0.v1)
-let out = v(out0)
-wrdata tuning_slow.txt v1 out
+* A failed operating point falls back to one second of transient at 1 ms
+* steps, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 1m 1 0
 
-alterparam vmset = im_fast
-reset
-tran 20u 300m
-let v1 = v(xfix.xtile.xpix0.v1)
-let out = v(out0)
-wrdata tuning_fast.txt v1 out
+foreach setting slow fast
+  alterparam vmset = im_{$setting}
+  reset
+  tran 20u 300m
+
+  * adapted before the step, or the time constant means nothing
+  let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+  meas tran offset_pre find offset at=0.99m
+  if abs(offset_pre) gt 0.03
+    echo "error: pixel 0 is not adapted before the step at the $setting setting (V1 - VPL = $&offset_pre V)"
+    quit 1
+  end
+
+  let v1 = v(xfix.xtile.xpix0.v1)
+  let out = v(out0)
+  wrdata tuning_{$setting}.txt v1 out
+end
 .endc
 .end

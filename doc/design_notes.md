@@ -31,7 +31,9 @@ scripts/post_loop.tcl solves the break's two-port from the two runs. With x the 
 
 benches/startup.sp ramps VDD from zero in 10 us with every node at zero (`uic`), at 100 pA and with VM at the include's vm_slow parameter. The reference currents ramp with the supply, because a source fed from VDD cannot lift its diode above a supply still at zero. bench_vu's current source is on from the start, so VU dips to about -20 mV before it follows VDD up, ending 0.34 V below it. The record is 2 s long, twice the limit, with a 2 ms step limit and breakpoints at 20 points a decade up to 20 ms, so early settling is resolved to about 12 %. This costs about 1300 samples and under 2 s a corner.
 
-Final values are the record's last samples. scripts/post_startup.tcl accepts them only if PD, VPL and OUT each moved less than 2 mV (a fifth of the 10 mV band) over the last 0.5 s, and fails otherwise. settle_ms is the later of the time PD enters its 10 mV band for good and the time V1 last comes within 0.1 V of VDD.
+Before the ramp the deck takes the settled operating point of the same circuit (the supply and reference sources have dc values for it) and writes PD's and V1's levels to startup_dc.txt. scripts/post_startup.tcl then gives settle_ms as the later of two times: the time PD enters a 10 mV band about that settled level for good, and the time after which V1 stays at least 0.1 V from both rails. A record that ends with PD outside its band or V1 within 0.1 V of either rail fails, so a pixel stuck with its amplifier on the low rail cannot pass.
+
+The first version judged PD against the record's own last sample and V1 against VDD alone, and refused a record whose OUT still moved by 2 mV over its last 0.5 s. That passed a pixel stuck at the low rail and refused ss_cold at the slow setting, where OUT follows Q1's seconds-long tail at 100 pA while PD and V1 have long settled. With the settled level as the target, the bench gives 0.450 ms at tt, 0.161 ms at ss_cold and 0.626 ms at ff_hot (`signoff sim signoff/ardlam.toml startup --corner CORNER --samples 0`, schematic).
 
 ### Results while sizing
 
@@ -135,7 +137,9 @@ Every recovery has a large-signal part, where Q1's current grows exponentially w
 
 A pair with a = kappa4 (the paper's) reverses the imbalance and makes the down step tens to hundreds of times faster. Short lv followers were tried in dc sweeps and keep a at 0.86 to 0.89. A thick-oxide follower gives about 0.79 but puts VB 0.4 V below V1, where Q1 is fully on, so no two-transistor pair in this kit lands near the 0.65 to 0.7 that a balance would need.
 
-### Attempts at the symmetry row
+### Attempts at the centred symmetry row (history)
+
+These attempts judged an earlier reading of the row, a decade step from 316 pA to 3.16 nA and its return, which ends one decade apart and so differs by 10^E in its small-signal tails alone. The row now compares a step up from 100 pA and a step down from 10 nA, both ending at 1 nA. The figures are kept as history.
 
 Attempts 1 and 2 were run in single-pixel exploration decks outside the repository, with the committed front end, divider, buffer and bias cells, 10 us edges and the same tau definition (last sample within 2 mV of the extreme to 63 % recovery). Later ones were run with `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` on the tile, with bench_vm replaced by the generator named in the row. Clip levels are V1 and VB at the high and low extremes.
 
@@ -224,6 +228,10 @@ In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, 
 
 ## Bench set-up
 
+**Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 1m 1 0`, so the fallback runs one second of transient at 1 ms steps, and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
+
+Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 pA (g_a U_T), because C1 over Q1's conductance is then a second or more. Such a point shows V1 still moving after the fallback, and the 30 mV check stops the run. At ss, 0 C, 1.32 V and 9 uA, a 200 s transient leaves V1 between 37 and 58 mV above VPL from 1 s on, so there the offset is real and not the solver's.
+
 **Netlists with missing symbols.** The first `make netlist` wrote subcircuits whose MOS devices were marked missing, because the environment's PDK variable named another kit and the kit's xschemrc built its library path from it. The Makefile now sets PDK to ihp-sg13g2 itself, and the netlist rule fails on a missing symbol.
 
 **Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
@@ -245,6 +253,26 @@ The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a co
 **Mismatch at the slow setting.** The mismatch yield of the step bench (`signoff run`, ss_cold, 100 samples at 0 C and at 70 C) is 0.50 and 0.34 against 0.98. Every failing sample fails at 100 pA and the slow setting, where the loop rails, and gives 30 to 48 mV at the middle and fast settings. Q1 has 0.03 um^2 of gate, so its threshold spread (2.2 mV um over the root of its area, about 13 mV) moves its current by a factor of about 1.7 for one sigma, and the weakest samples lose the loop as the 9 uA setting did at typical. The same samples make the hipass post script fail at the slow setting, so the stretch row on the corner's spread is not measured in that run. A larger Q1 at the same current needs a lower VB and so a stronger pair, and was not tried.
 
 **Start-up at ss_cold.** With the slow setting at 5 uA, the start-up post script refuses the ss_cold record, because OUT still moves by 2.2 mV over the last 0.5 s of the 2 s record. The pixel is adapting there with Q1's small-signal tail at 100 pA, which is seconds long. At tt and ff_hot settle_ms is 0.447 ms and 0.543 ms.
+
+## The window for Q1's current
+
+`make window` sweeps the VM generator's current from 0.1 to 20 uA at 100 pA and 1 nA, with Q1's threshold at -2.05, 0 and +2.05 sigma (26 mV, from 2.2 mV um over the root of its 0.03 um^2, applied as delvto), at the process ends ss and ff, at 0 C and 70 C and at 1.08 V and 1.32 V, plus tt at 27 C and 1.2 V. Resistors and capacitors stay typical. Each point is an operating point with the benches' one-second fallback, and it prints V1 - VPL, VB, Q1's g_a U_T and every current on VPL (Q1's channel, its drain junction and gate-to-drain current, Q5's gate). A point counts as adapted when V1 is within 30 mV of VPL. The whole table is written to build/window/window_table.txt. The largest generator current that stays adapted, with Q1 at -2.05, 0 and +2.05 sigma (a positive offset weakens the pMOS), is:
+
+| Corner | 100 pA (uA) | 1 nA (uA) |
+|---|---|---|
+| tt, 27 C, 1.20 V | 15, 12, 9 | 15, 15, 12 |
+| ss, 0 C, 1.08 V | 9, 9, 7 | 15, 12, 9 |
+| ss, 0 C, 1.32 V | 7, 5, 3 | 12, 9, 7 |
+| ss, 70 C, 1.08 V | 9, 7, 5 | 15, 12, 9 |
+| ss, 70 C, 1.32 V | 5, 3, 2 | 9, 9, 7 |
+| ff, 0 C, 1.08 V | 20, 15, 12 | 20, 20, 15 |
+| ff, 0 C, 1.32 V | 15, 12, 9 | 15, 15, 12 |
+| ff, 70 C, 1.08 V | 12, 12, 9 | 15, 15, 15 |
+| ff, 70 C, 1.32 V | 9, 7, 7 | 15, 12, 9 |
+
+The binding points are at 100 pA with the weak Q1. At 70 C Q1's drain junction takes 90 to 230 fA from VPL, and at 0 C Q1's own gate-to-drain current of 1 to 2 fA is what is left, so there the supply through Q1's well sets the floor (ss, 0 C: 7 uA at 1.08 V, 3 uA at 1.32 V). The locked corners hold the 5 uA slow setting with the weak Q1 (ss_cold at 0 C and 70 C, ff_hot, tt), and the slow, hot, high-supply crossing (ss, 70 C, 1.32 V) loses it above 2 uA.
+
+Over the whole range the sweep moves g_a at 1 nA by only 9.5 times at ff_hot (15.9 pA at 0.1 uA, 1.67 pA at 7 uA), because VB follows VM by about half and Q1's kappa is 0.71. So between the fastest setting and the 5 uA that the weak Q1 needs, the time constant at 1 nA spans 3.8 to 6.1, against 10 in the specification. With the new starting points the step bench's mismatch run at ss_cold gives a yield of 1.00 at 0 C and 70 C with the 5 uA setting, so the old figures of 0.50 and 0.34 were an artefact of unsettled starting points.
 
 ## Whole pixel
 
