@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist test signoff clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS) build/tile/ardlam_tile.spice
 
@@ -28,17 +28,18 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol of $*" >&2; rm -f $@; exit 1; }
 
-# the tile in one file, for LVS; the schematic's estimated wire loads stay out
+# the tile's schematic in one file, for LVS
 build/tile/ardlam_tile.spice: $(NETLISTS) spice/ardlam_pixel.spice spice/ardlam_tile.spice
 	@mkdir -p $(@D)
 	cat $(NETLISTS) spice/ardlam_pixel.spice spice/ardlam_tile.spice \
-	  | grep -v -e '^\.include' -e '^cw_' -e '^\.end$$' > $@
+	  | grep -v -e '^\.include' -e '^\.end$$' > $@
 
 test:
 	$(TCLSH) tests/all.tcl
 
-signoff: netlist
+signoff: all
 	$(SIGNOFF) run signoff/ardlam.toml
+	$(SIGNOFF) run signoff/ardlam_tile.toml
 
 clean:
 	rm -rf build

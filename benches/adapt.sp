@@ -7,7 +7,8 @@
 .param ibg=100p ratio=10 tstep=1m vmset={im_mid}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 
 * measured photodiode: the neighbours stay at the starting background
@@ -19,9 +20,9 @@ set wr_vecnames
 echo "t_up 1e-3" > adapt_meta.txt
 echo "t_down 1e-3" >> adapt_meta.txt
 
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 foreach setting slow mid fast
   alterparam vmset = im_{$setting}
@@ -38,15 +39,15 @@ foreach setting slow mid fast
     tran 20u 300m
 
     * adapted before the step, or the record means nothing
-    let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+    let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
     meas tran offset_pre find offset at=0.99m
     if abs(offset_pre) gt 0.03
       echo "error: pixel 0 is not adapted before the $edge step at the $setting setting (V1 - VPL = $&offset_pre V)"
       quit 1
     end
 
-    let v1 = v(xfix.xtile.xpix0.v1)
-    let vb = v(xfix.xtile.xpix0.xadapt.vb)
+    let v1 = v(xtile.xpix0.v1)
+    let vb = v(xtile.xpix0.xadapt.vb)
     let out = v(out0)
     wrdata adapt_{$setting}_{$edge}.txt v1 vb out
   end

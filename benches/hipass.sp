@@ -7,16 +7,17 @@
 .param ibg=1n vmset={im_mid}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 dc {ibg} ac 1
 
 .control
 set wr_singlescale
 set wr_vecnames
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 foreach setting slow mid fast
   alterparam vmset = im_{$setting}
@@ -24,10 +25,10 @@ foreach setting slow mid fast
     alterparam ibg = $bg
     reset
     op
-    print v(pd0) v(xfix.xtile.xpix0.v1) v(xfix.xtile.xpix0.vpl) v(xfix.xtile.xpix0.xadapt.vb) v(out0) v(vm)
+    print v(pd0) v(xtile.xpix0.v1) v(xtile.xpix0.vpl) v(xtile.xpix0.xadapt.vb) v(out0) v(vm)
 
     * the small-signal corner is only the pixel's at the adapted point
-    let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+    let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
     if abs(offset) gt 0.03
       echo "error: pixel 0 is not adapted at $bg and the $setting setting (V1 - VPL = $&offset V)"
       quit 1

@@ -17,11 +17,6 @@ xbias VSS IREF VBN ardlam_bias
 vinj VPLG VPL dc 0 ac {vac}
 iinj VSS VPL dc 0 ac {iac}
 
-cw_pd PD VSS 1f
-cw_v1 V1 VSS 3f
-cw_vpl VPL VSS 1f
-cw_out OUT VSS 3f
-cw_vbn VBN VSS 1f
 .ends loop_pixel
 
 .subckt loop_tile VDD VSS PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3
@@ -29,8 +24,6 @@ xpix0 VDD VSS PD0 VU VM IREF0 OUT0 loop_pixel
 xpix1 VDD VSS PD1 VU VM IREF1 OUT1 ardlam_pixel
 xpix2 VDD VSS PD2 VU VM IREF2 OUT2 ardlam_pixel
 xpix3 VDD VSS PD3 VU VM IREF3 OUT3 ardlam_pixel
-cw_vu VU VSS 4f
-cw_vm VM VSS 4f
 .ends loop_tile
 
 .param ibg=10n vac=1 iac=0
@@ -64,9 +57,15 @@ cout3 OUT3 0 500f
 .control
 set wr_singlescale
 set wr_vecnames
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+
+* probes of pixel 0 and the injection source
+set v1 = xtile.xpix0.v1
+set vpl = xtile.xpix0.vpl
+set inj = v.xtile.xpix0.vinj
+
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 echo > loop_op.txt
 foreach bg 100p 300p 1n 10n
@@ -75,24 +74,24 @@ foreach bg 100p 300p 1n 10n
   alterparam iac = 0
   reset
   op
-  let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
+  let offset = v($v1) - v($vpl)
   if abs(offset) gt 0.03
     echo "error: pixel 0 is not adapted at $bg (V1 - VPL = $&offset V)"
     quit 1
   end
   let vdd_op = v(vdd)
   let pd_op = v(pd0)
-  let v1_op = v(xtile.xpix0.v1)
-  let vpl_op = v(xtile.xpix0.vpl)
+  let v1_op = v($v1)
+  let vpl_op = v($vpl)
   echo "vdd_$bg $&vdd_op" >> loop_op.txt
   echo "pd_$bg $&pd_op" >> loop_op.txt
   echo "v1_$bg $&v1_op" >> loop_op.txt
   echo "vpl_$bg $&vpl_op" >> loop_op.txt
   ac dec 20 1m 100meg
-  let vpl_re = real(v(xtile.xpix0.vpl))
-  let vpl_im = imag(v(xtile.xpix0.vpl))
-  let v1_re = real(v(xtile.xpix0.v1))
-  let v1_im = imag(v(xtile.xpix0.v1))
+  let vpl_re = real(v($vpl))
+  let vpl_im = imag(v($vpl))
+  let v1_re = real(v($v1))
+  let v1_im = imag(v($v1))
   let pd_re = real(v(pd0))
   let pd_im = imag(v(pd0))
   wrdata loop_{$bg}_voltage.txt vpl_re vpl_im v1_re v1_im pd_re pd_im
@@ -101,8 +100,8 @@ foreach bg 100p 300p 1n 10n
   alterparam iac = 1
   reset
   ac dec 20 1m 100meg
-  let inj_re = real(i(v.xtile.xpix0.vinj))
-  let inj_im = imag(i(v.xtile.xpix0.vinj))
+  let inj_re = real(i($inj))
+  let inj_im = imag(i($inj))
   wrdata loop_{$bg}_current.txt inj_re inj_im
 end
 .endc

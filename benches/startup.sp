@@ -50,9 +50,9 @@ set wr_singlescale
 set wr_vecnames
 
 * settled state, the target of the ramp
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 op
 let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
 if abs(offset) gt 0.03

@@ -7,16 +7,17 @@
 .param ibg=100p ratio=1.15 tstep=100u vmset={im_mid}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 
 * measured photodiode: step with 10 us linear edges from the adapted state
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 
 .control
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 set all_meet = 1
 foreach setting slow mid fast
@@ -34,7 +35,7 @@ foreach setting slow mid fast
       end
 
       * adapted before the step, or the peak means nothing
-      let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+      let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
       meas tran offset_pre find offset at=99u
       if abs(offset_pre) gt 0.03
         echo "error: pixel 0 is not adapted before the step at $bg and the $setting setting (V1 - VPL = $&offset_pre V)"

@@ -7,20 +7,17 @@
 .param ibg=1n vmset={im_mid}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 {ibg}
 
 .save i(v.xfix.vsense)
-.save @n.xfix.xtile.xpix0.xbuf.xm2.nsg13_lv_nmos[ids]
-.save @n.xfix.xtile.xpix1.xbuf.xm2.nsg13_lv_nmos[ids]
-.save @n.xfix.xtile.xpix2.xbuf.xm2.nsg13_lv_nmos[ids]
-.save @n.xfix.xtile.xpix3.xbuf.xm2.nsg13_lv_nmos[ids]
 
 .control
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 foreach bg 100p 1n 10n
   alterparam ibg = $bg
@@ -29,11 +26,6 @@ foreach bg 100p 1n 10n
   meas tran tile_a avg i(v.xfix.vsense) from=100u to=200u
   let idd_ua = 1e6*(tile_a - 4*$bg)/4
   echo "idd_ua = $&idd_ua"
-  foreach pixel 0 1 2 3
-    meas tran buffer_a avg @n.xfix.xtile.xpix{$pixel}.xbuf.xm2.nsg13_lv_nmos[ids] from=100u to=200u
-    let buffer_na = 1e9*buffer_a
-    echo "buffer{$pixel}_{$bg}_na = $&buffer_na"
-  end
 end
 .endc
 .end

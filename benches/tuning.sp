@@ -7,7 +7,8 @@
 .param ibg=1n ratio=1.15 tstep=1m vmset={im_slow}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
@@ -17,9 +18,9 @@ set wr_singlescale
 set wr_vecnames
 echo "t_step 1e-3" > tuning_meta.txt
 
-* A failed operating point falls back to one second of transient at 1 ms
-* steps, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 1m 1 0
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
 
 foreach setting slow fast
   alterparam vmset = im_{$setting}
@@ -27,14 +28,14 @@ foreach setting slow fast
   tran 20u 300m
 
   * adapted before the step, or the time constant means nothing
-  let offset = v(xfix.xtile.xpix0.v1) - v(xfix.xtile.xpix0.vpl)
+  let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
   meas tran offset_pre find offset at=0.99m
   if abs(offset_pre) gt 0.03
     echo "error: pixel 0 is not adapted before the step at the $setting setting (V1 - VPL = $&offset_pre V)"
     quit 1
   end
 
-  let v1 = v(xfix.xtile.xpix0.v1)
+  let v1 = v(xtile.xpix0.v1)
   let out = v(out0)
   wrdata tuning_{$setting}.txt v1 out
 end

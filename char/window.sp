@@ -19,7 +19,7 @@ iph0 PD0 0 {ibg}
 
 .control
 set num_threads=1
-optran 1 1 1 1m 1 0
+optran 1 1 1 300u 1 0
 
 * 2.05 sigma of Q1's threshold, 2.2 mV um over the root of 0.15 um x 0.2 um
 let offset_v = 2.05 * 2.2e-3 / sqrt(0.15 * 0.2)

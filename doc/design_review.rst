@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed by reading before any design work, and the findings below were taken into the
-architecture. A second reading of the corrected plan added S1 and S2. Each finding keeps its failing
+architecture. A second reading of the corrected plan added S1 and S2, and the review after the first
+cut added R14 to R23. Each finding keeps its failing
 case, its severity, the fix and the run that shows it fixed. Runs are ``signoff sim
 signoff/ardlam.toml BENCH --corner CORNER`` unless a make target is named, and ``signoff run
 signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted in the
@@ -121,3 +122,79 @@ printed (schematic, ff_hot).
        9 uA slow setting railed the loop at 100 pA, so the slow end was lowered to 5 uA and the
        tuning row is now unmet.
      - step, hipass and adapt at every corner and setting; tuning
+   * - R14
+     - A step from 316 pA to 3.16 nA and its return end one decade apart, so their small-signal
+       tails differ by 10^E, which the rise row forces to 3.16 or more against a limit of 2.
+     - serious
+     - The row compares a step up from 100 pA and a step down from 10 nA, both ending at 1 nA.
+       The limit is unchanged. The row is still unmet: 3.39 to 16.3 at tt, 1.39 to 3.48 at
+       ss_cold and 3.97 to 21.0 at ff_hot over the three settings.
+     - adapt at every corner and setting
+   * - R15
+     - The first leakage estimate was about 150 times low. Q1's narrowest p+ diffusion leaks
+       139 fA at tt and 70 C and 174 fA at ff_hot, which set the corner near 770 Hz.
+     - serious
+     - The window is measured on the pixel with every current on VPL (``make window``). The
+       corner at 1 nA is a datasheet figure with a target of 100 Hz or less.
+     - ``make window``; hipass (fhp_1n_hz)
+   * - R16
+     - The VM range gave only 3.8 to 6.1 of tuning, and the slow setting failed in mismatch.
+     - serious
+     - The mismatch failures came from unsettled starting points (R17). On settled points the
+       yield is 1.00 at 0 C and 70 C. The window table shows that 5 uA is the slowest setting
+       that holds with Q1 2.05 sigma weak at ss_cold and ff_hot, so the tuning row stays unmet.
+     - step (mismatch_yield) at ss_cold; tuning; ``make window``
+   * - R17
+     - At the slow end ngspice's operating point fell back to a 10 us transient that left V1 on
+       a rail, and the step records and mismatch samples started from there.
+     - serious
+     - Every bench falls back to one second of transient in 0.3 ms steps, and stops with an
+       error when V1 is more than 30 mV from VPL before its stimulus.
+     - every bench; step with 100 samples at ss_cold, 0 C and 70 C
+   * - R18
+     - A table of device currents beside the leakage picks a slow setting that loses the
+       adapted state on the pixel.
+     - serious
+     - The window is found on the pixel from settled points, with Q1's threshold at -2.05, 0
+       and +2.05 sigma and every current on VPL printed.
+     - ``make window``
+   * - R19
+     - Q1's well follows VDD, so a higher supply weakens Q1, and the window left the supply out.
+     - serious
+     - The window sweep runs at 1.08 V and 1.32 V. At ss and 0 C the weak Q1 holds up to 7 uA
+       at 1.08 V but only 3 uA at 1.32 V, and at ss and 70 C only 2 uA at 1.32 V, so the
+       slow, high-supply crossings lose the 5 uA setting.
+     - ``make window``; ``make crossings``
+   * - R20
+     - Raising VM lifts Vb's floor faster than Vb's adapted level, so the down step loses room
+       at the slow setting and no lever that is the same at every setting brings all three
+       within 2.
+     - serious
+     - Open. A pair whose floor does not follow VM is the candidate, and the row stays unmet
+       until it is built.
+     - adapt at every corner and setting
+   * - R21
+     - The start-up bench passed a pixel stuck at the low rail, because V1 was only checked
+       against VDD.
+     - serious
+     - Settling means PD within 10 mV of its settled operating point and V1 at least 0.1 V from
+       both rails, and a record that ends otherwise fails. Start-up now has a figure at every
+       corner (0.16 to 0.63 ms).
+     - startup at every corner; tests/post_startup.test
+   * - R22
+     - Lumped capacitances on the schematic cannot carry the coupling between V1's wire and the
+       VPL plates or from OUT into the loop.
+     - serious
+     - The loop bench is a command bench on the extracted tile. It moves pixel 0's Q5 gate to a
+       new node, inserts the injection sources there and simulates the schematic loop deck
+       around it. The schematic run is kept as loop_schematic.
+     - loop (scripts/loop_tile.tcl) at every corner
+   * - R23
+     - Exchanging a C1 unit with a Cd unit is electrically null, so it cannot serve as a planted
+       fault.
+     - minor
+     - The planted circuit faults are real slips: the buffer's sink drawn with the follower's
+       length (caught by buffer_current), and in the tile's layout the Via2 to Q1's VPL
+       diffusion left out (caught by lvs). The fault that must move the model's figure comes
+       with the model.
+     - ``signoff run`` faults of signoff/ardlam.toml and signoff/ardlam_tile.toml

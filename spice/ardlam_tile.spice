@@ -7,8 +7,4 @@ xpix0 VDD VSS PD0 VU VM IREF0 OUT0 ardlam_pixel
 xpix1 VDD VSS PD1 VU VM IREF1 OUT1 ardlam_pixel
 xpix2 VDD VSS PD2 VU VM IREF2 OUT2 ardlam_pixel
 xpix3 VDD VSS PD3 VU VM IREF3 OUT3 ardlam_pixel
-
-* shared bias lines across the tile
-cw_vu VU VSS 4f
-cw_vm VM VSS 4f
 .ends ardlam_tile

@@ -1,9 +1,11 @@
 * tile fixture: bias line for VU, neighbours, reference currents and column loads
 
-.subckt bench_fixture VDD PD0 OUT0 VM ibg=1n iamp=40n iref=50n
-* the tile and its reference currents draw through vsense, the bias generator does not
+* The tile itself is instantiated at the deck's top level, so that probes of
+* its inner nets reach the extracted netlist. The tile and its reference
+* currents draw through vsense, the bias generator does not.
+.subckt bench_fixture VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3
++ ibg=1n iamp=40n iref=50n
 vsense VDD VDDT 0
-xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xvu VDD 0 VU bench_vu iamp={iamp}
 
 * neighbours sit at the same background

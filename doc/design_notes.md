@@ -228,7 +228,7 @@ In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, 
 
 ## Bench set-up
 
-**Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 1m 1 0`, so the fallback runs one second of transient at 1 ms steps, and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
+**Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 300u 1 0`, so the fallback runs one second of transient in 0.3 ms steps (1 ms steps stopped with "timestep too small" in 3 of 200 mismatch samples of the step bench on the extracted tile), and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
 
 Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 pA (g_a U_T), because C1 over Q1's conductance is then a second or more. Such a point shows V1 still moving after the fallback, and the 30 mV check stops the run. At ss, 0 C, 1.32 V and 9 uA, a 200 s transient leaves V1 between 37 and 58 mV above VPL from 1 s on, so there the offset is real and not the solver's.
 
@@ -273,6 +273,31 @@ The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a co
 The binding points are at 100 pA with the weak Q1. At 70 C Q1's drain junction takes 90 to 230 fA from VPL, and at 0 C Q1's own gate-to-drain current of 1 to 2 fA is what is left, so there the supply through Q1's well sets the floor (ss, 0 C: 7 uA at 1.08 V, 3 uA at 1.32 V). The locked corners hold the 5 uA slow setting with the weak Q1 (ss_cold at 0 C and 70 C, ff_hot, tt), and the slow, hot, high-supply crossing (ss, 70 C, 1.32 V) loses it above 2 uA.
 
 Over the whole range the sweep moves g_a at 1 nA by only 9.5 times at ff_hot (15.9 pA at 0.1 uA, 1.67 pA at 7 uA), because VB follows VM by about half and Q1's kappa is 0.71. So between the fastest setting and the 5 uA that the weak Q1 needs, the time constant at 1 nA spans 3.8 to 6.1, against 10 in the specification. With the new starting points the step bench's mismatch run at ss_cold gives a yield of 1.00 at 0 C and 70 C with the 5 uA setting, so the old figures of 0.50 and 0.34 were an artefact of unsettled starting points.
+
+## Tile layout
+
+layout/ardlam_tile.tcl draws the 2-by-2 tile in Magic in batch from the kit's device generators (`make layout`, into build/layout). Every size and unit count is a parameter at the top of the script. The four pixels are mirrored about the tile's centre lines, so VU and VM run up the shared edge and the VDD n-tap, the n-well and the VSS tap strip join across the other centre line. Each pixel holds its 25 capacitor units in a 5-by-5 array, with C1's two units in the centre column, symmetric about the array's centre. VPL runs on TopMetal1 over the top plates and V1 on a Metal5 wire between the bottom plates.
+
+| Figure | Value | Run |
+|---|---|---|
+| Tile | 62.4 um x 62.4 um, 3893.8 um^2 | `signoff run signoff/ardlam_tile.toml` (lvs) |
+| Pixel | 31.2 um x 31.2 um | layout script |
+| DRC | 0 errors in the kit's KLayout deck | `signoff run signoff/ardlam_tile.toml` |
+| LVS | 140 devices and 16 ports match | same run |
+| Wiring capacitance | 257 fF over the tile | same run (pex) |
+| V1 to VPL wiring coupling | 1.5 fF against C1 of about 54 fF | extracted netlist |
+| LU.b, largest distance from N+ to a tie | 6.77 um, margin 13.23 um | `make rules` |
+| Space beside wide Metal1 | 0.445 um against 0.22 um, margin 0.225 um | `make rules` |
+| Space beside wide Metal2 | no wide line with a neighbour over a run above 1 um | `make rules` |
+| Space beside wide Metal3, Metal4 | 12.92 um and 19.77 um against 0.24 um | `make rules` |
+| Space beside wide Metal5 | 0.250 um against 0.24 um, margin 0.010 um | `make rules` |
+| Space beside wide TopMetal2 | no TopMetal2 | `make rules` |
+
+Three things in the script are workarounds. Magic writes rppd without the EXTBlock layer (111/0), so the script writes that layer into a small GDS cell and reads it back read-only. Q1's poly contact is moved out and the gate contacts of the long devices are shortened, because the generated cells otherwise fail M1.b and M2.b. The plates are 0.7 um apart, so that every Via4 stays 0.81 um from a MIM (Magic's MIM.i rule). Each pixel's extraction also holds one floating net, the rppd body node that Magic reports, with 0.65 fF to VSS and no DC path.
+
+The labels of pixel 0's V1, VPL and VB in the top cell read xpix0_v1, xpix0_vpl and xpix0_xadapt_vb. When LVS matches, the extraction takes its net names from the schematic, and the labels only matter under a layout fault. Probes reach the extracted nets only when the tile is instantiated at the deck's top level, so every bench now places the tile there and the fixture (bias line, neighbours, references, column loads) beside it. The supply bench no longer prints each buffer's drain current, because device probes do not reach the renumbered extracted devices. The buffer current is judged on the leaf cells instead (buffer bench, buffer_current).
+
+Note that the extracted capacitor units carry no `mm_ok=1`, so the mismatch runs on the extracted tile draw no capacitor mismatch. The divider's ratio matches to about 0.2 %, far below the MOS mismatch that the runs do draw.
 
 ## Whole pixel
 
