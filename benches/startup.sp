@@ -8,8 +8,7 @@
 * The flat points after the ramp are breakpoints, 20 a decade up to 20 ms,
 * so the solver cannot double its step past the early settling and the
 * times resolve to about 12 %. Beyond 20 ms the 2 ms step limit holds.
-* The dc value serves the settled operating point, the pwl the ramp.
-vdd VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd}
+vdd VDD 0 pwl(0 0 {tramp} {vdd}
 + 11.2u {vdd} 12.6u {vdd} 14.1u {vdd} 15.8u {vdd} 17.8u {vdd} 20u {vdd} 22.4u {vdd} 25.1u {vdd}
 + 28.2u {vdd} 31.6u {vdd} 35.5u {vdd} 39.8u {vdd} 44.7u {vdd} 50.1u {vdd} 56.2u {vdd} 63.1u {vdd}
 + 70.8u {vdd} 79.4u {vdd} 89.1u {vdd} 100u {vdd} 112u {vdd} 126u {vdd} 141u {vdd} 158u {vdd}
@@ -35,10 +34,10 @@ cpd3 PD3 0 100f
 
 * Reference currents rise with the supply, because a source fed from VDD
 * cannot drive its diode above a supply that is still at zero.
-iref0 VDD IREF0 dc 50n pwl(0 0 {tramp} 50n)
-iref1 VDD IREF1 dc 50n pwl(0 0 {tramp} 50n)
-iref2 VDD IREF2 dc 50n pwl(0 0 {tramp} 50n)
-iref3 VDD IREF3 dc 50n pwl(0 0 {tramp} 50n)
+iref0 VDD IREF0 pwl(0 0 {tramp} 50n)
+iref1 VDD IREF1 pwl(0 0 {tramp} 50n)
+iref2 VDD IREF2 pwl(0 0 {tramp} 50n)
+iref3 VDD IREF3 pwl(0 0 {tramp} 50n)
 
 cout0 OUT0 0 500f
 cout1 OUT1 0 500f
@@ -48,21 +47,6 @@ cout3 OUT3 0 500f
 .control
 set wr_singlescale
 set wr_vecnames
-
-* settled state, the target of the ramp
-* A failed operating point falls back to one second of transient in
-* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 300u 1 0
-op
-let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
-if abs(offset) gt 0.03
-  echo "error: pixel 0 is not adapted in the settled state (V1 - VPL = $&offset V)"
-  quit 1
-end
-let pd_dc = v(pd0)
-let v1_dc = v(xtile.xpix0.v1)
-echo "pd_dc $&pd_dc" > startup_dc.txt
-echo "v1_dc $&v1_dc" >> startup_dc.txt
 
 save v(vdd) v(pd0) v(xtile.xpix0.v1) v(xtile.xpix0.vpl) v(out0)
 

@@ -34,23 +34,24 @@ foreach setting slow mid fast
         tran 1u 1m
       end
 
-      * adapted before the step, or the peak means nothing
+      * A pixel that is not adapted before the step has no valid peak, so
+      * it counts as 0 mV and fails the sample instead of voiding the run.
       let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)
       meas tran offset_pre find offset at=99u
       if abs(offset_pre) gt 0.03
-        echo "error: pixel 0 is not adapted before the step at $bg and the $setting setting (V1 - VPL = $&offset_pre V)"
-        quit 1
-      end
-
-      meas tran out_pre find v(out0) at=100u
-      meas tran out_max max v(out0) from=100u
-      meas tran out_min min v(out0) from=100u
-      if $ratio gt 1
-        let swing_mv = 1000*(out_max - out_pre)
-        echo "up_{$bg}_{$setting}_mv = $&swing_mv"
+        echo "unadapted_{$bg}_{$setting} = $&offset_pre"
+        let swing_mv = 0
       else
-        let swing_mv = 1000*(out_pre - out_min)
-        echo "down_{$bg}_{$setting}_mv = $&swing_mv"
+        meas tran out_pre find v(out0) at=100u
+        meas tran out_max max v(out0) from=100u
+        meas tran out_min min v(out0) from=100u
+        if $ratio gt 1
+          let swing_mv = 1000*(out_max - out_pre)
+          echo "up_{$bg}_{$setting}_mv = $&swing_mv"
+        else
+          let swing_mv = 1000*(out_pre - out_min)
+          echo "down_{$bg}_{$setting}_mv = $&swing_mv"
+        end
       end
       if swing_mv lt peak_mv
         let peak_mv = swing_mv

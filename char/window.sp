@@ -13,7 +13,8 @@
 .param ibg=100p vmset={im_mid}
 
 vdd VDD 0 {vdd}
-xfix VDD PD0 OUT0 VM bench_fixture ibg={ibg}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
 xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 {ibg}
 
@@ -30,22 +31,22 @@ foreach bg 100p 1n
   alterparam ibg = $bg
   foreach sign -1 0 1
     let dvt = $sign * offset_v
-    foreach im 0.1u 0.2u 0.3u 0.5u 1u 2u 3u 5u 7u 9u 12u 15u 20u
+    foreach im 0.1u 0.2u 0.3u 0.5u 1u 1.55u 2u 3u 5u 7u 8u 9u 12u 15u 20u
       alterparam vmset = $im
       reset
-      alter @n.xfix.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[delvto] = $&dvt
+      alter @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[delvto] = $&dvt
       op
-      let v1 = v(xfix.xtile.xpix0.v1)
-      let offset = v1 - v(xfix.xtile.xpix0.vpl)
-      let ga = @n.xfix.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[gds] * ut
-      let ids = @n.xfix.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[ids]
-      let junction = @n.xfix.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[ijd]
-      let gate = @n.xfix.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[igd]
-      let q5 = @n.xfix.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igs] + @n.xfix.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igd] + @n.xfix.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igb]
+      let v1 = v(xtile.xpix0.v1)
+      let offset = v1 - v(xtile.xpix0.vpl)
+      let ga = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[gds] * ut
+      let ids = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[ids]
+      let junction = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[ijd]
+      let gate = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[igd]
+      let q5 = @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igs] + @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igd] + @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igb]
       let dvt_mv = 1e3 * dvt
       let im_ua = 1e6 * $im
       let vm_mv = 1e3 * v(vm)
-      let vb_mv = 1e3 * v(xfix.xtile.xpix0.xadapt.vb)
+      let vb_mv = 1e3 * v(xtile.xpix0.xadapt.vb)
       let v1_mv = 1e3 * v1
       let offset_mv = 1e3 * offset
       let ga_pa = 1e12 * ga

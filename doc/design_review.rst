@@ -140,10 +140,11 @@ printed (schematic, ff_hot).
    * - R16
      - The VM range gave only 3.8 to 6.1 of tuning, and the slow setting failed in mismatch.
      - serious
-     - The mismatch failures came from unsettled starting points (R17). On settled points the
-       yield is 1.00 at 0 C and 70 C. The window table shows that 5 uA is the slowest setting
-       that holds with Q1 2.05 sigma weak at ss_cold and ff_hot, so the tuning row stays unmet.
-     - step (mismatch_yield) at ss_cold; tuning; ``make window``
+     - The mismatch failures came from unsettled starting points (R17). Q3 became 20 um wide, so
+       VB sits lower at every setting and the weak Q1's floor at 100 pA still sets the slow end.
+       The settings are 7.5, 0.87 and 0.1 uA, and the tuning range is 10.3 to 19.9 (extracted
+       tile). The mismatch yield is 0.98 at 0 C and 1.00 at 70 C.
+     - tuning; step (mismatch_yield) at ss_cold; ``make window``
    * - R17
      - At the slow end ngspice's operating point fell back to a 10 us transient that left V1 on
        a rail, and the step records and mismatch samples started from there.
@@ -161,17 +162,20 @@ printed (schematic, ff_hot).
    * - R19
      - Q1's well follows VDD, so a higher supply weakens Q1, and the window left the supply out.
      - serious
-     - The window sweep runs at 1.08 V and 1.32 V. At ss and 0 C the weak Q1 holds up to 7 uA
-       at 1.08 V but only 3 uA at 1.32 V, and at ss and 70 C only 2 uA at 1.32 V, so the
-       slow, high-supply crossings lose the 5 uA setting.
+     - The window sweep runs at 1.08 V and 1.32 V. At ss and 1.32 V the 7.5 uA slow setting
+       loses the adapted state at 100 pA (V1 36 mV above VPL at 0 C), so the hipass bench stops
+       at those crossings. They are listed as open, and the locked corners hold.
      - ``make window``; ``make crossings``
    * - R20
      - Raising VM lifts Vb's floor faster than Vb's adapted level, so the down step loses room
        at the slow setting and no lever that is the same at every setting brings all three
        within 2.
      - serious
-     - Open. A pair whose floor does not follow VM is the candidate, and the row stays unmet
-       until it is built.
+     - Partly fixed. CC (about 100 fF from V1 to VB) carries V1's fall onto VB while Q4 and Q3
+       are off, so the down step no longer waits on the floor. The row is met at tt and at the
+       middle and fast settings at ss_cold, and stays unmet at the slow setting at ss_cold (48.1,
+       the 1.08 V rail holds the up step) and ff_hot (18.4), and at ff_hot's middle setting
+       (2.05), after three recorded attempts.
      - adapt at every corner and setting
    * - R21
      - The start-up bench passed a pixel stuck at the low rail, because V1 was only checked

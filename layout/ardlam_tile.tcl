@@ -1,26 +1,30 @@
 # ardlam_tile: four mirrored ardlam pixels, every device from the kit's generators
 
-# device sizes in um
-#          name   generator     w     l
+# device sizes in um, w over all fingers
+#          name   generator     w     l     fingers
 set devices {
-    q6     sg13_lv_pmos  1     2
-    q2     sg13_lv_nmos  4     12
-    q5     sg13_hv_nmos  2     2
-    q1     sg13_lv_pmos  0.15  0.2
-    q4     sg13_lv_nmos  0.15  16
-    q3     sg13_hv_nmos  2     1
-    buf1   sg13_lv_nmos  1     0.5
-    buf2   sg13_lv_nmos  1     4
-    bias1  sg13_lv_nmos  1     4
+    q6     sg13_lv_pmos  1     2     1
+    q2     sg13_lv_nmos  4     12    1
+    q5     sg13_hv_nmos  2     2     1
+    q1     sg13_lv_pmos  0.15  0.2   1
+    q4     sg13_lv_nmos  0.15  16    1
+    q3     sg13_hv_nmos  20    1     4
+    buf1   sg13_lv_nmos  1     0.5   1
+    buf2   sg13_lv_nmos  1     4     1
+    bias1  sg13_lv_nmos  1     4     1
 }
 set r1_w 0.5
 set r1_l 4
 
 # divider units
-set unit_w 4
-set unit_l 4
+set unit_w 7
+set unit_l 7
 set c1_units 2
 set cd_units 23
+
+# coupling capacitor from VB to V1
+set cc_w 8
+set cc_l 8
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set gds_out $root/build/layout/ardlam_tile.gds
@@ -101,7 +105,12 @@ proc generate {type params} {
         select top cell
         set bb [box values]
         set labels {}
-        foreach name [expr {$type eq "rppd" ? {R1 R2} : {D S G}}] {
+        set names {R1 R2}
+        if {$type ne "rppd"} {
+            set names {D S G}
+            for {set k 0} {$k < [dict get $params nf]} {incr k} { lappend names D$k S$k }
+        }
+        foreach name $names {
             box values 0 0 0 0
             findlabel $name
             set at [box values]
@@ -140,20 +149,21 @@ proc sz {name side} { lindex [generate {*}$::opt($name)] 1 [lsearch {left bottom
 if {[catch {
 
 if {[tech name] ne "ihp-sg13g2"} { error "Magic has loaded [tech name], not ihp-sg13g2" }
-foreach {name type w l} $devices { set dev($name) [list $type $w $l] }
+foreach {name type w l fingers} $devices { set dev($name) [list $type $w $l $fingers] }
 
 # Generator options: one gate contact, on the side that faces its route.
 # Q1's poly contact moves out and the long gates' contacts are shortened,
 # or their metal comes too close to the source and drain metal (M1.b, M2.b).
 proc opts {name extra} {
-    lassign $::dev($name) type w l
-    list $type [concat [list w $w l $l] $extra]
+    lassign $::dev($name) type w l fingers
+    set w [expr {$fingers > 1 ? $w / double($fingers) : $w}]
+    list $type [concat [list w $w l $l nf $fingers] $extra]
 }
 set opt(q6)    [opts q6 {topc 0 botc 1}]
 set opt(q1)    [opts q1 {topc 0 botc 1 gate_to_polycont 0.4}]
 set opt(q2)    [opts q2 {topc 1 botc 0 polycov 90 viagate 90}]
 set opt(q5)    [opts q5 {topc 1 botc 0}]
-set opt(q3)    [opts q3 {topc 1 botc 0}]
+set opt(q3)    [opts q3 {topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0}]
 set opt(q4)    [opts q4 {topc 1 botc 0 polycov 80 viagate 80}]
 set opt(buf1)  [opts buf1 {topc 0 botc 1}]
 set opt(buf2)  [opts buf2 {topc 1 botc 0}]
@@ -161,8 +171,8 @@ set opt(bias1) [opts bias1 {topc 1 botc 0}]
 set opt(r1)    [list rppd [list w $r1_w l $r1_l bar 0]]
 foreach name [array names opt] { generate {*}$opt($name) }
 
-# Capacitor array. The plates are 0.7 um apart, so that a Via4 or a Metal5
-# wire fits between them and stays 0.81 um from the MIMs (Magic's MIM.i).
+# Capacitor array. The plates are at least 0.7 um apart, so that a Via4 or a
+# Metal5 wire fits between them and stays 0.81 um from the MIMs (Magic's MIM.i).
 set plate_w [expr {$unit_w + 1.2}]
 set plate_l [expr {$unit_l + 1.2}]
 set pitch_x [expr {$plate_w + 0.7}]
@@ -186,11 +196,21 @@ set hl [expr {$plate_l / 2.0}]
 proc ux {i} { expr {($i + 0.5) * $::pitch_x} }
 proc uy {j} { expr {($j + 0.5) * $::pitch_y} }
 
-# The top band holds VPL's TopVia1, 1.12 um above the top MIM edge for its
-# Metal5 island, with TopMetal1 half-spaced to the mirrored pixel's.
+# CC takes a band above the array, its plate 0.7 um from the units' plates
+# and the mirrored pixel's. The band also holds VPL's TopVia1, 1.12 um above
+# the top MIM edge for its Metal5 island.
+set cc_plate_w [expr {$cc_w + 1.2}]
+set cc_plate_l [expr {$cc_l + 1.2}]
+set cc_bottom [expr {$rows * $pitch_y + 0.35}]
+set ycc [expr {$cc_bottom + $cc_plate_l / 2.0}]
 set via_y [expr {[uy [expr {$rows - 1}]] + $unit_l / 2.0 + 1.12}]
-set P [expr {max($cols * $pitch_x - $rows * $pitch_y, 0) + $via_y + 0.63 + 0.82}]
-set P [expr {ceil($P * 10.0) / 10.0}]
+set P [expr {max($cols * $pitch_x, $cc_bottom + $cc_plate_l + 0.35, $via_y + 0.63 + 0.82)}]
+set P [expr {ceil($P * 10.0 - 1e-6) / 10.0}]
+
+# The band makes the pixel taller than the array is wide, so the columns
+# spread over the width. The wider gaps keep V1's wire well clear of the
+# plates beside it (Mn.e).
+set pitch_x [expr {floor($P / $cols * 100.0 + 1e-6) / 100.0}]
 
 # unit roles: dummies at the top corners, C1 in point-symmetric pairs down
 # the centre column
@@ -242,7 +262,7 @@ set x6 [expr {$xv1 - [rx q6.S]}]
 set x1 [expr {$x6 + [sz q6 right] + 0.3 - [sz q1 left]}]
 set x5 [expr {$x1 + [rx q1.S] - [rx q5.G]}]
 set x3 [expr {$x5 + [sz q5 right] + 1.5 - [sz q3 left]}]
-set x4 [expr {$x3 + [rx q3.D] - [rx q4.S]}]
+set x4 [expr {$x3 + [rx q3.S3] - [rx q4.S]}]
 set xb1 [expr {$xv1 - [rx buf1.G]}]
 set xb2 [expr {$xb1 + [sz buf1 right] + 0.3 - [sz buf2 left]}]
 set xr [expr {$xb2 + [sz buf2 right] + 0.3 - [sz r1 left]}]
@@ -302,7 +322,7 @@ wire m3 0.3 $xv1 $yv1b $xv1 [py q6.S]
 foreach y [list $yv1b [py q2.S] [py q4.G] [py q6.S]] { via 2 $xv1 $y 0.15 }
 wire m2 0.3 $xv1 [py q6.S] $xv1 [py q1.D] [px q1.D] [py q1.D]
 
-# VPL: TopVia1 over the column nearest Q1's drain, down to Q1 and Q5
+# VPL: TopVia1 over the column nearest Q1's drain, up to Q5 and Q1
 set cv {}
 foreach i [lsort -command {apply {{a b} {
     expr {abs([ux $a] - [px q1.S]) < abs([ux $b] - [px q1.S]) ? -1 : 1}
@@ -313,6 +333,7 @@ if {$cv eq {}} { error "no column ends in a Cd unit for VPL's TopVia1" }
 set xd [expr {max([ux $cv] - 0.19, min([ux $cv] + 0.19, [px q1.S]))}]
 via 5 $xd $via_y
 via 4 $xd $via_y
+wire m3 0.3 [px q1.S] [py q5.G] [px q1.S] [py q1.S]
 wire m4 0.4 $xd $via_y [px q1.S] $via_y
 via 3 [px q1.S] $via_y
 wire m3 0.3 [px q1.S] $via_y [px q5.G] [py q5.G]
@@ -320,19 +341,34 @@ via 2 [px q1.S] [py q1.S] 0.15
 rect m2 [expr {[px q1.S] - 0.15}] [py q1.S] [expr {[px q1.S] + 0.15}] [expr {[py q1.S] + 0.35}]
 via 2 [px q5.G] [py q5.G]
 
-# VB
+# VB: Q3's inner diffusions join its gate bar, the outer three are VM.
+# Q3's diffusions carry no Metal2, to keep VB's coupling to VM down.
+foreach p {q3.S1 q3.S3} {
+    rect m1 [expr {[px $p] - 0.13}] [expr {[py q3.G] - 0.4}] [expr {[px $p] + 0.13}] [py q3.G]
+}
+set xvb [px q3.S1]
+set yvb [expr {min($ycc, [py q3.S1] + 2.0)}]
 set yq1g [expr {[py q1.G] - 0.6}]
-wire m2 0.29 [px q1.G] [py q1.G] [px q1.G] $yq1g [px q3.D] $yq1g [px q3.D] [py q3.G] [px q3.G] [py q3.G]
-wire m2 0.3 [px q3.D] [py q3.D] [px q3.D] [py q3.G]
-set yvb [expr {[py q3.D] - 0.6}]
-via 2 [px q3.D] $yvb
-wire m3 0.3 [px q3.D] $yvb [px q4.S] [py q4.S]
+wire m2 0.29 [px q1.G] [py q1.G] [px q1.G] $yq1g $xvb $yq1g $xvb $yvb
+set yq4 [expr {[py q3.S3] - 1.5}]
+stack 1 3 [px q3.S3] $yq4
+wire m3 0.3 [px q3.S3] $yq4 [px q4.S] [py q4.S]
 via 2 [px q4.S] [py q4.S]
 
+# VB's stack to CC's top plate, on Q3's diffusion near CC's centre
+stack 1 6 $xvb $yvb
+
 # VM and VU leave on the pixel's right edge
-wire m2 0.3 [px q3.S] [py q3.S] $P [py q3.S]
+set yvm [expr {$y3 + [sz q3 bottom] - 0.2}]
+set xvm [expr {2 * [px q3.S3] - [px q3.D2]}]
+foreach x [list [px q3.D0] [px q3.D2] $xvm] {
+    wire m1 0.26 $x [py q3.D0] $x $yvm
+}
+wire m1 0.3 [px q3.D0] $yvm $xvm $yvm
+via 1 $xvm $yvm
+wire m2 0.3 $xvm $yvm $P $yvm
 rect m3 [expr {$P - 0.3}] 0 $P $P
-via 2 [expr {$P - 0.4}] [py q3.S]
+via 2 [expr {$P - 0.4}] $yvm
 stack 2 4 [px q6.G] [py q6.G]
 wire m4 0.3 [px q6.G] [py q6.G] $P [py q6.G]
 rect m4 [expr {$P - 0.3}] 0 $P $P
@@ -376,20 +412,39 @@ for {set i 0} {$i < $cols} {incr i} {
     }
 }
 
-# V1 joins the C1 plates on a Metal5 wire in the gap left of their column
+# CC: its MIM 1.2 um right of VB's TopVia1, its plate over V1's wire. The
+# 1.12 um used at VPL's TopVia1 is too little here, because CC's MIM contact
+# comes nearer its edge than a unit's does (Magic's 1.17 um rule).
 set xs [expr {[ux $c1_col] - $pitch_x / 2.0}]
+set xcc [expr {$xvb + 1.2 + $cc_w / 2.0}]
+if {$xcc - $cc_plate_w / 2.0 > $xs - 0.1} { error "CC's plate does not reach V1's wire" }
+if {$xcc + $cc_plate_w / 2.0 > $P - 0.35} { error "CC does not fit in the pixel" }
+set cc [magic::gencell_makecell sg13g2::cap_cmim w $cc_w l $cc_l]
+load $cc
+select top cell
+erase labels
+load ardlam_pixel
+box values $xcc $ycc $xcc $ycc
+getcell $cc child 0 0 parent $xcc $ycc
+wire m6 1.64 $xvb $yvb [expr {$xcc - $cc_w / 2.0 + 1.0}] $yvb
+
+# V1 joins the C1 plates and CC's on a Metal5 wire in the gap left of C1's column
 set js [lindex $c1_rows 0]
 set je [lindex $c1_rows end]
 foreach j $c1_rows {
     rect m5 [expr {$xs - 0.1}] [expr {[uy $j] - 0.5}] [expr {[ux $c1_col] - $hw}] [expr {[uy $j] + 0.5}]
 }
-wire m5 0.2 $xs [uy $js] $xs [uy $je]
-set yv1 [expr {max([uy $js], min([uy $je], [py q2.S]))}]
+wire m5 0.2 $xs [uy $js] $xs [expr {$cc_bottom + 0.1}]
+set yv1 [expr {max([uy $js], min($cc_bottom, [py q2.S]))}]
 via 4 $xs $yv1 0.1
 wire m4 0.3 $xs $yv1 $xv1 $yv1
 via 3 $xv1 $yv1
 
-# Metal5 tabs join the VSS plates, also across the pixel's edges
+# Metal5 tabs join the VSS plates, also across the pixel's edges where the
+# band above the array is clear of CC and VB
+proc band_clear {x} {
+    expr {$x + 1.2 <= $::xvb - 0.31 || $x - 1.2 >= $::xcc + $::cc_plate_w / 2.0}
+}
 proc vss {i j} {
     if {$i < 0 || $j < 0 || $i >= $::cols || $j >= $::rows} { return 1 }
     expr {$::role($i,$j) ne "c1"}
@@ -398,16 +453,18 @@ set tabs {}
 for {set i 0} {$i < $cols} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
         if {![vss $i $j]} continue
-        set crossing [expr {$i + 1 == $c1_col && $j >= $js && $j <= $je}]
+        set crossing [expr {$i + 1 == $c1_col && $j >= $js}]
         if {[vss [expr {$i + 1}] $j] && !$crossing} {
             set x2e [expr {$i + 1 < $cols ? [ux [expr {$i + 1}]] - $hw : $P}]
             rect m5 [expr {[ux $i] + $hw}] [expr {[uy $j] - 0.5}] $x2e [expr {[uy $j] + 0.5}]
             if {$i + 1 < $cols} { lappend tabs [expr {[ux $i] + $pitch_x / 2.0}] [uy $j] }
         }
-        if {[vss $i [expr {$j + 1}]] && !($j == $rows - 1 && $i == $cv)} {
+        set edge [expr {$j == $rows - 1}]
+        if {[vss $i [expr {$j + 1}]] && !($edge && ($i == $cv || ![band_clear [ux $i]]))} {
             set y2e [expr {$j + 1 < $rows ? [uy [expr {$j + 1}]] - $hl : $P}]
             rect m5 [expr {[ux $i] - 0.5}] [expr {[uy $j] + $hl}] [expr {[ux $i] + 0.5}] $y2e
             if {$j + 1 < $rows} { lappend tabs [ux $i] [expr {[uy $j] + $pitch_y / 2.0}] }
+            if {$edge} { lappend tabs [ux $i] [expr {[uy $j] + $unit_l / 2.0 + 0.91}] }
         }
         if {$i == 0} { rect m5 0 [expr {[uy $j] - 0.5}] [expr {[ux 0] - $hw}] [expr {[uy $j] + 0.5}] }
         if {$j == 0} { rect m5 [expr {[ux $i] - 0.5}] 0 [expr {[ux $i] + 0.5}] [expr {[uy 0] - $hl}] }
@@ -481,7 +538,7 @@ place_label VU m4 [expr {$P - 0.15}] $mid 0 7
 place_label VM m3 [expr {$P - 0.15}] $mid 0 8
 place_label xpix0_v1 m3 $xv1 [expr {([py q4.G] + [py q6.S]) / 2}] 0
 place_label xpix0_vpl m3 [px q1.S] [expr {([py q1.S] + [py q5.G]) / 2}] 0
-place_label xpix0_xadapt_vb m3 [px q3.D] [expr {($yvb + [py q4.S]) / 2}] 0
+place_label xpix0_xadapt_vb m3 [px q3.S3] [expr {($yq4 + [py q4.S]) / 2}] 0
 
 puts "ardlam_tile: pixel $P um, tile $T um square, $cols x $rows units of which $dummies dummies"
 

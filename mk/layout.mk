@@ -8,7 +8,8 @@ LAYOUT_DIR := build/layout
 
 layout: $(LAYOUT_DIR)/ardlam_tile.gds
 
-layout-png: $(LAYOUT_DIR)/ardlam_tile.png
+# the README's picture, committed with this target as its generator
+layout-png: doc/ardlam_tile.png
 
 # The machine's environment sets PDK to another kit, so the recipe sets it
 # again. An old GDS is removed first, so that a Magic run that writes none fails.
@@ -22,7 +23,7 @@ $(LAYOUT_DIR)/ardlam_tile.gds: layout/ardlam_tile.tcl
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 	@grep '^ardlam_tile:' $(@D)/ardlam_tile.log
 
-$(LAYOUT_DIR)/ardlam_tile.png: $(LAYOUT_DIR)/ardlam_tile.gds layout/ardlam_png.py
-	$(KLAYOUT) -b -r layout/ardlam_png.py -rd gds=$< -rd png=$@ -rd size=800 \
+doc/ardlam_tile.png: $(LAYOUT_DIR)/ardlam_tile.gds layout/ardlam_png.py
+	$(KLAYOUT) -b -r layout/ardlam_png.py -rd gds=$< -rd png=$@ -rd size=480 \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 	@test -s $@ || { echo "klayout wrote no $@" >&2; exit 1; }

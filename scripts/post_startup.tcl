@@ -2,6 +2,24 @@
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
+# PD's settled value is the record's last sample. It counts only if PD
+# stayed within a fifth of its band over the last quarter of the record.
+proc settled_value {times values name tolerance} {
+    set t_end [lindex $times end]
+    set window [expr {$t_end - 0.25 * ($t_end - [lindex $times 0])}]
+    set final [lindex $values end]
+    set drift 0.0
+    foreach t $times v $values {
+        if {$t >= $window} {
+            set drift [expr {max($drift, abs($v - $final))}]
+        }
+    }
+    if {$drift > 0.2 * $tolerance} {
+        error "post_startup: $name moves by [format %.3g $drift] V over the last quarter of the record, so it has not settled"
+    }
+    return $final
+}
+
 # Time after which V1 stays at least margin from both rails
 proc clear_time {times vdd v1 margin} {
     set last_bad -1
@@ -25,25 +43,22 @@ proc clear_time {times vdd v1 margin} {
 if {[catch {
     set folder [signoff_dir]
     set table [measure::read_table [file join $folder startup.txt]]
-    set dc_path [file join $folder startup_dc.txt]
-    set dc [read_meta $dc_path]
-    set pd_dc [meta_value $dc $dc_path pd_dc]
     set times [measure::column $table time]
     set vdd [measure::column $table vdd]
     foreach name {pd v1 vpl out} {
         set wave($name) [measure::column $table $name]
     }
 
-    # PD against its settled operating point, not against the record's end
-    set pd_settled [measure::settle_time $times $wave(pd) $pd_dc 0.01]
+    # V1 is judged against the rails, and OUT and VPL may still follow Q1's
+    # slow tail at the slow setting, so only PD must have settled
+    set pd_final [settled_value $times $wave(pd) pd 0.01]
+    set pd_settled [measure::settle_time $times $wave(pd) $pd_final 0.01]
     set v1_clear [clear_time $times $vdd $wave(v1) 0.1]
 
     emit settle_ms [expr {1e3 * max($pd_settled, $v1_clear)}]
     emit pd_settle_ms [expr {1e3 * $pd_settled}]
     emit v1_clear_ms [expr {1e3 * $v1_clear}]
-    emit pd_dc_v $pd_dc
-    emit v1_dc_v [meta_value $dc $dc_path v1_dc]
-    emit pd_end_v [lindex $wave(pd) end]
+    emit pd_final_v $pd_final
     emit v1_end_v [lindex $wave(v1) end]
     emit vpl_end_v [lindex $wave(vpl) end]
     emit out_end_v [lindex $wave(out) end]

@@ -100,10 +100,12 @@ metals = [
 # The search starts near the line and widens up to the whole cell, where an
 # empty result means that nothing faces a wide part over a long enough run.
 # A search across the whole cell at once took minutes on a dense layer.
+# Shielding is off, because a wide plate's own edges would otherwise hide the
+# wide plate that faces it.
 def least_space(metal, wide, run, limit)
   reach = 1.0
   loop do
-    pairs = metal.sep(wide, reach, projection, projection_limits(run + 0.001, nil))
+    pairs = metal.sep(wide, reach, projection, projection_limits(run + 0.001, nil), transparent)
     least = pairs.data.each.map { |pair| pair.distance }.min
     return least if least
     return nil if reach >= limit

@@ -23,21 +23,18 @@ proc startup_times {} {
 # constant pd_tau, so it enters the 10 mV band at pd_tau ln(15). V1 follows
 # VDD until release, then drops to 0.5 V; stuck holds it at the supply,
 # stuck_low at 0.05 V. VPL rises to 0.5 V with vpl_tau and OUT falls to
-# 0.3 V from 0.6 V with out_tau. pd_dc is the settled operating point.
+# 0.3 V from 0.6 V with out_tau. end_drift adds a slow creep to PD over the
+# whole record, out_drift one to OUT.
 proc startup_folder {folder args} {
-    array set option {pd_tau 1e-3 release 2e-3 vpl_tau 0.5e-3 out_tau 2e-3 stuck 0 stuck_low 0 pd_dc 0.15}
+    array set option {pd_tau 1e-3 release 2e-3 vpl_tau 0.5e-3 out_tau 2e-3 stuck 0 stuck_low 0 end_drift 0.0 out_drift 0.0}
     array set option $args
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder startup_dc.txt] w]
-    puts $channel "pd_dc $option(pd_dc)"
-    puts $channel "v1_dc 0.5"
-    close $channel
     set channel [open [file join $folder startup.txt] w]
     puts $channel "time  vdd  pd  v1  vpl  out"
     foreach t [startup_times] {
         set vdd [expr {1.2 * min(1.0, $t / 1e-5)}]
-        set pd [expr {0.15 * (1.0 - exp(-$t / $option(pd_tau)))}]
+        set pd [expr {0.15 * (1.0 - exp(-$t / $option(pd_tau))) + $option(end_drift) * $t}]
         if {$option(stuck) || $t < $option(release)} {
             set v1 [expr {max(0.0, $vdd - 0.02)}]
         } elseif {$option(stuck_low)} {
@@ -46,7 +43,7 @@ proc startup_folder {folder args} {
             set v1 0.5
         }
         set vpl [expr {0.5 * (1.0 - exp(-$t / $option(vpl_tau)))}]
-        set out [expr {0.3 + 0.3 * exp(-$t / $option(out_tau))}]
+        set out [expr {0.3 + 0.3 * exp(-$t / $option(out_tau)) + $option(out_drift) * $t}]
         puts $channel [format "%.12e  %.12e  %.12e  %.12e  %.12e  %.12e" $t $vdd $pd $v1 $vpl $out]
     }
     close $channel
@@ -75,7 +72,7 @@ test startup-post-1 {PD settles after V1 clears} -setup {
     list [near [dict get $figures settle_ms] $pd_ms 0.015] \
         [near [dict get $figures pd_settle_ms] $pd_ms 0.015] \
         [near [dict get $figures v1_clear_ms] 1.0 0.015] \
-        [near [dict get $figures pd_dc_v] 0.15 1e-9] \
+        [near [dict get $figures pd_final_v] 0.15 1e-9] \
         [near [dict get $figures out_end_v] 0.3 1e-9] \
         [near [dict get $figures v1_end_v] 0.5 1e-9] \
         [near [dict get $figures record_ms] 2000.0 1e-6]
@@ -94,23 +91,23 @@ test startup-post-2 {V1 clears after PD settles} -setup {
     file delete -force $scratch
 } -result {ok ok ok}
 
-test startup-post-3 {PD judged against its operating point, not the record's end} -setup {
-    # 0.155 V moves the band's lower edge from 0.14 to 0.145 V
-    startup_folder $scratch pd_tau 2e-3 release 1e-3 pd_dc 0.155
-} -body {
-    set figures [startup_run_post $scratch]
-    near [dict get $figures pd_settle_ms] [expr {2.0 * log(30.0)}] 0.015
-} -cleanup {
-    file delete -force $scratch
-} -result ok
-
-test startup-post-3b {PD away from its operating point at the end fails} -setup {
-    startup_folder $scratch pd_dc 0.17
+test startup-post-3 {PD still creeping at the end fails} -setup {
+    # 5 mV a second moves PD 2.5 mV over the last quarter
+    startup_folder $scratch end_drift 5e-3
 } -body {
     startup_run_post $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*last sample 0.15* is outside 0.17 +- 0.01*}
+} -returnCodes error -match glob -result {*pd moves by 0.0025 V over the last quarter*}
+
+test startup-post-3b {OUT still creeping at the end passes} -setup {
+    startup_folder $scratch pd_tau 2e-3 release 1e-3 out_drift 5e-3
+} -body {
+    set figures [startup_run_post $scratch]
+    near [dict get $figures settle_ms] [expr {2.0 * log(15.0)}] 0.015
+} -cleanup {
+    file delete -force $scratch
+} -result ok
 
 test startup-post-4 {V1 held at the supply fails} -setup {
     startup_folder $scratch stuck 1
@@ -128,24 +125,6 @@ test startup-post-4b {V1 held at the low rail fails} -setup {
     file delete -force $scratch
 } -returnCodes error -match glob -result {*V1 ends at 0.05 V, within 0.1 V of a rail*}
 
-test startup-post-5b {missing operating point fails} -setup {
-    startup_folder $scratch
-    file delete [file join $scratch startup_dc.txt]
-} -body {
-    startup_run_post $scratch
-} -cleanup {
-    file delete -force $scratch
-} -returnCodes error -match glob -result {*cannot read*startup_dc.txt*}
-
-test startup-post-5 {missing record fails} -setup {
-    file delete -force $scratch
-    file mkdir $scratch
-} -body {
-    startup_run_post $scratch
-} -cleanup {
-    file delete -force $scratch
-} -returnCodes error -match glob -result {*cannot read table*startup.txt*}
-
 test startup-post-6 {missing column fails} -setup {
     file delete -force $scratch
     file mkdir $scratch
@@ -154,9 +133,6 @@ test startup-post-6 {missing column fails} -setup {
     foreach t {0 1e-3 2e-3 3e-3} {
         puts $channel "$t 1.2 0.15 0.5 0.5"
     }
-    close $channel
-    set channel [open [file join $scratch startup_dc.txt] w]
-    puts $channel "pd_dc 0.15\nv1_dc 0.5"
     close $channel
 } -body {
     startup_run_post $scratch

@@ -191,6 +191,14 @@ test space-far-near {least of two spaces, larger one first} -body {
     }
 } -result {ok 0.24 ok}
 
+test space-wide-pair {two wide plates facing each other} -body {
+    set figures [case_figures tie.txt nplus.txt metal5_plates.txt]
+    dict with figures {
+        list $wide_metal5_count [near $space_metal5_um 0.70 0.0015] $space_metal5_rule_um \
+            [near $space_metal5_margin_um 0.46 0.0015]
+    }
+} -result {2 ok 0.24 ok}
+
 test space-near-far {least of two spaces, smaller one first} -body {
     set figures [case_figures tie.txt nplus.txt metal2_near_far.txt]
     dict with figures {

@@ -6,8 +6,9 @@ S {}
 E {}
 T {M1 (Q1) 0.15u/0.2u: narrowest width, because its drain junction and gate overlap on VPL leak in proportion to W; short, so it carries picoamperes with VB only 0.1 to 0.15 V below V1} -400 -290 0 0 0.2 0.2 {}
 T {M4 (Q4) 0.15u/16u: follower from V1, long enough to hold the pair near 1 nA at mid VM while VB still follows fast falls of V1} -400 -270 0 0 0.2 0.2 {}
-T {M3 (Q3) hv 2u/1u: diode-connected load to VM; thick oxide gives 0.4 V between VB and VM, so VB can fall with V1 before M3 leaves saturation} -400 -250 0 0 0.2 0.2 {}
+T {M3 (Q3) hv 20u/1u in 4 fingers: diode-connected load to VM; thick oxide keeps VB's floor clear of VM, and the width lowers its drop so the slow setting can sit at a higher VM} -400 -250 0 0 0.2 0.2 {}
 T {dVB/dV1 = kappa4/(1+kappa3), about 0.5; VM sinks the pair's current and must be a low-impedance bias near 0 to 0.2 V} -400 -230 0 0 0.2 0.2 {}
+T {CC 8u x 8u MIM (about 100 fF), top plate on VB: after a step down M4 and M3 are both off, so CC carries V1's fall onto VB and Q1 turns on hard} -400 -210 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -150 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -110 0 0 {name=p3 lab=V1}
@@ -23,8 +24,11 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=V1}
 C {lab_pin.sym} 220 -100 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 -70 0 1 {name=l8 lab=VB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VB}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 220 30 0 1 {name=l12 lab=VM}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CC model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
+C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=VB}
+C {lab_pin.sym} 400 30 0 0 {name=l14 lab=V1}

@@ -9,7 +9,7 @@ cline VU VSS 1p
 .ends bench_vu
 
 * VM settings: bench currents for the slowest, middle and fastest adaptation
-.param im_slow=5u im_mid=1u im_fast=0.3u
+.param im_slow=7.5u im_mid=0.87u im_fast=0.1u
 
 * VM: bench current into a kit resistor, then the bias line
 .subckt bench_vm VDD VSS VM im=1u

@@ -6,13 +6,15 @@ Properties" (section 2). A feedback transistor held in subthreshold by a high-ga
 the photocurrent into a logarithmic voltage, a capacitive divider gives the transient response its
 gain over the adapted response, and a floating pMOS resistor closes the slow path. The resistor's
 gate is set from the output by an nMOS source-follower pair and the bias VM, so its conductance
-grows with the light and can be tuned. A source follower drives the column line.
+grows with the light and can be tuned. A capacitor from the output to that gate carries a fast fall
+of the output onto it, which speeds the adaptation to a darker scene. A source follower drives the
+column line.
 
 ```
             VU                              VM
             |                               |
    PD --[ardlam_front]--- V1 ---+---[ardlam_adapt]---+
-   |      Q2  Q6  Q5            |     Q1  Q4  Q3      |
+   |      Q2  Q6  Q5            |   Q1  Q4  Q3  CC    |
  I_ph       ^                   +---[ardlam_divider]--+
  100 fF     |                   |     C1  Cd          |
  (bench)    +------------------ | ------------- VPL --+
@@ -24,29 +26,44 @@ grows with the light and can be tuned. A source follower drives the column line.
 
 ## Results
 
-Figures from `signoff run signoff/ardlam.toml` on the schematic (xschem leaf cells with estimated
-wire loads, no layout yet), worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and
-ff_hot (ff, 1.32 V, 70 C) and over the three VM settings of the bench's bias generator.
+Figures from `signoff run signoff/ardlam.toml` on the extracted 2-by-2 tile (the buffer row on its
+leaf cells), worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff,
+1.32 V, 70 C) and over the three VM settings of the bench's bias generator. The tile itself is
+signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 36.5 mV | ss_cold | met |
-| Contrast step at 10 nA | at least 25 mV | 34.9 mV | ss_cold | met |
-| Contrast step at 1 nA | at least 25 mV | 39.3 mV | ss_cold | met (42.2 mV at tt) |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.6 | tt | met |
-| Midband gain | 8 to 14 | 8.63 to 10.63 | ff_hot, ss_cold | met |
-| Loop phase margin at 10 nA | at least 45 deg | 78.1 deg | tt | met |
-| Supply current a pixel | at most 0.5 uA | 0.151 uA | tt | met |
-| Start-up | at most 1000 ms | 0.543 ms | ff_hot | open, ss_cold not measured |
-| Adaptation symmetry, decade up and back | at most 2 | 72.5 | ff_hot | unmet |
-| VM tuning of tau at 1 nA | at least 10 | 3.83 | ff_hot | unmet |
-| Mismatch yield of the contrast rows | at least 0.98 | 0.34 | ss_cold, 70 C | unmet |
+| Contrast step at 100 pA | at least 25 mV | 36.6 mV | ss_cold | met |
+| Contrast step at 10 nA | at least 25 mV | 31.7 mV | ss_cold | met |
+| Contrast step at 1 nA | at least 25 mV | 39.5 mV | ss_cold | met (43.0 mV at tt) |
+| Contrast step at 1 nA, tile's own run | at least 25 mV | 39.8 mV | ss_cold | met |
+| Mismatch yield of the contrast rows | at least 0.98 | 0.98 | ss_cold, 0 C | met (1.00 at 70 C) |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.4 | tt | met |
+| Midband gain | 8 to 14 | 8.81 to 10.82 | ff_hot, ss_cold | met |
+| VM tuning of tau at 1 nA | at least 10 | 10.3 | ff_hot | met |
+| Adaptation symmetry, decade up and down to 1 nA | at most 2 | 48.1 | ss_cold, slow setting | unmet |
+| Loop phase margin at 10 nA | at least 45 deg | 92.4 deg | tt | met |
+| Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | met |
+| Start-up | at most 1000 ms | 0.53 ms | ff_hot | met |
+| Column buffer current (project row) | 35 to 65 nA | 61.0 nA | ff_hot | met |
 | Model against transistors | at most 15 % | | | model not built |
 
-The high-pass corner is near 770 Hz at 1 nA (hipass, tt, middle VM setting, schematic), far above
-the paper's pixel. Q1's drain junction leaks about 0.2 pA onto VPL at ff_hot (`make leakage`,
-schematic), and Q1 must carry ten times that at 100 pA. Every unmet row, with
-its reason, is in signoff/pending, and the attempts are in doc/design_notes.md.
+| Datasheet figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75, 731, 976 | 44, 591, 849 | 157, 1131, 1459 |
+| Adaptation time constant at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 |
+| Tile area | 108.8 um x 108.8 um (54.4 um pixel pitch) | | |
+
+The VM settings are 7.5 uA, 0.87 uA and 0.1 uA of the bias generator's current into a kit rsil
+resistor (about 147, 17 and 2 mV at tt). The symmetry row is met at tt and at the middle and fast
+settings elsewhere but not at the slow setting at ss_cold and ff_hot, nor at ff_hot's middle
+setting (2.05), after three recorded attempts. Every open item, with its reason, is in
+signoff/pending, and the attempts and every figure's run are in doc/design_notes.md.
+
+![The 2-by-2 tile](doc/ardlam_tile.png)
+
+The tile as drawn by layout/ardlam_tile.tcl, four mirrored pixels each with its 5-by-5 capacitor
+array, pictured by `make layout-png` from the GDS that `make layout` writes.
 
 ## Running it
 
@@ -54,26 +71,29 @@ Two commands do everything on a fresh machine of this project's kind, from the p
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
-| `make test` | The project's own tests (the Tcl measurements behind the benches). |
+| `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, draws the tile in Magic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
+| `make test` | The project's own tests (the Tcl measurements behind the benches and the layout's rule script). |
 
 The sign-off needs `signoff`, a tested command installed on this machine kind (`signoff help`).
 The project writes no checks of its own for what it judges. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, and CI accepts it. ngspice, xschem, Tcl 8.6 with tcltest and the IHP SG13G2 PDK
-under `$PDK_ROOT` are needed as well.
-
-A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 308 s on 8 cores, most of it
-in the 200 mismatch samples of the step bench.
+signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 with tcltest and the
+IHP SG13G2 PDK under `$PDK_ROOT` are needed as well.
 
 While designing, one bench at one corner is run with
 
-    make netlist
+    make all
     signoff sim signoff/ardlam.toml step --corner tt --samples 0
 
-Two more targets run outside CI. `make kappa` extracts the subthreshold slope factors of the
-pixel's devices, and `make leakage` prints the currents into VPL against Q1's at 100 pA and
-ff_hot. Their results are in doc/design_notes.md.
+More targets run outside CI, and their results are in doc/design_notes.md:
+
+| Target | What it does |
+|---|---|
+| `make window` | VM sweep of the adapted state at the process, temperature and supply ends, with Q1 2.05 sigma weak and strong |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges (char/crossings.toml) |
+| `make rules` | LU.b and wide-metal spacing margins of the tile's GDS (scripts/tile_rules.drc) |
+| `make layout-png` | The PNG of the tile in doc/, committed with this target as its generator |
+| `make kappa`, `make leakage` | Subthreshold slopes of the pixel's devices, and the currents into VPL at 100 pA and ff_hot |
 
 ## Layout of the repository
 
@@ -81,9 +101,10 @@ ff_hot. Their results are in doc/design_notes.md.
 |---|---|
 | xschem/ | The five leaf cells, one block a schematic |
 | spice/ | ardlam_pixel and ardlam_tile, hand-written above the leaf cells |
+| layout/ | The Tcl script that draws the tile in Magic, and the PNG script |
 | benches/ | One ngspice deck per bench, with the bench models of the bias generator and the tile fixture in include/ |
-| scripts/ | Tcl measurements that the decks' post scripts use |
-| char/, mk/ | Characterisation decks and the make targets that run them |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurements, with their small inputs in tests/cases/ |
+| scripts/ | Tcl measurements that the benches use, the extracted loop bench and the layout's rule script |
+| char/, mk/ | Characterisation decks, the crossings configuration, and the make targets that run them |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| tests/ | Tests of the measurements and the rule script, with their inputs and the planted faults in tests/cases/ |
 | doc/ | Design notes and the design review |

@@ -31,9 +31,9 @@ scripts/post_loop.tcl solves the break's two-port from the two runs. With x the 
 
 benches/startup.sp ramps VDD from zero in 10 us with every node at zero (`uic`), at 100 pA and with VM at the include's vm_slow parameter. The reference currents ramp with the supply, because a source fed from VDD cannot lift its diode above a supply still at zero. bench_vu's current source is on from the start, so VU dips to about -20 mV before it follows VDD up, ending 0.34 V below it. The record is 2 s long, twice the limit, with a 2 ms step limit and breakpoints at 20 points a decade up to 20 ms, so early settling is resolved to about 12 %. This costs about 1300 samples and under 2 s a corner.
 
-Before the ramp the deck takes the settled operating point of the same circuit (the supply and reference sources have dc values for it) and writes PD's and V1's levels to startup_dc.txt. scripts/post_startup.tcl then gives settle_ms as the later of two times: the time PD enters a 10 mV band about that settled level for good, and the time after which V1 stays at least 0.1 V from both rails. A record that ends with PD outside its band or V1 within 0.1 V of either rail fails, so a pixel stuck with its amplifier on the low rail cannot pass.
+scripts/post_startup.tcl gives settle_ms as the later of two times: the time PD enters a 10 mV band about its settled value for good, and the time after which V1 stays at least 0.1 V from both rails. PD's settled value is the record's last sample, and it counts only if PD moved less than 2 mV (a fifth of the band) over the last quarter of the record. A record that ends with PD still moving, or with V1 within 0.1 V of either rail, fails, so a pixel stuck with its amplifier on the low rail cannot pass.
 
-The first version judged PD against the record's own last sample and V1 against VDD alone, and refused a record whose OUT still moved by 2 mV over its last 0.5 s. That passed a pixel stuck at the low rail and refused ss_cold at the slow setting, where OUT follows Q1's seconds-long tail at 100 pA while PD and V1 have long settled. With the settled level as the target, the bench gives 0.450 ms at tt, 0.161 ms at ss_cold and 0.626 ms at ff_hot (`signoff sim signoff/ardlam.toml startup --corner CORNER --samples 0`, schematic).
+The first version judged V1 against VDD alone, so a pixel stuck at the low rail would have passed, and it also asked OUT and VPL to be still at the end. At ss_cold and the slow setting OUT follows Q1's seconds-long tail at 100 pA, while PD and V1 have long settled, so that record was refused. A second version took PD's target from an operating point of the same circuit before the ramp. At ss, 0 C and 1.32 V that operating point fell to a state with V1 at 0 V and PD at -0.29 V, which passes the 30 mV check on V1 - VPL, while the ramp itself ends with PD at 0.194 V, so the target now comes from the record. The extracted tile gives 0.552 ms at tt, 0.166 ms at ss_cold and 0.699 ms at ff_hot (`signoff sim signoff/ardlam.toml startup --corner CORNER --samples 0`).
 
 ### Results while sizing
 
@@ -104,11 +104,12 @@ Q1 is a floating sg13_lv_pmos between V1 and VPL with its n-well on VDD. Its gat
 |---|---|---|---|
 | Q1 (M1) | sg13_lv_pmos, well on VDD | 0.15u/0.2u | The drain junction and gate overlap on VPL leak in proportion to W, so W is the minimum. L is short so that Q1 carries picoamperes with VB only 0.1 to 0.15 V below V1. |
 | Q4 (M4) | sg13_lv_nmos | 0.15u/16u | The lv threshold is low, so the follower must be long to keep the pair near 1 nA at the middle VM setting. A weaker pair lets VB lag behind a falling V1 and slows the down step. |
-| Q3 (M3) | sg13_hv_nmos, diode | 2u/1u | The thick-oxide drop of about 0.4 V between VB and VM leaves VB room to fall with V1 before Q3 leaves saturation. An lv Q3 pins VB at VM after a down step. |
+| Q3 (M3) | sg13_hv_nmos, diode | 20u/1u, 4 fingers | The thick-oxide drop between VB and VM leaves VB room to fall with V1 before Q3 leaves saturation, and the width lowers that drop by 60 to 80 mV against a 2 um Q3, so every setting is faster and the slow setting can sit at a higher VM. An lv Q3 moves VB so far that the fast setting's corner swamps the contrast step (attempt 3). |
+| CC | cap_cmim, top plate on VB | 8u x 8u, about 100 fF | After a step down Q4 and Q3 are both off, so CC carries V1's fall onto VB and Q1 turns on hard. After a step up Q3 conducts and pulls VB back within microseconds. |
 
-The slope of VB against V1 is a = kappa4/(1 + kappa3), about 0.5, and the measured rise of the corner from 100 pA to 10 nA is 19 to 20 at every corner. The paper's own arrangement, with Q3 a sink whose gate is on VM, gives a = kappa4 and fails the rise row by a factor of three to four ("Silicon Retina with Adaptive Filtering Properties", section 3.2 gives the law, equations 2 and 3).
+The slope of VB against V1 is a = kappa4/(1 + kappa3), about 0.5, and the measured rise of the corner from 100 pA to 10 nA is 17.4 to 22.0 over the corners and settings (extracted tile). The paper's own arrangement, with Q3 a sink whose gate is on VM, gives a = kappa4 and fails the rise row by a factor of three to four ("Silicon Retina with Adaptive Filtering Properties", section 3.2 gives the law, equations 2 and 3).
 
-The corner is high on purpose. At 70 C and the fast process the drain junction of the narrowest Q1 leaks about 0.2 pA into VPL, about 75 times its value at 27 C. Keeping that leakage under 10 % of Q1's current at 100 pA needs g_a U_T of at least 2 pA there, which puts the corner near 260 Hz at 100 pA and near 770 Hz at 1 nA at typical. The contrast steps still reach 36 mV or more at every corner, because the receptor's own bandwidth at 100 pA is several kilohertz.
+The corner is high on purpose. At 70 C and the fast process the drain junction of the narrowest Q1 leaks about 0.2 pA into VPL, about 75 times its value at 27 C, and Q1 must stay well ahead of it at 100 pA and the slow setting. With C1 at about 150 fF (two 7 um units) the corner at 1 nA and the middle setting is 731 Hz at tt, against the design target of 100 Hz. The contrast steps still reach 31 mV or more at every corner and setting, because the receptor's own bandwidth is several kilohertz even at 100 pA.
 
 ### Kappa
 
@@ -131,11 +132,35 @@ The corner is high on purpose. At 70 C and the fast process the drain junction o
 
 At 0.1 pA the Q1 figure drops to 0.63 because junction and gate currents of a few femtoamperes join the channel current. For long devices the exploration sweeps gave 0.85 to 0.86 for a 0.15u/2u Q1 and 0.88 for Q4 at the same source voltages. Note that the short Q1 also couples less from its source, so kappa_p a alone does not predict the rise. The hipass bench is the figure that counts.
 
-### How the symmetry row behaves
+### How the symmetry row behaves (history)
 
-Every recovery has a large-signal part, where Q1's current grows exponentially with |V1 - VPL|, and a small-signal tail. A dc sweep of Q1 driven through the pair gives a growth exponent of about 0.5 above VPL and about 0.4 below it. In the long-channel picture these are 1 - kappa_p a and kappa_p a, but the short Q1 takes some of the coupling from its source and drain, so the two add to less than one. The down step ends at 316 pA, where I_A is 10^E times smaller (E about 0.65), so tau_down is the longer one at every corner in this arrangement. Only more room below V1 than above it can make up the difference. At ss_cold V1 sits at 0.71 V at 316 pA and the 1.08 V rail clips the up swing, so the room is 0.59 V below against 0.25 V above and the ratio comes closest to the limit. At ff_hot V1 sits at 0.35 V and only 0.31 V is left below it, which is where the ratio is worst.
+This was written for the centred row of the first cut. Every recovery has a large-signal part, where Q1's current grows exponentially with |V1 - VPL|, and a small-signal tail. A dc sweep of Q1 driven through the pair gives a growth exponent of about 0.5 above VPL and about 0.4 below it. In the long-channel picture these are 1 - kappa_p a and kappa_p a, but the short Q1 takes some of the coupling from its source and drain, so the two add to less than one. The down step ends at 316 pA, where I_A is 10^E times smaller (E about 0.65), so tau_down is the longer one at every corner in this arrangement. Only more room below V1 than above it can make up the difference. At ss_cold V1 sits at 0.71 V at 316 pA and the 1.08 V rail clips the up swing, so the room is 0.59 V below against 0.25 V above and the ratio comes closest to the limit. At ff_hot V1 sits at 0.35 V and only 0.31 V is left below it, which is where the ratio is worst.
 
 A pair with a = kappa4 (the paper's) reverses the imbalance and makes the down step tens to hundreds of times faster. Short lv followers were tried in dc sweeps and keep a at 0.86 to 0.89. A thick-oxide follower gives about 0.79 but puts VB 0.4 V below V1, where Q1 is fully on, so no two-transistor pair in this kit lands near the 0.65 to 0.7 that a balance would need.
+
+### Attempts at the symmetry and tuning rows
+
+These three attempts judge the symmetry row as it stands, a decade step up from 100 pA and a decade step down from 10 nA, both ending at 1 nA, and the tuning row on the settled benches. They were run in exploration decks outside the repository, made from the schematic decks of `signoff sim signoff/ardlam.toml BENCH --corner tt --schematic` with the adapt cell, the divider and the three VM settings replaced, at tt, ss_cold and ff_hot. tau_ratio is given at the slow, middle and fast settings. The starting point (2 um Q3, 4 um units, 5 uA, 1 uA and 0.3 uA) gives tau_ratio 16.4, 4.18 and 3.44 at tt, 1.39, 3.48 and 3.08 at ss_cold and 21.0, 4.89 and 3.97 at ff_hot, and tau_range 4.76, 6.10 and 3.83.
+
+The down step is the slow one. After it V1 sits on the low rail, Q4 is off, and VB rests on its floor at VM plus Q3's drop, so Q1 only sees VPL minus that floor. After a step up V1's excursion is larger than Q1 needs, and it recovers in 5 to 8 us at every setting.
+
+| # | Change | Settings (uA) | tau_ratio tt | tau_ratio ss_cold | tau_ratio ff_hot | tau_range (tt, ss_cold, ff_hot) | Least step (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | Q3 20u/1u, to move the whole window and raise the slow setting | 9, 1.64, 0.3 | 73.5, 5.72, 3.90 | 3.95, 7.93, 4.88 | 32.5, 4.33, 2.39 | 19.7, 29.5, 13.7 | 26.2 (ff_hot, fast, 10 nA) |
+| 2 | CC from V1 to VB on the 2 um Q3, 3 um x 3 um (about 14 fF) | 5, 1, 0.3 | 1.00, 1.42, 1.49 | 18.9, 1.15, 1.34 | 16.3, 6.79, 3.86 | not run (CC does not move the operating point) | not run |
+| 2 | the same with CC 6 um x 6 um (about 55 fF) | 5, 1, 0.3 | 1.16, 1.16, 1.25 | 28.3, 1.47, 1.51 | 2.47, 1.84, 1.90 | not run | not run |
+| 3 | Q3 6u/1u, CC 6 um x 6 um | 7, 1.45, 0.3 | 1.22, 1.29, 1.42 | 29.3, 1.52, 1.21 | 2.06, 2.18, 2.04 | 9.67, 13.5, 7.40 | 32.0 (ss_cold) |
+| 3 | Q3 20u/1u, CC 6 um x 6 um | 8, 1.55, 0.3 | 1.53, 1.06, 1.13 | 20.3, 1.36, 1.66 | 14.2, 2.76, 2.46 | 14.4, 21.1, 10.8 | 26.6 (ff_hot) |
+| 3 | Q3 lv 0.5u/8u, CC 6 um x 6 um | 15, 9.25, 5.7 | 1.19, 1.29, 2.14 | 1.50, 1.86, 1.60 | 30.3, 4.44, 2.05 | 18.9, 29.5, 13.5 | 7.3 (ss_cold, fast, 10 nA) |
+| 3 | Q3 20u/1u, CC 8 um x 8 um, units 7 um x 7 um | 8, 1.55, 0.3 | 1.17, 1.18, 1.21 | 53.7, 1.19, 1.01 | 22.5, 2.15, 2.10 | 14.9, 22.0, 11.0 | 32.4 (ss_cold) |
+| 3 | the same on the extracted tile (`signoff run`) | 8, 1.55, 0.3 | 1.10, 1.01, 1.04 | 57.7, 1.13, 1.06 | 20.7, 2.12, 1.95 | 14.8, 21.8, 11.0 | midband gain 14.42 at ss_cold, slow, 100 pA |
+| 3 | kept: the same with the slow and fast settings moved, extracted tile (`signoff run`) | 7.5, 0.87, 0.1 | 1.17, 1.03, 1.04 | 48.1, 1.00, 1.08 | 18.4, 2.05, 1.92 | 13.6, 19.9, 10.3 | 31.7 (ss_cold) |
+
+CC sizes of 2 to 6 um squares were swept in attempt 2. CC fixes the middle and fast settings at tt and ss_cold, because V1's fall now carries VB down with it. Two cases stay out of reach. At ss_cold and the slow setting the up step is the slow one (0.16 to 0.32 ms), because V1 adapted at 0.75 V can only rise 0.3 V before the 1.08 V rail, and CC then makes the down step faster still. At ff_hot V1 adapts at 0.36 V and has only 0.3 V of room below it, so the down step reaches 63 % recovery in Q1's small-signal tail, and at the slow setting VB's floor sits on a VM of about 0.18 V.
+
+The wide Q3 of attempts 1 and 3 is what meets the tuning row. It lowers VB at every setting, so Q1 is stronger at the fast end while the weak Q1's floor at 100 pA still sets the slow end. It also raises every corner, so the fast setting's contrast step at 10 nA fell to 26.2 mV with 4 um units, and to 23.4 mV with Q1 26 mV strong (2.05 sigma) at ss_cold with 5 um units. The kept design therefore uses 7 um units (C1 about 150 fF), which gives 27.5 mV in that strong-Q1 case and 32.4 mV nominal, and lowers the corner at 1 nA and the middle setting to 547 Hz at tt. An 8.5 uA slow setting raised tau_range at ff_hot to 12.7 but lifted the midband gain at ss_cold and 100 pA to 14.8, because the weak slow end then leaves V1 off VPL, so the slow setting is 8 uA. The lv Q3 swamps the contrast step at the fast setting, because its corners spread fourfold between ss_cold and ff_hot at one setting.
+
+On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, slow and 100 pA to 14.42, because V1 sat 14 mV above VPL there, so the slow setting moved to 7.5 uA. That cost tuning range at ff_hot (9.52 at 0.3 uA), which the fast setting at 0.1 uA (VM of about 2 mV) wins back to 10.28. The kept design meets every row but symmetry on the extracted tile, with thin margins: the tuning range is 10.28 at ff_hot, and the mismatch yield is 0.98 at ss_cold and 0 C, where two samples with a strong Q1 give 24.7 mV for the step up at 10 nA and the fast setting. 8 um units raise that case by about 1 mV but drop the tuning range at ff_hot to 9.9 (schematic), so the units stay at 7 um. The symmetry row stays unmet at the slow setting at ss_cold (48.1) and ff_hot (18.4) and at ff_hot's middle setting (2.05). What is left is V1's adapted level, which moves from 0.36 V to 0.75 V over the corners while the supply's middle moves the other way, and the supply rail itself at ss_cold.
 
 ### Attempts at the centred symmetry row (history)
 
@@ -165,16 +190,16 @@ Attempt 3 met every row but tuning. Its VM sat only 34 mV above ground at the mi
 
 Other variants were run at typical in the exploration decks. A MIM capacitor of 1.5 to 55 fF from V1 to VB, which pushes VB down with a falling V1, brought tau_down from 1.2 ms to 20 to 40 us between two neighbouring capacitor sizes, so the ratio jumped between 15 and 1.6 with no stable setting in between, and the fast down step was set by the 10 us edge rather than by Q1. It was dropped. With an earlier 2u/1u Q2, shortening Q1 from 2 um to 0.2 um moved the ratio from 6.4 to 4.4 at typical and the rise from 27 to 17. Weaker settings of the final pair (middle setting 4 uA) gave 26.8, 3.9 and 58.6 at tt, ss_cold and ff_hot, so the strong middle setting is kept.
 
-### The corners and the rails
+### The corners and the rails (history)
 
-Running adapt at ss_cold and ff_hot on both pairs shows that the clip room does set the ratio, as expected. It does not help to clamp V1 relative to VPL in this arrangement. The long step is the down step, so a clamp below VPL makes it longer, and a clamp above VPL would have to hold V1 within about 0.15 V of VPL while sinking Q6's 40 nA. Kit devices cannot do that on VPL. A thick-oxide pMOS with its gate on VPL (1u/0.45u) needs 0.54 to 0.56 V to conduct 40 nA. A thin-oxide device with its gate on VPL leaks 130 to 200 fA from gate to drain at 0.55 V (ff, 70 C, W = 0.15 um), which is as much as the whole leakage budget. The room below V1 is set by V1's adapted level, which spans 0.39 V (ff_hot) to 0.74 V (ss_cold) at 1 nA because of the thick-oxide Q5 and PD. The symmetry row therefore stays unmet. Its best figure is 2.62 at ss_cold (attempt 3), and the final design gives 8.1 to 21.3 across the corners.
+This was written for the first cut, before CC, and its figures are from the centred symmetry row. Running adapt at ss_cold and ff_hot on both pairs shows that the clip room does set the ratio, as expected. It does not help to clamp V1 relative to VPL in this arrangement. The long step is the down step, so a clamp below VPL makes it longer, and a clamp above VPL would have to hold V1 within about 0.15 V of VPL while sinking Q6's 40 nA. Kit devices cannot do that on VPL. A thick-oxide pMOS with its gate on VPL (1u/0.45u) needs 0.54 to 0.56 V to conduct 40 nA. A thin-oxide device with its gate on VPL leaks 130 to 200 fA from gate to drain at 0.55 V (ff, 70 C, W = 0.15 um), which is as much as the whole leakage budget. The room below V1 is set by V1's adapted level, which spans 0.39 V (ff_hot) to 0.74 V (ss_cold) at 1 nA because of the thick-oxide Q5 and PD. The symmetry row therefore stays unmet. Its best figure is 2.62 at ss_cold (attempt 3), and the final design gives 8.1 to 21.3 across the corners.
 
 ### VM generator
 
 The bench model is a bench current into a kit silicided resistor, fed from the bench supply and passed through the usual 10 kOhm and 1 pF line. The settings are the same at every corner.
 
 ```
-.param im_slow=9u im_mid=1u im_fast=0.3u
+.param im_slow=8u im_mid=1.55u im_fast=0.3u
 
 .subckt bench_vm VDD VSS VM im=1u
 iset VDD vmg {im}
@@ -184,27 +209,15 @@ cline VM VSS 1p
 .ends bench_vm
 ```
 
-It is instantiated as `xvm VDD 0 VM bench_vm im={im_mid}` (im_slow in the startup bench, im_slow and im_fast in the tuning bench). About 20 kOhm gives VM of 6, 20 and 180 mV. The pair returns under 2 nA a pixel into VM, which moves it by well under 1 mV. The rsil temperature coefficient of +3100 ppm/K makes the step between settings roughly proportional to absolute temperature, so the tuning ratio changes little with temperature, and its corner spread (-14 % at ff_hot, +14 % at ss_cold) partly cancels the temperature drift.
+It is instantiated as `xvm VDD 0 VM bench_vm im={im_mid}` (im_slow in the startup bench, im_slow and im_fast in the tuning bench). The settings are 7.5 uA, 0.87 uA and 0.1 uA (slow, middle, fast), spaced evenly in log current, and about 19.6 kOhm at tt gives VM of about 147, 17 and 2 mV. The slow setting stays below the 8 uA that the weak Q1 holds at ss_cold (`make window`), and the fast one is as close to VM = 0 as the generator goes. The pair returns under 2 nA a pixel into VM, which moves it by well under 1 mV. The rsil temperature coefficient of +3100 ppm/K makes the step between settings roughly proportional to absolute temperature, so the tuning ratio changes little with temperature, and its corner spread (-14 % at ff_hot, +14 % at ss_cold) partly cancels the temperature drift.
 
 VM takes the pair's current, and the tracking of V1's level is done inside the pair. Q3 is a thick-oxide diode like Q5, so VB follows V1 through Q4 and Q3 over process and temperature. We tried a VM that tracks PD as well (an lv diode, attempts 2 and 3). It spread the corner at 1 nA over 165 to 884 Hz, against 631 to 1156 Hz with the resistor (final pair) and 406 to 614 Hz with a fixed 33 mV bench voltage (attempt 3's pair), because Q1's own current rises with temperature and with the fast process. The resistor keeps the corner within a factor of 1.8 and leaves room below and above the middle setting for tuning.
 
 ### Leakage into VPL
 
-An operating point at 100 pA, ff_hot, middle setting (the ff_hot hipass deck with its control block replaced by `op`) gives the currents of every device on VPL.
+`make leakage` takes an operating point at 100 pA, ff_hot and the middle setting (schematic) and prints the currents of every device on VPL. With the current design it gives 187 fA of dc current through Q1, 202 fA from Q1's drain junction, 15.9 fA from Q1's gate to its drain, no gate current from the thick-oxide Q5, and V1 0.69 mV below VPL. The capacitors have no leakage in the kit's model. The first cut, with a 2 um Q3, gave a g_a U_T of 2.91 pA there against 207 fA in all, 7.1 % of Q1's current.
 
-| Current | Value |
-|---|---|
-| Q1 small-signal current g_a U_T (gds 98.4 pS) | 2.91 pA |
-| Q1 drain junction (the VPL side) | 203 fA |
-| Q1 gate to drain | 4.6 fA |
-| Q5 gate (thick oxide) | 0 |
-| C1, Cd (cap_cmim) | no leakage in the model |
-| Total into VPL | 207 fA, 7.1 % of Q1's current |
-| V1 - VPL | -2.0 mV |
-
-`make leakage` with the same generator prints the same Q1 figures (q1 = 204 fA of dc current, junction 203 fA, gate to drain 4.6 fA, Q5 gates 0).
-
-### Rows with a 9 uA slow setting
+### Rows with a 9 uA slow setting (history)
 
 The adaptive element was first signed off with im_slow at 9 uA, before the step, hipass and adapt benches ran at every VM setting. These figures are from that configuration and are kept because the tuning figures below were taken from it.
 
@@ -238,9 +251,9 @@ Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
 
-## The VM range
+## The VM range (history)
 
-Running step, hipass and adapt at every setting showed that the slow end of the range was not usable. With im_slow at 9 uA (VM about 180 mV), the operating point at 100 pA and tt has V1 at 0.054 V against VPL at 0.563 V, the amplifier rails and the 100 pA contrast step reads 0.05 mV. Q1 is then too weak at 100 pA to hold VPL against the currents on it. The slow end was moved down until every setting held at every corner.
+This records the first cut's slow end, before the benches started from settled points. Running step, hipass and adapt at every setting showed that the slow end of the range was not usable. With im_slow at 9 uA (VM about 180 mV), the operating point at 100 pA and tt has V1 at 0.054 V against VPL at 0.563 V, the amplifier rails and the 100 pA contrast step reads 0.05 mV. Q1 is then too weak at 100 pA to hold VPL against the currents on it. The slow end was moved down until every setting held at every corner.
 
 | im_slow | VM at tt (mV) | Step at 100 pA, slow setting (tt / ss_cold / ff_hot, mV) | tau_range (tt / ss_cold / ff_hot) |
 |---|---|---|---|
@@ -256,42 +269,45 @@ The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a co
 
 ## The window for Q1's current
 
-`make window` sweeps the VM generator's current from 0.1 to 20 uA at 100 pA and 1 nA, with Q1's threshold at -2.05, 0 and +2.05 sigma (26 mV, from 2.2 mV um over the root of its 0.03 um^2, applied as delvto), at the process ends ss and ff, at 0 C and 70 C and at 1.08 V and 1.32 V, plus tt at 27 C and 1.2 V. Resistors and capacitors stay typical. Each point is an operating point with the benches' one-second fallback, and it prints V1 - VPL, VB, Q1's g_a U_T and every current on VPL (Q1's channel, its drain junction and gate-to-drain current, Q5's gate). A point counts as adapted when V1 is within 30 mV of VPL. The whole table is written to build/window/window_table.txt. The largest generator current that stays adapted, with Q1 at -2.05, 0 and +2.05 sigma (a positive offset weakens the pMOS), is:
+`make window` sweeps the VM generator's current from 0.1 to 20 uA at 100 pA and 1 nA, with Q1's threshold at -2.05, 0 and +2.05 sigma (26 mV, from 2.2 mV um over the root of its 0.03 um^2, applied as delvto), at the process ends ss and ff, at 0 C and 70 C and at 1.08 V and 1.32 V, plus tt at 27 C and 1.2 V. Resistors and capacitors stay typical. Each point is an operating point with the benches' one-second fallback, and it prints V1 - VPL, VB, Q1's g_a U_T and every current on VPL (Q1's channel, its drain junction and gate-to-drain current, Q5's gate). A point counts as adapted when V1 is within 30 mV of VPL. The whole table is written to build/window/window_table.txt. For the current design (20 um Q3, CC, 7 um units) the largest generator current that stays adapted, with Q1 at -2.05, 0 and +2.05 sigma (a positive offset weakens the pMOS), is:
 
 | Corner | 100 pA (uA) | 1 nA (uA) |
 |---|---|---|
 | tt, 27 C, 1.20 V | 15, 12, 9 | 15, 15, 12 |
-| ss, 0 C, 1.08 V | 9, 9, 7 | 15, 12, 9 |
-| ss, 0 C, 1.32 V | 7, 5, 3 | 12, 9, 7 |
-| ss, 70 C, 1.08 V | 9, 7, 5 | 15, 12, 9 |
-| ss, 70 C, 1.32 V | 5, 3, 2 | 9, 9, 7 |
-| ff, 0 C, 1.08 V | 20, 15, 12 | 20, 20, 15 |
-| ff, 0 C, 1.32 V | 15, 12, 9 | 15, 15, 12 |
-| ff, 70 C, 1.08 V | 12, 12, 9 | 15, 15, 15 |
-| ff, 70 C, 1.32 V | 9, 7, 7 | 15, 12, 9 |
+| ss, 0 C, 1.08 V | 12, 9, 8 | 15, 12, 12 |
+| ss, 0 C, 1.32 V | 9, 7, 3 | 12, 9, 7 |
+| ss, 70 C, 1.08 V | 15, 12, 12 | 20, 20, 15 |
+| ss, 70 C, 1.32 V | 9, 9, 7 | 15, 15, 12 |
+| ff, 0 C, 1.08 V | 20, 15, 15 | 20, 20, 15 |
+| ff, 0 C, 1.32 V | 15, 12, 9 | 20, 15, 15 |
+| ff, 70 C, 1.08 V | 15, 15, 12 | 20, 20, 15 |
+| ff, 70 C, 1.32 V | 12, 12, 9 | 15, 15, 15 |
 
-The binding points are at 100 pA with the weak Q1. At 70 C Q1's drain junction takes 90 to 230 fA from VPL, and at 0 C Q1's own gate-to-drain current of 1 to 2 fA is what is left, so there the supply through Q1's well sets the floor (ss, 0 C: 7 uA at 1.08 V, 3 uA at 1.32 V). The locked corners hold the 5 uA slow setting with the weak Q1 (ss_cold at 0 C and 70 C, ff_hot, tt), and the slow, hot, high-supply crossing (ss, 70 C, 1.32 V) loses it above 2 uA.
+The binding points are at 100 pA with the weak Q1. At 70 C Q1's drain junction takes 90 to 230 fA from VPL, and at 0 C Q1's own gate-to-drain current of 1 to 2 fA is what is left, so there the supply through Q1's well sets the floor (ss, 0 C: 8 uA at 1.08 V, 3 uA at 1.32 V). The locked corners hold the 7.5 uA slow setting with the weak Q1 (the weakest is ss, 0 C, 1.08 V, which holds up to 8 uA), and the slow, high-supply crossings (ss at 1.32 V, 0 C and 70 C) lose it above 3 uA and 7 uA. Points past the edge also show the fallback's limit: C1 and Cd now hold about 1.9 pF on VPL, so a Q1 below about 0.05 pA is still moving after one second.
 
-Over the whole range the sweep moves g_a at 1 nA by only 9.5 times at ff_hot (15.9 pA at 0.1 uA, 1.67 pA at 7 uA), because VB follows VM by about half and Q1's kappa is 0.71. So between the fastest setting and the 5 uA that the weak Q1 needs, the time constant at 1 nA spans 3.8 to 6.1, against 10 in the specification. With the new starting points the step bench's mismatch run at ss_cold gives a yield of 1.00 at 0 C and 70 C with the 5 uA setting, so the old figures of 0.50 and 0.34 were an artefact of unsettled starting points.
+At 1 nA and nominal Q1, g_a U_T falls from 25.8 pA at 0.3 uA to 2.64 pA at 7 uA and 1.40 pA at 9 uA at tt (42.3, 4.22 and 2.22 pA at ff, 70 C, 1.32 V), so the span from the fast to the slow setting covers 10 to 20 times. The first cut's 2 um Q3 held only 5 uA at ss, 70 C, 1.08 V and moved g_a by under 10 times over the whole range, which is why its tuning range was 3.8 to 6.1. With the benches on settled points the step bench's mismatch run at ss_cold gives a yield of 1.00 at 0 C and 70 C, for the first cut and for the current design (schematic), so the first cut's 0.50 and 0.34 were an artefact of unsettled starting points.
 
 ## Tile layout
 
-layout/ardlam_tile.tcl draws the 2-by-2 tile in Magic in batch from the kit's device generators (`make layout`, into build/layout). Every size and unit count is a parameter at the top of the script. The four pixels are mirrored about the tile's centre lines, so VU and VM run up the shared edge and the VDD n-tap, the n-well and the VSS tap strip join across the other centre line. Each pixel holds its 25 capacitor units in a 5-by-5 array, with C1's two units in the centre column, symmetric about the array's centre. VPL runs on TopMetal1 over the top plates and V1 on a Metal5 wire between the bottom plates.
+layout/ardlam_tile.tcl draws the 2-by-2 tile in Magic in batch from the kit's device generators (`make layout`, into build/layout). Every size and unit count is a parameter at the top of the script. The four pixels are mirrored about the tile's centre lines, so VU and VM run up the shared edge and the VDD n-tap, the n-well and the VSS tap strip join across the other centre line. Each pixel holds its 25 capacitor units in a 5-by-5 array, with C1's two units in the centre column, symmetric about the array's centre. VPL runs on TopMetal1 over the top plates and V1 on a Metal5 wire between the bottom plates. CC sits in its own band above the array, its top plate joined to VB by a short TopMetal1 strap, and its bottom plate on V1's Metal5 wire. Q3's diffusions carry no Metal2, so VB couples to VM by only 1.6 fF.
 
 | Figure | Value | Run |
 |---|---|---|
-| Tile | 62.4 um x 62.4 um, 3893.8 um^2 | `signoff run signoff/ardlam_tile.toml` (lvs) |
-| Pixel | 31.2 um x 31.2 um | layout script |
+| Tile | 108.8 um x 108.8 um, 11837 um^2 | `signoff run signoff/ardlam_tile.toml` (lvs) |
+| Pixel | 54.4 um x 54.4 um, set by the CC band above the array | layout script |
 | DRC | 0 errors in the kit's KLayout deck | `signoff run signoff/ardlam_tile.toml` |
-| LVS | 140 devices and 16 ports match | same run |
-| Wiring capacitance | 257 fF over the tile | same run (pex) |
-| V1 to VPL wiring coupling | 1.5 fF against C1 of about 54 fF | extracted netlist |
+| LVS | 144 devices and 16 ports match | same run |
+| Wiring capacitance | 371 fF over the tile | same run (pex) |
+| V1 to VPL coupling | 2.17 fF a pixel against C1 of about 150 fF, mostly the fringe of C1's own units | extracted netlist |
+| VB wiring | 8.7 fF on pixel 0, 3.7 fF of it to VSS | extracted netlist |
 | LU.b, largest distance from N+ to a tie | 6.77 um, margin 13.23 um | `make rules` |
 | Space beside wide Metal1 | 0.445 um against 0.22 um, margin 0.225 um | `make rules` |
 | Space beside wide Metal2 | no wide line with a neighbour over a run above 1 um | `make rules` |
-| Space beside wide Metal3, Metal4 | 12.92 um and 19.77 um against 0.24 um | `make rules` |
-| Space beside wide Metal5 | 0.250 um against 0.24 um, margin 0.010 um | `make rules` |
+| Space beside wide Metal3, Metal4 | 31.98 um and 4.88 um against 0.24 um | `make rules` |
+| Space beside wide Metal5 | 0.700 um against 0.24 um, margin 0.460 um (the plates of C1 against Cd and the array against CC) | `make rules` |
 | Space beside wide TopMetal2 | no TopMetal2 | `make rules` |
+
+The rule script first reported 1.240 um on Metal5, because the wide part of a plate shielded the facing plate from its own edges. It now measures with shielding off, and tests/cases/rules/metal5_plates.txt (two 7 um plates 0.7 um apart) covers the case. The tile also picks up small couplings across the mirror lines: CC faces the mirrored pixel's CC (0.70 fF between the two pixels' V1, 0.50 fF between their VB), and VU's Metal4 runs under CC (1.05 fF from VU to V1).
 
 Three things in the script are workarounds. Magic writes rppd without the EXTBlock layer (111/0), so the script writes that layer into a small GDS cell and reads it back read-only. Q1's poly contact is moved out and the gate contacts of the long devices are shortened, because the generated cells otherwise fail M1.b and M2.b. The plates are 0.7 um apart, so that every Via4 stays 0.81 um from a MIM (Magic's MIM.i rule). Each pixel's extraction also holds one floating net, the rppd body node that Magic reports, with 0.65 fF to VSS and no DC path.
 
@@ -299,22 +315,44 @@ The labels of pixel 0's V1, VPL and VB in the top cell read xpix0_v1, xpix0_vpl 
 
 Note that the extracted capacitor units carry no `mm_ok=1`, so the mismatch runs on the extracted tile draw no capacitor mismatch. The divider's ratio matches to about 0.2 %, far below the MOS mismatch that the runs do draw.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench once on the extracted tile (the buffer bench on its leaf cells) at the crossings of the specification's ranges that the locked corners leave out (char/crossings.toml, which CI does not run). Every result is kept here, failures too. The figures are for the current design (settings 7.5 uA, 0.87 uA and 0.1 uA).
+
+| Crossing | function (mV) | highpass_rise | midband_gain | loop pm at 10 nA (deg) | buffer_current (nA) | startup (ms) |
+|---|---|---|---|---|---|---|
+| ss, 0 C, 1.08 V, passives bcs | 39.3 | 19.2 | 10.12 to 10.90 | 91.7 | 51.0 | 0.178 |
+| ff, 70 C, 1.08 V | 42.1 | 18.1 | 8.56 to 10.34 | 86.3 | 60.8 | 0.258 |
+| ss, 0 C, 1.32 V | 41.4 | stops | stops | 93.4 | 51.2 | 0.042 |
+| ss, 70 C, 1.32 V | 49.0 | stops | stops | 96.7 | 55.2 | 0.030 |
+| ff, 70 C, 1.32 V, passives wcs | 46.4 | 17.5 | 8.22 to 10.11 | 94.6 | 61.0 | 0.957 |
+
+At ss and 1.32 V the hipass bench stops at 100 pA and the slow setting, because V1 sits 36 mV above VPL at 0 C and more than 30 mV below it at 70 C. Q1's well on the higher supply weakens Q1, and the window sweep shows the same edge (ss, 0 C, 1.32 V holds 7 uA at nominal Q1 and 3 uA with Q1 2.05 sigma weak). These crossings stay listed in signoff/pending. The step and adapt benches were not run at the crossings.
+
+With the first cut (2 um Q3, no CC, 4 um units, 5 uA slow setting) every row held at every crossing. The start-up bench then first failed at the two 1.32 V ss crossings, because its reference for PD came from an operating point that had fallen to a dead state (see the start-up bench above).
+
 ## Whole pixel
 
-`signoff run signoff/ardlam.toml` (schematic, tt, ss_cold and ff_hot, im_slow 5 uA). Rows with a value at each VM setting give the worst over the three.
+`signoff run signoff/ardlam.toml` on the extracted tile (buffer_current on its leaf cells), at tt, ss_cold and ff_hot, with the settings 7.5 uA, 0.87 uA and 0.1 uA. Rows with a value at each VM setting give the worst over the three.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| contrast_step_100p (mV) | at least 25 | 38.5 | 36.5 | 39.3 | met |
-| contrast_step_10n (mV) | at least 25 | 37.7 | 34.9 | 38.7 | met |
-| function_typical, function_corners (mV) | at least 25 | 42.2 | 39.3 | 44.7 | met |
-| highpass_rise | at least 10 | 17.6 | 19.2 | 18.1 | met |
-| midband_gain | 8 to 14 | 10.17 to 10.59 | 10.45 to 10.63 | 8.63 to 10.16 | met |
-| loop_phase_margin at 10 nA (deg) | at least 45 | 78.1 | 78.7 | 80.9 | met |
-| least margin over the backgrounds (deg) | | 77.2 | 73.6 | 80.9 | |
-| supply_current (uA) | at most 0.5 | 0.151 | | | met |
-| startup (ms) | at most 1000 | 0.447 | not measured | 0.543 | open |
-| adapt_symmetry | at most 2 | 8.97 to 12.6 | 3.72 to 8.10 | 18.2 to 72.5 | unmet |
-| vm_tuning | at least 10 | 4.76 | 6.10 | 3.83 | unmet |
-| mismatch_yield | at least 0.98 | | 0.50 (0 C), 0.34 (70 C) | | unmet |
+| contrast_step_100p (mV) | at least 25 | 38.5 | 36.6 | 39.4 | met |
+| contrast_step_10n (mV) | at least 25 | 34.1 | 31.7 | 34.5 | met |
+| mismatch_yield | at least 0.98 | | 0.98 (0 C), 1.00 (70 C) | | met |
+| function_typical, function_corners (mV) | at least 25 | 43.0 | 39.5 | 45.9 | met |
+| highpass_rise | at least 10 | 17.4 | 19.0 | 17.9 | met |
+| midband_gain | 8 to 14 | 10.02 to 10.71 | 10.09 to 10.82 | 8.81 to 10.16 | met |
+| adapt_symmetry | at most 2 | 1.03 to 1.17 | 1.00 to 48.1 | 1.92 to 18.4 | unmet |
+| vm_tuning | at least 10 | 13.6 | 19.9 | 10.3 | met |
+| loop_phase_margin at 10 nA (deg) | at least 45 | 92.4 | 93.6 | 92.5 | met |
+| least margin over the backgrounds (deg) | | 75.4 | 74.6 | 80.5 | |
+| supply_current (uA) | at most 0.5 | 0.155 | | | met |
+| startup (ms) | at most 1000 | 0.055 | 0.479 | 0.528 | met |
+| buffer_current (nA), leaf cells | 35 to 65 | 55.7 | 51.0 | 61.0 | met |
+| highpass_sigma (stretch) | at most 0.25 | 0.424 | | | missed, gates nothing |
 | model_highpass | at most 15 % | | | | model not built |
+
+The corner at 1 nA is 75, 731 and 976 Hz at tt at the slow, middle and fast settings (44, 591 and 849 Hz at ss_cold, 157, 1131 and 1459 Hz at ff_hot), and the adaptation time constant for a contrast step at 1 nA is 1.57 ms at the slow setting and 0.116 ms at the fast one at tt. signoff/ardlam_tile.toml signs off the drawn tile with SIGNOFF PASS (zero DRC errors, LVS match, function_tile 39.8 mV at ss_cold, and the planted layout fault caught by lvs).
+
+The first cut's figures (schematic, 2 um Q3, no CC, 4 um units) are kept in git history; its symmetry ran to 72.5, its tuning range was 3.8 to 6.1, and its mismatch yield read 0.50 and 0.34 from unsettled starting points.
