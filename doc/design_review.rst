@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed by reading before any design work, and the findings below were taken into the
 architecture. A second reading of the corrected plan added S1 and S2, and the review after the first
-cut added R14 to R23. Each finding keeps its failing
+cut added R14 to R23. The change to a wide Q3, the capacitor CC from V1 to VB and 7 um divider units
+was reviewed once more before it was kept, by simulation of the changed cells (R24 to R29). Each finding keeps its failing
 case, its severity, the fix and the run that shows it fixed. Runs are ``signoff sim
 signoff/ardlam.toml BENCH --corner CORNER`` unless a make target is named, and ``signoff run
 signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted in the
@@ -202,3 +203,57 @@ printed (schematic, ff_hot).
        diffusion left out (caught by lvs). The fault that must move the model's figure comes
        with the model.
      - ``signoff run`` faults of signoff/ardlam.toml and signoff/ardlam_tile.toml
+   * - R24
+     - With CC the slow step is on opposite sides at the two extreme corners at the slow
+       setting: at ss_cold the up step takes 0.68 ms against 13 us down, at ff_hot the down step
+       0.29 ms against 13 us up. CC only helps while V1 sits on the low rail, so no CC size fixes
+       both.
+     - serious
+     - Held and listed. CC is kept, because it meets the row at tt and at the middle and fast
+       settings of ss_cold. The slow setting at ss_cold and ff_hot and ff_hot's middle setting
+       stay unmet after three recorded attempts.
+     - adapt at every corner and setting
+   * - R25
+     - An 8 uA slow setting loses the adapted state at ss, 70 C, 1.32 V even at nominal Q1
+       (V1 38.7 mV below VPL), and 10:1 tuning at ff_hot needs 7.7 uA or more.
+     - serious
+     - The slow setting is 7.5 uA and the fast one 0.1 uA, which give 10.3 at ff_hot. The
+       1.32 V ss crossings lose the adapted state at 100 pA and the slow setting and are listed
+       as open. The locked corners hold.
+     - ``make window``; ``make crossings``; tuning at ff_hot
+   * - R26
+     - The wide Q3 makes Q1 about three times stronger at the fast setting, which cancels the
+       larger C1 there. At ff, 70 C, 1.08 V and 10 nA the step up at the fast setting falls to
+       26.5 mV, and below 25 mV for Q1 about 0.5 sigma strong.
+     - serious
+     - Open. The step bench at that crossing gives 25.9 mV at nominal Q1 with the 0.1 uA fast
+       setting (extracted tile). The mismatch row is judged at ss_cold only, where the yield is
+       0.98 at 0 C. A slower fast setting would lose the tuning row at ff_hot.
+     - step at the ff, 70 C, 1.08 V crossing (``signoff sim char/crossings.toml step --corner
+       ff_hot_low``)
+   * - R27
+     - Each of the divider's 25 kit units carries a 55 mOhm plate resistor on VPL, which leaves
+       about 0.1 pA of unresolved current on VPL, more than Q1 carries at the slow setting and
+       100 pA. At ss, 0 C, 1.32 V the operating point reads V1 36.6 mV above VPL, but -30 mV
+       after 5 s of transient, and the same capacitance as two instances reads +0.4 to +0.7 mV.
+     - serious
+     - Open. The adapted verdict at the slow setting and 100 pA is not resolved by the
+       simulator there, which bears on the crossings above and on the mismatch samples. An
+       abstol of 1e-15 A did not move the crossing's operating point. Merging the units in the
+       simulated netlists is the candidate, but the extracted tile keeps every unit.
+     - hipass at the ss, 0 C, 1.32 V crossing
+   * - R28
+     - At tt the symmetry figure is set by the 10 us input edge: the middle setting's ratio
+       moves from 1.16 to 1.55 between 1 us and 50 us edges.
+     - minor
+     - Noted. The bench keeps the 10 us edges that every bench uses.
+     - adapt at tt
+   * - R29
+     - The wide pair carries 12.0 nA a pixel into VM at the fast setting, ff_hot and 10 nA
+       (4.6 nA before), against the plan's 2 nA, which lifts VM by about 1.5 mV in the tile and
+       would lift it by about 0.1 V in a 16-by-16 array on one generator.
+     - minor
+     - Noted for the array. The generator of a larger array must sink the pair currents of
+       every pixel at a low impedance.
+     - supply at tt; hipass operating points at ff_hot
+

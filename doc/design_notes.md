@@ -1,12 +1,12 @@
 # Design notes
 
-These notes record how the pixel was sized, every design failure met on the way with its cause and fix, and each attempt at a limit that is still missed. All figures are from the schematic (xschem netlists of the five leaf cells with the pixel's estimated wire loads), made with `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make netlist` unless a line names another command. The figures of the whole pixel at the end come from `signoff run signoff/ardlam.toml`.
+These notes record how the pixel was sized, every design failure met on the way with its cause and fix, and each attempt at a limit that is still missed. Since the tile was drawn, `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make all` simulates the extracted tile, and figures from it say so. The front end's sizing and the first cut's sections were run on the schematic (xschem netlists of the five leaf cells with the estimated wire loads that the pixel then carried), and say so too. The figures of the whole pixel at the end come from `signoff run signoff/ardlam.toml` on the extracted tile.
 
 ## Front end
 
 The front end is a common-source amplifier with a feedback transistor. Q2 (lv nMOS) takes PD on its gate and drives V1, Q6 (lv pMOS) is its current-source load biased by VU, and Q5 (sg13_hv_nmos, drain on VDD, gate on VPL) returns the photocurrent into PD in subthreshold. The loop holds PD at the gate voltage that Q2 needs for the amplifier current, so VPL, and after adaptation V1, sit one Q5 gate-source drop above PD and move by U_T/kappa_5 per e-fold of photocurrent.
 
-Every figure below is from the schematic (xschem netlists of the five leaf cells, with the pixel's estimated wire loads).
+The figures of this section are from the first cut's schematic (xschem netlists of the five leaf cells, with the pixel's estimated wire loads of that time).
 
 ### Sizes
 
@@ -327,7 +327,7 @@ Note that the extracted capacitor units carry no `mm_ok=1`, so the mismatch runs
 | ss, 70 C, 1.32 V | 49.0 | stops | stops | 96.7 | 55.2 | 0.030 |
 | ff, 70 C, 1.32 V, passives wcs | 46.4 | 17.5 | 8.22 to 10.11 | 94.6 | 61.0 | 0.957 |
 
-At ss and 1.32 V the hipass bench stops at 100 pA and the slow setting, because V1 sits 36 mV above VPL at 0 C and more than 30 mV below it at 70 C. Q1's well on the higher supply weakens Q1, and the window sweep shows the same edge (ss, 0 C, 1.32 V holds 7 uA at nominal Q1 and 3 uA with Q1 2.05 sigma weak). These crossings stay listed in signoff/pending. The step and adapt benches were not run at the crossings.
+At ss and 1.32 V the hipass bench stops at 100 pA and the slow setting, because V1 sits 36 mV above VPL at 0 C and more than 30 mV below it at 70 C. Q1's well on the higher supply weakens Q1, and the window sweep shows the same edge (ss, 0 C, 1.32 V holds 7 uA at nominal Q1 and 3 uA with Q1 2.05 sigma weak). These crossings stay listed in signoff/pending. After the review of the change (design review R26) the step bench was run at ff, 70 C, 1.08 V, where the step up at 10 nA and the fast setting gives 25.9 mV at nominal Q1 (`signoff sim char/crossings.toml step --corner ff_hot_low --samples 0`, extracted tile), so a Q1 about 0.5 sigma strong misses the row there. That crossing is listed as well. The adapt bench was not run at the crossings.
 
 With the first cut (2 um Q3, no CC, 4 um units, 5 uA slow setting) every row held at every crossing. The start-up bench then first failed at the two 1.32 V ss crossings, because its reference for PD came from an operating point that had fallen to a dead state (see the start-up bench above).
 
