@@ -45,14 +45,17 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 | Loop phase margin at 10 nA | at least 45 deg | 92.4 deg | tt | met |
 | Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | met |
 | Start-up | at most 1000 ms | 0.53 ms | ff_hot | met |
-| Column buffer current (project row) | 35 to 65 nA | 61.0 nA | ff_hot | met |
+| Column buffer current (project row, leaf-cell schematic) | 35 to 65 nA | 61.0 nA | ff_hot | met |
 | Model against transistors | at most 15 % | | | model not built |
 
-| Datasheet figure | tt | ss_cold | ff_hot |
+| Datasheet figure (extracted tile, same run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75, 731, 976 | 44, 591, 849 | 157, 1131, 1459 |
-| Adaptation time constant at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 |
-| Tile area | 108.8 um x 108.8 um (54.4 um pixel pitch) | | |
+| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 |
+| Adaptation time constant after a decade step up and down to 1 nA, slow setting (us) | 16.6, 14.2 | 565, 11.8 | 13.9, 256 |
+| The same, middle setting (us) | 11.1, 11.5 | 12.1, 12.1 | 12.5, 25.7 |
+| The same, fast setting (us) | 10.8, 11.3 | 11.1, 12.0 | 12.1, 23.3 |
+| Tile area (layout) | 108.8 um x 108.8 um (54.4 um pixel pitch) | | |
 
 The VM settings are 7.5 uA, 0.87 uA and 0.1 uA of the bias generator's current into a kit rsil
 resistor (about 147, 17 and 2 mV at tt). The symmetry row is met at tt and at the middle and fast
