@@ -83,6 +83,9 @@ The project writes no checks of its own for what it judges. Only a run whose las
 signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 with tcltest and the
 IHP SG13G2 PDK under `$PDK_ROOT` are needed as well.
 
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 552 s on 8 cores, most of it
+in the 200 mismatch samples of the step bench on the extracted tile.
+
 While designing, one bench at one corner is run with
 
     make all
