@@ -25,6 +25,8 @@ We kept PD and the adapted V1 at the first cut's levels (V1 at 0.52, 0.59 and 0.
 
 benches/loop.sp breaks the receptor loop at the Q5 gate. Because the break sits inside the pixel, the deck defines its own loop_pixel, identical to ardlam_pixel except that xfront's VPL pin goes to VPLG, and a loop_tile whose xpix0 is loop_pixel and whose other three pixels are ardlam_pixel. Between VPLG and VPL there is a series voltage source, and a current source feeds VPL. Both are 0 V and 0 A at DC, so the operating point is the closed loop's. Two AC runs (1 V, 0 A and 0 V, 1 A) are made at each of 100 pA, 300 pA, 1 nA and 10 nA, from 1 mHz to 100 MHz at 20 points a decade.
 
+The judged loop row runs on the extracted tile. scripts/loop_tile.tcl is a command bench: it finds pixel 0's Q5 in $SIGNOFF_NETLIST (the one sg13_hv_nmos with its gate on xpix0_vpl and a terminal on PD0), moves its gate to a new node, puts the two injection sources between that node and VPL, and runs benches/loop.sp with its own tile replaced by that cut netlist and its probes renamed, so the stimulus and the measurement stay the same. The schematic deck is kept as loop_schematic, which `signoff run` does not run because no row uses it (`signoff sim signoff/ardlam.toml loop_schematic --corner CORNER`). On the first cut the two agreed within 4 degrees at 10 nA (81.8 extracted against 77.6 schematic at tt).
+
 scripts/post_loop.tcl solves the break's two-port from the two runs. With x the VPL voltage of the voltage run and i the source current of the current run (flowing from the gate side into VPL), Tian's loop gain with both sides loaded is T = (i - x)/(1 + x - i). A capacitor across the break leaves it unchanged, and tests/post_loop.test checks that, as well as known margins of a loaded two-port. The amplifier gain is |V1/PD| at 10 Hz in the voltage run. Where the phase never reaches -180 degrees above the crossover, gm_db is the attenuation at the most lagging phase and gm_found is 0.
 
 ### Start-up bench
