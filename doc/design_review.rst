@@ -7,9 +7,10 @@ cut added R14 to R23. The change to a wide Q3, the capacitor CC from V1 to VB an
 was reviewed once more before it was kept, by simulation of the changed cells (R24 to R29). Each finding keeps its failing
 case, its severity, the fix and the run that shows it fixed. Runs are ``signoff sim
 signoff/ardlam.toml BENCH --corner CORNER`` unless a make target is named, and ``signoff run
-signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted in the
-table are from that run on the schematic, except the leakage figures, which ``make leakage``
-printed (schematic, ff_hot).
+signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted for R1 to
+R13, S1 and S2 are from that run on the first cut's schematic, except the leakage figures, which
+``make leakage`` printed (schematic, ff_hot). Figures quoted for R14 onward are from that run on
+the extracted tile of the current design unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +129,8 @@ printed (schematic, ff_hot).
        tails differ by 10^E, which the rise row forces to 3.16 or more against a limit of 2.
      - serious
      - The row compares a step up from 100 pA and a step down from 10 nA, both ending at 1 nA.
-       The limit is unchanged. The row is still unmet: 3.39 to 16.3 at tt, 1.39 to 3.48 at
-       ss_cold and 3.97 to 21.0 at ff_hot over the three settings.
+       The limit is unchanged. The row is still unmet: 1.03 to 1.17 at tt, 1.00 to 48.1 at
+       ss_cold and 1.92 to 18.4 at ff_hot over the three settings.
      - adapt at every corner and setting
    * - R15
      - The first leakage estimate was about 150 times low. Q1's narrowest p+ diffusion leaks
@@ -184,7 +185,7 @@ printed (schematic, ff_hot).
      - serious
      - Settling means PD within 10 mV of its settled operating point and V1 at least 0.1 V from
        both rails, and a record that ends otherwise fails. Start-up now has a figure at every
-       corner (0.16 to 0.63 ms).
+       corner (0.055 to 0.53 ms).
      - startup at every corner; tests/post_startup.test
    * - R22
      - Lumped capacitances on the schematic cannot carry the coupling between V1's wire and the

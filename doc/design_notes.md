@@ -160,7 +160,7 @@ The down step is the slow one. After it V1 sits on the low rail, Q4 is off, and 
 
 CC sizes of 2 to 6 um squares were swept in attempt 2. CC fixes the middle and fast settings at tt and ss_cold, because V1's fall now carries VB down with it. Two cases stay out of reach. At ss_cold and the slow setting the up step is the slow one (0.16 to 0.32 ms), because V1 adapted at 0.75 V can only rise 0.3 V before the 1.08 V rail, and CC then makes the down step faster still. At ff_hot V1 adapts at 0.36 V and has only 0.3 V of room below it, so the down step reaches 63 % recovery in Q1's small-signal tail, and at the slow setting VB's floor sits on a VM of about 0.18 V.
 
-The wide Q3 of attempts 1 and 3 is what meets the tuning row. It lowers VB at every setting, so Q1 is stronger at the fast end while the weak Q1's floor at 100 pA still sets the slow end. It also raises every corner, so the fast setting's contrast step at 10 nA fell to 26.2 mV with 4 um units, and to 23.4 mV with Q1 26 mV strong (2.05 sigma) at ss_cold with 5 um units. The kept design therefore uses 7 um units (C1 about 150 fF), which gives 27.5 mV in that strong-Q1 case and 32.4 mV nominal, and lowers the corner at 1 nA and the middle setting to 547 Hz at tt. An 8.5 uA slow setting raised tau_range at ff_hot to 12.7 but lifted the midband gain at ss_cold and 100 pA to 14.8, because the weak slow end then leaves V1 off VPL, so the slow setting is 8 uA. The lv Q3 swamps the contrast step at the fast setting, because its corners spread fourfold between ss_cold and ff_hot at one setting.
+The wide Q3 of attempts 1 and 3 is what meets the tuning row. It lowers VB at every setting, so Q1 is stronger at the fast end while the weak Q1's floor at 100 pA still sets the slow end. It also raises every corner, so the fast setting's contrast step at 10 nA fell to 26.2 mV with 4 um units, and to 23.4 mV with Q1 26 mV strong (2.05 sigma) at ss_cold with 5 um units. The kept design therefore uses 7 um units (C1 about 150 fF), which gives 27.5 mV in that strong-Q1 case and 32.4 mV nominal, and lowers the corner at 1 nA and the middle setting to 547 Hz at tt (schematic, 8, 1.55 and 0.3 uA). An 8.5 uA slow setting raised tau_range at ff_hot to 12.7 but lifted the midband gain at ss_cold and 100 pA to 14.8, because the weak slow end then leaves V1 off VPL, so this step of the attempt kept 8 uA (the extracted tile then moved it to 7.5 uA, below). The lv Q3 swamps the contrast step at the fast setting, because its corners spread fourfold between ss_cold and ff_hot at one setting.
 
 On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, slow and 100 pA to 14.42, because V1 sat 14 mV above VPL there, so the slow setting moved to 7.5 uA. That cost tuning range at ff_hot (9.52 at 0.3 uA), which the fast setting at 0.1 uA (VM of about 2 mV) wins back to 10.28. The kept design meets every row but symmetry on the extracted tile, with thin margins: the tuning range is 10.28 at ff_hot, and the mismatch yield is 0.98 at ss_cold and 0 C, where two samples with a strong Q1 give 24.7 mV for the step up at 10 nA and the fast setting. 8 um units raise that case by about 1 mV but drop the tuning range at ff_hot to 9.9 (schematic), so the units stay at 7 um. The symmetry row stays unmet at the slow setting at ss_cold (48.1) and ff_hot (18.4) and at ff_hot's middle setting (2.05). What is left is V1's adapted level, which moves from 0.36 V to 0.75 V over the corners while the supply's middle moves the other way, and the supply rail itself at ss_cold.
 
@@ -243,7 +243,7 @@ In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, 
 
 ## Bench set-up
 
-**Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 300u 1 0`, so the fallback runs one second of transient in 0.3 ms steps (1 ms steps stopped with "timestep too small" in 3 of 200 mismatch samples of the step bench on the extracted tile), and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
+**Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 300u 1 0`, so the fallback runs one second of transient in 0.3 ms steps (1 ms steps stopped with "timestep too small" in 3 of 200 mismatch samples of the step bench on the extracted tile), and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. The step bench is the exception: there a pixel that is not adapted before its step counts as a 0 mV step and prints unadapted_BG_SETTING, so a mismatch sample that loses its adapted state fails that sample of the yield row instead of voiding the whole row, and a nominal run still misses its contrast row. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
 
 Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 pA (g_a U_T), because C1 over Q1's conductance is then a second or more. Such a point shows V1 still moving after the fallback, and the 30 mV check stops the run. At ss, 0 C, 1.32 V and 9 uA, a 200 s transient leaves V1 between 37 and 58 mV above VPL from 1 s on, so there the offset is real and not the solver's.
 
