@@ -2,30 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
-proc need_env {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "loop_tile: $name is not set"
-    }
-    if {![file isfile $env($name)]} {
-        error "loop_tile: $name names no file ($env($name))"
-    }
-    return $env($name)
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Pixel 0's Q5 is the one thick-oxide nMOS with its gate on VPL and a
 # source or drain on PD0. Its gate moves to VPLG, and the injection
 # sources go between VPLG and VPL, so everything else stays as extracted.
@@ -86,21 +62,10 @@ if {[catch {
     write_file [file join $folder loop.sp] \
         [edit_deck [read_file [file join $root benches loop.sp]] $header loop_tile.spice $root]
 
-    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init "set num_threads=1\nset ng_nomodcheck\n"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        append init "osdi '[file join $osdi $model.osdi]'\n"
-    }
-    write_file [file join $folder .spiceinit] $init
+    write_spiceinit $folder
 
     cd $folder
-    if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
-        error "loop_tile: ngspice failed ($message), see [file join $folder loop.log]"
-    }
-    set log [read_file loop.log]
-    if {[regexp -line -nocase {^(error|.*fatal).*$} $log line]} {
-        error "loop_tile: ngspice reported '$line', see [file join $folder loop.log]"
-    }
+    run_ngspice loop_tile loop.sp
     cd $root
     puts -nonewline [exec [info nameofexecutable] [file join $root scripts post_loop.tcl]]
 } message]} {

@@ -50,3 +50,52 @@ proc meta_value {meta path name} {
     }
     return [dict get $meta $name]
 }
+
+# Command benches
+
+proc need_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "bench: $name is not set"
+    }
+    if {![file isfile $env($name)]} {
+        error "bench: $name names no file ($env($name))"
+    }
+    return $env($name)
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the kit's compact models, one thread a run
+proc write_spiceinit {folder} {
+    global env
+    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set init "set num_threads=1\nset ng_nomodcheck\n"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        append init "osdi '[file join $osdi $model.osdi]'\n"
+    }
+    write_file [file join $folder .spiceinit] $init
+}
+
+# one deck in the current folder; its log is DECK.log
+proc run_ngspice {bench deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "$bench: ngspice failed on $deck ($message), see [file join [pwd] $log]"
+    }
+    set text [read_file $log]
+    if {[regexp -line -nocase {^(error|.*fatal).*$} $text line]} {
+        error "$bench: ngspice reported '$line' on $deck, see [file join [pwd] $log]"
+    }
+}

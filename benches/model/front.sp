@@ -1,0 +1,93 @@
+* ardlam model: front end's law, amplifier weight, swing and receptor response
+
+.include model_cells.inc
+.include tile_wiring.inc
+
+.param ibg=1n vpl_hold=0.6
+
+
+
+vdd VDD 0 {vdd}
+xvu VDD 0 VU bench_vu iamp=40n
+
+* adapted law: V1 tied to VPL at DC only
+xlaw VDD 0 PDL V1L VPLL VU ardlam_front
+ltie V1L VPLL 1e15
+ilaw PDL 0 {ibg}
+cpdl PDL 0 100f
+
+* open loop: VPL forced, V1 free
+xopen VDD 0 PDO V1O VPLO VU ardlam_front
+vforce VPLO 0 0.6
+iopen PDO 0 1n
+cpdo PDO 0 100f
+
+* Receptor: front and divider with pixel 0's wiring and V1's loads. The
+* adaptive element's VPL pin is held apart, so that Q1 cannot close the
+* high-pass loop while CC still loads V1 through VB.
+xvm VDD 0 VM bench_vm im={im_mid}
+xrec VDD 0 PDR V1R VPLR VU ardlam_front
+xdiv V1R VPLR 0 ardlam_divider
+lrec V1R VPLR 1e15
+irec PDR 0 dc {ibg} ac 1
+cpdr PDR 0 100f
+cw1 V1R VPLR {cw_c1}
+cw2 VPLR 0 {cw_vpl}
+cw3 V1R 0 {cw_v1}
+cw4 PDR 0 {cw_pd}
+cw5 PDR V1R {cw_pd_v1}
+cw6 PDR VPLR {cw_pd_vpl}
+xload VDD 0 V1R VPLH VM ardlam_adapt
+vhold VPLH 0 {vpl_hold}
+xbuf VDD 0 V1R OUT VBN ardlam_buffer
+xbias 0 IREF VBN ardlam_bias
+iref VDD IREF 50n
+cout OUT 0 500f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+echo "iph vpl v1" > front_law.txt
+foreach bg 1e-11 3.162e-11 1e-10 3.162e-10 1e-9 3.162e-9 1e-8 3.162e-8 1e-7
+  alterparam ibg = $bg
+  reset
+  op
+  let vpl_now = v(vpll)
+  let v1_now = v(v1l)
+  echo "$bg $&vpl_now $&v1_now" >> front_law.txt
+
+  * the held VPL pin sits at this background's adapted level
+  let wanted = 0
+  if $bg eq 1e-10
+    set tag = "100p"
+    let wanted = 1
+  end
+  if $bg eq 1e-9
+    set tag = "1n"
+    let wanted = 1
+  end
+  if $bg eq 1e-8
+    set tag = "10n"
+    let wanted = 1
+  end
+  if wanted
+    alterparam vpl_hold = $&vpl_now
+    reset
+    ac dec 40 10 10meg
+    let mag_db = db(v(v1r))
+    let phase_deg = 180/pi*cph(v(v1r))
+    wrdata receptor_{$tag}.txt mag_db phase_deg
+  end
+end
+
+* open loop at 1 nA: V1 against the forced VPL, for the amplifier's weight and swing
+alterparam ibg = 1n
+reset
+op
+let supply = v(vdd)
+dc vforce 0 $&supply 0.5m
+let v1_open = v(v1o)
+wrdata front_open.txt v1_open
+.endc
+.end

@@ -1,0 +1,34 @@
+* ardlam model: transimpedance of pixel 0 at 1 nA, the transistors' reference
+
+.include model_cells.inc
+
+.param ibg=1n vmset={im_mid}
+
+vdd VDD 0 {vdd}
+xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
+xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
+xvm VDD 0 VM bench_vm im={vmset}
+iph0 PD0 0 dc {ibg} ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+* A failed operating point falls back to one second of transient in
+* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
+optran 1 1 1 300u 1 0
+
+foreach setting slow mid fast
+  alterparam vmset = im_{$setting}
+  reset
+  op
+  let offset = v(V1_PROBE) - v(VPL_PROBE)
+  if abs(offset) gt 0.03
+    echo "error: pixel 0 is not adapted at the $setting setting (V1 - VPL = $&offset V)"
+    quit 1
+  end
+  ac dec 20 1m 1meg
+  let mag_db = db(v(out0))
+  wrdata pixel_{$setting}.txt mag_db
+end
+.endc
+.end

@@ -1,0 +1,13 @@
+* extracted tile, pixel 0's nets only
+.subckt ardlam_tile VDD VSS PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3
+X2 xpix0_vpl xpix0_v1 cap_cmim l=7u w=7u
+X53 xpix0_vpl xpix0_xadapt_vb xpix0_v1 VDD sg13_lv_pmos w=0.15u l=0.2u
+Cw1 xpix0_v1 xpix0_vpl 2e-15
+Cw2 VSS xpix0_vpl 30e-15
+Cw3 xpix0_vpl xpix0_xadapt_vb 0.5e-15
+Cw4 VSS xpix0_v1 15e-15
+Cw5 PD0 xpix0_v1 1.5e-15
+Cw6 PD0 xpix0_vpl 0.25e-15
+Cw7 PD0 VSS 8e-15
+Cw8 VSS xpix1_v1 4e-15
+.ends
