@@ -8,7 +8,7 @@ gain over the adapted response, and a floating pMOS resistor closes the slow pat
 gate is set from the output by an nMOS source-follower pair and the bias VM, so its conductance
 grows with the light and can be tuned. A capacitor from the output to that gate carries a fast fall
 of the output onto it, which speeds the adaptation to a darker scene. A source follower drives the
-column line.
+column line. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
             VU                              VM
@@ -46,11 +46,12 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 | Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | met |
 | Start-up | at most 1000 ms | 0.53 ms | ff_hot | met |
 | Column buffer current (project row, leaf-cell schematic) | 35 to 65 nA | 61.0 nA | ff_hot | met |
-| Model against transistors | at most 15 % | | | model not built |
+| Model against transistors, corner at 1 nA (model bench) | at most 15 % | 3.87 % | tt, middle setting | met |
 
 | Datasheet figure (extracted tile, same run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75, 731, 976 | 44, 591, 849 | 157, 1131, 1459 |
+| The same from the model (`signoff sim signoff/ardlam.toml model --corner tt`, Hz) | 74.8, 702.3, 940.2 | | |
 | Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 |
 | Adaptation time constant after a decade step up and down to 1 nA, slow setting (us) | 16.6, 14.2 | 565, 11.8 | 13.9, 256 |
 | The same, middle setting (us) | 11.1, 11.5 | 12.1, 12.1 | 12.5, 25.7 |
@@ -75,13 +76,14 @@ Two commands do everything on a fresh machine of this project's kind, from the p
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, draws the tile in Magic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
-| `make test` | The project's own tests (the Tcl measurements behind the benches and the layout's rule script). |
+| `make test` | The project's own tests (the Tcl measurements behind the benches and the model bench, the model in Icarus, the plot data and the layout's rule script). |
 
 The sign-off needs `signoff`, a tested command installed on this machine kind (`signoff help`).
 The project writes no checks of its own for what it judges. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 with tcltest and the
-IHP SG13G2 PDK under `$PDK_ROOT` are needed as well.
+IHP SG13G2 PDK under `$PDK_ROOT` are needed as well, and Icarus Verilog for the model. The datasheet's
+plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 552 s on 8 cores, most of it
 in the 200 mismatch samples of the step bench on the extracted tile.
@@ -100,6 +102,9 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 | `make rules` | LU.b and wide-metal spacing margins of the tile's GDS (scripts/tile_rules.drc) |
 | `make layout-png` | The PNG of the tile in doc/, committed with this target as its generator |
 | `make kappa`, `make leakage` | Subthreshold slopes of the pixel's devices, and the currents into VPL at 100 pA and ff_hot |
+| `make plots` | The datasheet's transistor curves in doc/plots, committed with this target as their generator |
+| `make model-plots`, `make model-rows` | Two seconds of a drifting bar and the corner against VM on the model, and the benches' stimuli on the model, for the datasheet |
+| `make schematic-rows` | Every bench on the schematic at the three corners, for the datasheet |
 
 ## Layout of the repository
 
@@ -108,9 +113,10 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 | xschem/ | The five leaf cells, one block a schematic |
 | spice/ | ardlam_pixel and ardlam_tile, hand-written above the leaf cells |
 | layout/ | The Tcl script that draws the tile in Magic, and the PNG script |
-| benches/ | One ngspice deck per bench, with the bench models of the bias generator and the tile fixture in include/ |
-| scripts/ | Tcl measurements that the benches use, the extracted loop bench and the layout's rule script |
+| benches/ | One ngspice deck per bench, with the bench models of the bias generator and the tile fixture in include/, and the model bench's characterisation decks in model/ |
+| model/ | The real-number SystemVerilog model of the pixel and its testbenches |
+| scripts/ | Tcl measurements that the benches use, the extracted loop and model benches, and the layout's rule script |
 | char/, mk/ | Characterisation decks, the crossings configuration, and the make targets that run them |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the measurements and the rule script, with their inputs and the planted faults in tests/cases/ |
-| doc/ | Design notes and the design review |
+| doc/ | Datasheet, its plots, design notes and the design review |
