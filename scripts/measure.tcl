@@ -107,6 +107,32 @@ proc measure::Cross {x0 y0 x1 y1 level} {
     return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / ($y1 - $y0)}]
 }
 
+# Linear interpolation at x in an abscissa that never falls; refused outside it
+proc measure::interp {xs ys x} {
+    CheckSeries interp $xs $ys 2
+    CheckNumber "interp point" $x
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "measure: interp: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set last [expr {[llength $xs] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set x0 [lindex $xs $i]
+        set x1 [lindex $xs [expr {$i + 1}]]
+        if {$x1 < $x0} {
+            error "measure: interp: the abscissa falls at $x1"
+        }
+        if {$x <= $x1} {
+            if {$x1 == $x0} {
+                return [lindex $ys [expr {$i + 1}]]
+            }
+            set y0 [lindex $ys $i]
+            set y1 [lindex $ys [expr {$i + 1}]]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
 proc measure::Log10List {what freqs} {
     set logs {}
     foreach f $freqs {

@@ -10,10 +10,6 @@ set backgrounds {100p 1n 10n}
 set ibg 1e-9
 set depth 0.01
 
-proc value_of {meta path name} {
-    return [meta_value $meta $path $name]
-}
-
 proc table_columns {path args} {
     set table [measure::read_table $path]
     set result {}
@@ -49,8 +45,8 @@ proc characterise {root folder wiring} {
     copy_deck $root $folder divider.sp {}
     run_ngspice model divider.sp
     set meta [read_meta divider.txt]
-    set c1 [expr {[value_of $meta divider.txt c1] + [dict get $wiring c1]}]
-    set ct [expr {[value_of $meta divider.txt ct] + [dict get $wiring c1] + [dict get $wiring vpl] \
+    set c1 [expr {[meta_value $meta divider.txt c1] + [dict get $wiring c1]}]
+    set ct [expr {[meta_value $meta divider.txt ct] + [dict get $wiring c1] + [dict get $wiring vpl] \
         + [dict get $wiring pd_vpl]}]
     dict set params C1 $c1
     dict set params CT $ct
@@ -65,7 +61,7 @@ proc characterise {root folder wiring} {
     }
     set vpl_at [dict create]
     foreach background $backgrounds decade {-1 0 1} {
-        dict set vpl_at $background [model::interp $decades $levels $decade]
+        dict set vpl_at $background [measure::interp $decades $levels $decade]
     }
     set inner_decades {}
     set inner_levels {}
@@ -80,8 +76,8 @@ proc characterise {root folder wiring} {
 
     lassign [table_columns front_open.txt v-sweep v1_open] forced outputs
     set vpl_1n [dict get $vpl_at 1n]
-    set v1_low [model::interp $forced $outputs [expr {$vpl_1n - 1e-3}]]
-    set v1_high [model::interp $forced $outputs [expr {$vpl_1n + 1e-3}]]
+    set v1_low [measure::interp $forced $outputs [expr {$vpl_1n - 1e-3}]]
+    set v1_high [measure::interp $forced $outputs [expr {$vpl_1n + 1e-3}]]
     if {$v1_high >= $v1_low} {
         error "model: the front's V1 does not fall as VPL rises at 1 nA"
     }
@@ -108,7 +104,7 @@ proc characterise {root folder wiring} {
     set listed [read_meta adapt_vm.txt]
     set vm_meta [dict create]
     foreach setting $settings {
-        dict set vm_meta $setting [value_of $listed adapt_vm.txt $setting]
+        dict set vm_meta $setting [meta_value $listed adapt_vm.txt $setting]
     }
     set laws [dict create]
     foreach setting $settings {

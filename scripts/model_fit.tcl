@@ -4,13 +4,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval model {}
 
-proc model::CheckSeries {what xs ys {least 3}} {
-    measure::CheckSeries $what $xs $ys $least
-}
-
 # straight line through points by least squares
 proc model::line_fit {xs ys} {
-    CheckSeries line_fit $xs $ys 2
+    measure::CheckSeries line_fit $xs $ys 2
     set count [llength $xs]
     set sx 0.0
     set sy 0.0
@@ -48,33 +44,11 @@ proc model::quadratic_through {xs ys} {
     return [list $a $b $c]
 }
 
-# linear interpolation in a rising abscissa, refused outside it
-proc model::interp {xs ys x} {
-    CheckSeries interp $xs $ys 2
-    set last [expr {[llength $xs] - 1}]
-    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
-        error "model: interp: $x lies outside [lindex $xs 0] to [lindex $xs end]"
-    }
-    for {set i 0} {$i < $last} {incr i} {
-        set x0 [lindex $xs $i]
-        set x1 [lindex $xs [expr {$i + 1}]]
-        if {$x1 <= $x0} {
-            error "model: interp: the abscissa does not rise at $x1"
-        }
-        if {$x <= $x1} {
-            set y0 [lindex $ys $i]
-            set y1 [lindex $ys [expr {$i + 1}]]
-            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return [lindex $ys end]
-}
-
 # Amplitude of the component at freq, from samples evenly spaced over
 # whole periods. The sums are exact for a sinusoid only then, so a record
 # of a fraction of a period is refused.
 proc model::lockin {times values freq} {
-    CheckSeries lockin $times $values 8
+    measure::CheckSeries lockin $times $values 8
     measure::CheckNumber "lockin frequency" $freq
     if {$freq <= 0} {
         error "model: lockin: frequency $freq is not positive"
@@ -108,14 +82,14 @@ proc model::lockin {times values freq} {
 # VPL: the current at zero is the leakage, the slope there sets the scale, and
 # the currents 0.1 V either side set the growth above and below VPL.
 proc model::q1_law {deltas currents} {
-    CheckSeries q1_law $deltas $currents 5
-    set leak [interp $deltas $currents 0.0]
-    set slope [expr {([interp $deltas $currents 1e-3] - [interp $deltas $currents -1e-3]) / 2e-3}]
+    measure::CheckSeries q1_law $deltas $currents 5
+    set leak [measure::interp $deltas $currents 0.0]
+    set slope [expr {([measure::interp $deltas $currents 1e-3] - [measure::interp $deltas $currents -1e-3]) / 2e-3}]
     if {$slope <= 0} {
         error "model: q1_law: the current does not rise with V1 at VPL (slope $slope A/V)"
     }
-    set up [expr {[interp $deltas $currents 0.1] - $leak}]
-    set down [expr {$leak - [interp $deltas $currents -0.1]}]
+    set up [expr {[measure::interp $deltas $currents 0.1] - $leak}]
+    set down [expr {$leak - [measure::interp $deltas $currents -0.1]}]
     if {$up <= 0 || $down <= 0} {
         error "model: q1_law: the current does not grow both ways from VPL ($up A above, $down A below)"
     }
@@ -150,8 +124,8 @@ proc model::q1_law {deltas currents} {
 # phase has turned by 90 degrees from its low-frequency value, and the damping
 # from the magnitude there, 1 / (2 zeta) of the low-frequency level.
 proc model::receptor {freqs mag_db phase_deg} {
-    CheckSeries receptor $freqs $mag_db
-    CheckSeries receptor $freqs $phase_deg
+    measure::CheckSeries receptor $freqs $mag_db
+    measure::CheckSeries receptor $freqs $phase_deg
     set reference [lindex $mag_db 0]
     set turned {}
     set previous [lindex $phase_deg 0]

@@ -43,8 +43,9 @@ proc model::hp_time_constant {params vm vpl} {
     }
 }
 
-# one testbench run in the current folder; top is the testbench module
-proc model::icarus {root folder top sources overrides tag} {
+# One testbench run in the current folder; top is the testbench module. The
+# parameters come from folder's ardlam_params.svh unless defaults is set.
+proc model::icarus {root folder top sources overrides tag {defaults 0}} {
     set flags {}
     foreach {name value} $overrides {
         lappend flags -P$top.$name=$value
@@ -53,7 +54,8 @@ proc model::icarus {root folder top sources overrides tag} {
     foreach source $sources {
         lappend paths [file join $root model $source]
     }
-    if {[catch {exec iverilog -g2012 -DARDLAM_PARAMS -I $folder -o model_$tag.vvp {*}$flags {*}$paths 2>@1} message]} {
+    set include [expr {$defaults ? {} : [list -DARDLAM_PARAMS -I $folder]}]
+    if {[catch {exec iverilog -g2012 {*}$include -o model_$tag.vvp {*}$flags {*}$paths 2>@1} message]} {
         error "model: iverilog failed ($message)"
     }
     if {[catch {exec vvp -n model_$tag.vvp > model_$tag.log 2>@1} message]} {

@@ -6,36 +6,12 @@ namespace eval plots {}
 
 # Records
 
-# Linear between the samples either side of t
-proc plots::value_at {times values t} {
-    measure::CheckSeries value_at $times $values 2
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "plots: time $t is outside the record ([lindex $times 0] to [lindex $times end] s)"
-    }
-    set index 0
-    foreach time [lrange $times 1 end] {
-        if {$time >= $t} {
-            break
-        }
-        incr index
-    }
-    set next [expr {$index + 1}]
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $next]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $next]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # Change from the level at the step, in mV, against ms after the step. The
 # level is read at the step time, as the function bench reads out_pre.
 proc plots::step_response {table column t_step} {
     set times [measure::column $table time]
     set values [measure::column $table $column]
-    set level [value_at $times $values $t_step]
+    set level [measure::interp $times $values $t_step]
     set rows {}
     set peak 0.0
     foreach t $times v $values {

@@ -57,6 +57,25 @@ test read-11 {missing column fails} -body {
     measure::column [measure::read_table [file join $cases good.txt]] vb
 } -returnCodes error -match glob -result {*no column vb*time v1 out*}
 
+# Interpolation
+
+test interp-1 {between two samples} -body {
+    list [near [measure::interp {0 1e-4 2e-4} {0.3 0.3 0.5} 150e-6] 0.4 1e-12] \
+        [near [measure::interp {0 1 2} {0 10 30} 1.5] 20.0 1e-12]
+} -result {ok ok}
+
+test interp-2 {past a repeated abscissa the later sample holds} -body {
+    near [measure::interp {0 1 1 2} {0 5 7 9} 1.5] 8.0 1e-12
+} -result ok
+
+test interp-3 {a point outside the table fails} -body {
+    measure::interp {0 1 2} {0 10 20} 2.5
+} -returnCodes error -match glob -result {*2.5 lies outside 0 to 2}
+
+test interp-4 {a falling abscissa fails} -body {
+    measure::interp {0 2 1 3} {0 1 2 3} 2.5
+} -returnCodes error -match glob -result {*abscissa falls at 1}
+
 # Adaptation time constant
 
 test tau-1 {up swing, 5 ms recovery after a clipped plateau} -body {

@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases model]
 set root [file dirname $here]
 source [file join $root scripts model_fit.tcl]
+source [file join $root scripts model_run.tcl]
 source [file join $here helpers.tcl]
 
 proc sine_record {amplitude offset freq phase periods per_period} {
@@ -150,14 +151,6 @@ test fit-2 {quadratic through three points} -body {
     list [near $a 1.0 1e-12] [near $b -2.0 1e-12] [near $c 3.0 1e-12]
 } -result {ok ok ok}
 
-test fit-3 {interpolation outside the table fails} -body {
-    model::interp {0 1 2} {0 10 20} 2.5
-} -returnCodes error -match glob -result {*outside*}
-
-test fit-4 {interpolation inside the table} -body {
-    near [model::interp {0 1 2} {0 10 30} 1.5] 20.0 1e-12
-} -result ok
-
 # Tile wiring
 
 proc wiring_of {name} {
@@ -197,16 +190,10 @@ proc run_model {folder args} {
 
 proc run_bench {folder top output args} {
     file mkdir $folder
-    set sources [list [file join $::root model ardlam_pixel.sv] [file join $::root model $top.sv]]
-    set flags {}
-    foreach {name value} $args {
-        lappend flags -P$top.$name=$value
-    }
     set here [pwd]
     cd $folder
     try {
-        exec iverilog -g2012 -o model.vvp {*}$flags {*}$sources 2>@1
-        exec vvp -n model.vvp > model.log 2>@1
+        model::icarus $::root $folder $top [list ardlam_pixel.sv $top.sv] $args test 1
         set table [measure::read_table $output]
     } finally {
         cd $here

@@ -28,10 +28,6 @@ test step-1 {change from the level at the step, in ms and mV} -body {
         [near [lindex $rows end 1] 4.0 1e-9]
 } -result {0.3 ok 4 ok ok ok}
 
-test step-2 {level between two samples is interpolated} -body {
-    near [plots::value_at {0 1e-4 2e-4} {0.3 0.3 0.5} 150e-6] 0.4 1e-12
-} -result ok
-
 test step-3 {down step keeps its sign} -body {
     set table [dict create time {0 1e-4 2e-4 3e-4} out {0.3 0.3 0.26 0.29}]
     near [dict get [plots::step_response $table out 100e-6] peak_mv] -40.0 1e-9
@@ -39,7 +35,7 @@ test step-3 {down step keeps its sign} -body {
 
 test step-4 {record that starts after the step fails} -body {
     plots::step_response [measure::read_table [file join $cases step_late.txt]] out 100e-6
-} -returnCodes error -match glob -result {*time 100e-6 is outside the record (0.0002 to 0.0004 s)}
+} -returnCodes error -match glob -result {*100e-6 lies outside 0.0002 to 0.0004}
 
 test step-5 {missing column fails} -body {
     plots::step_response [measure::read_table [file join $cases step.txt]] out0 100e-6

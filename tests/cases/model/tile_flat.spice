@@ -1,4 +1,4 @@
-* extracted tile, pixel 0's nets only
+* written here: a flat tile with the extraction's net names, pixel 0 only
 .subckt ardlam_tile VDD VSS PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3
 X2 xpix0_vpl xpix0_v1 cap_cmim l=7u w=7u
 X53 xpix0_vpl xpix0_xadapt_vb xpix0_v1 VDD sg13_lv_pmos w=0.15u l=0.2u

@@ -40,6 +40,8 @@ ardlam_pixel has the ports below. ardlam_tile shares VDD, VSS, VU and VM between
 | IREF | current in | 50 nA | Reference current into the bias mirror, from the pixel supply |
 | OUT | analog out | 0.30 V to 0.43 V adapted at tt (100 pA to 10 nA) | Column line, 500 fF |
 
+The node voltages at tt are operating points on the extracted tile. PD, VM and OUT are printed by `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` (VM at 1 nA), and VU by char/plots/contrast.sp in `make plots`.
+
 ## Operating conditions
 
 | Condition | Value |

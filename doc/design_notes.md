@@ -379,7 +379,7 @@ Away from 1 nA the corner depends on how G changes with VPL. A single slope K_VP
 
 In attempt 1 the three settings shared V_UP and V_DOWN, so a setting whose own growth slopes differed had its conductance at VPL off by up to 7 %. The error at the middle and fast settings in attempts 2 and 3 came from the plateau, not from the corner itself. Below 2 kHz the model's magnitude in attempt 1 lay within 0.07 dB of the transistors'. The transistors' response then rises another 0.26 dB to its flattest point at 15.8 kHz, where the receptor starts to peak. measure::highpass takes the -3 dB point from the flattest point, so 0.26 dB moves the corner by 5 %. Removing pixel 0's wiring at PD0 from the extracted tile moves the transistors' corner from 730.5 to 703.6 Hz, which shows how sensitive this definition is to the receptor's shape. With the receptor filtering the charge path too, the model's plateau rises nearer to the transistors'. The remaining 3.9 % is the same plateau effect.
 
-**The planted circuit fault.** tests/cases/faults/c1_plate_on_vss.patch wires the second C1 unit's bottom plate to VSS in the divider and in the layout, so C1 is one unit and Cd is 24. The [[fault]] entry rebuilds everything (make all) and the midband_gain row catches it. The model follows the fault because its C1 comes from the faulty divider. The runs below are `signoff sim signoff/ardlam.toml model --corner tt` and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` in a patched copy:
+**The planted circuit fault.** tests/cases/faults/c1_plate_on_vss.patch wires the second C1 unit's bottom plate to VSS in the divider and in the layout, so C1 is one unit and Cd is 24. The [[fault]] entry rebuilds everything (make all) and the midband_gain row catches it. The model follows the fault because its C1 comes from the faulty divider. The runs below are `signoff sim signoff/ardlam.toml model --corner tt` and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` in a patched copy after `make all`, so the transistors' figures are on the faulty tile's extraction. In `signoff run` the fault gives a midband gain of 17.89 at ss_cold.
 
 | | C1 (model) | Corner, slow / middle / fast (model) | Corner (transistors) | Error | Midband gain (transistors) |
 |---|---|---|---|---|---|
@@ -389,6 +389,8 @@ In attempt 1 the three settings shared V_UP and V_DOWN, so a setting whose own g
 fhp_error_pct does not catch the fault, as expected. The corner rises by 1.6 times, not 2, because BETA CT is a fixed part of the denominator C1 + BETA CT.
 
 **What the model leaves out.** VB is not a state. Q1's gate follows V1 through the pair at DC, and the coupling through CC is not modelled, so the speed-up that CC gives to a large fall of the light is missing from the model. The model's adaptation after decade steps has not been compared with the adapt bench. The receptor figures come from a deck at the middle setting. The law's growth slopes V_UP and V_DOWN come from the middle setting at 1 nA. Mismatch is not modelled.
+
+**Bench failures on the way.** The first front deck wrote its receptor tables as receptor_1E-10.txt, because ngspice's `set tag = 100p` stores a number, so the bench found no receptor_100p.txt and stopped. The tags are quoted strings now. The first `make schematic-rows` stopped at the adapt bench at ss_cold, because `signoff sim` exits non-zero on a missed row as well as on a failed run. The target now fails only when a run does not end with signoff's summary line, and keeps the missed rows in its table.
 
 **Outside CI.** `make model-plots` runs the model bench at tt, then two seconds of a bar 1.5 times the 1 nA background drifting across the pixel at each setting (model/ardlam_scene_tb.sv, 6 s of Icarus each), and the corner against VM at the three backgrounds. `make model-rows` puts the locked rows' stimuli on the model for the datasheet.
 
