@@ -85,7 +85,7 @@ signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 wit
 IHP SG13G2 PDK under `$PDK_ROOT` are needed as well, and Icarus Verilog for the model. The datasheet's
 plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 663 s on 8 cores, most of it
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 694 s on 8 cores, most of it
 in the 200 mismatch samples of the step bench on the extracted tile and in the model bench (about
 2.5 minutes of leaf-cell characterisation and Icarus runs at tt).
 
