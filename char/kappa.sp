@@ -28,7 +28,7 @@ xq3 d3 g3 s3 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 vd5 d5 0 1.2
 vs5 s5 0 0.14
 vg5 g5 0 0.6
-xq5 d5 g5 s5 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xq5 d5 g5 s5 0 sg13_hv_nmos w=2.25u l=3u ng=1 m=1
 
 .control
 set num_threads=1

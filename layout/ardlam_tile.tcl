@@ -5,7 +5,7 @@
 set devices {
     q6     sg13_lv_pmos  1     2     1
     q2     sg13_lv_nmos  4     12    1
-    q5     sg13_hv_nmos  2     2     1
+    q5     sg13_hv_nmos  2.25  3     1
     q1     sg13_lv_pmos  0.15  0.2   1
     q4     sg13_lv_nmos  0.15  16    1
     q3     sg13_hv_nmos  20    1     4
@@ -164,7 +164,7 @@ set opt(q1)    [opts q1 {topc 0 botc 1 gate_to_polycont 0.4}]
 set opt(q2)    [opts q2 {topc 1 botc 0 polycov 90 viagate 90}]
 set opt(q5)    [opts q5 {topc 1 botc 0}]
 set opt(q3)    [opts q3 {topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0}]
-set opt(q4)    [opts q4 {topc 1 botc 0 polycov 80 viagate 80}]
+set opt(q4)    [opts q4 {topc 1 botc 0 polycov 70 viagate 70}]
 set opt(buf1)  [opts buf1 {topc 0 botc 1}]
 set opt(buf2)  [opts buf2 {topc 1 botc 0}]
 set opt(bias1) [opts bias1 {topc 1 botc 0}]
@@ -260,7 +260,8 @@ set x2 [expr {0.45 - [sz q2 left]}]
 set xv1 [expr {$x2 + [rx q2.S]}]
 set x6 [expr {$xv1 - [rx q6.S]}]
 set x1 [expr {$x6 + [sz q6 right] + 0.3 - [sz q1 left]}]
-set x5 [expr {$x1 + [rx q1.S] - [rx q5.G]}]
+# Q5's gate under Q1's source, unless its PD side would reach V1's trunk
+set x5 [expr {max($x1 + [rx q1.S] - [rx q5.G], $xv1 + 0.67 - [rx q5.D])}]
 set x3 [expr {$x5 + [sz q5 right] + 1.5 - [sz q3 left]}]
 set x4 [expr {$x3 + [rx q3.S3] - [rx q4.S]}]
 set xb1 [expr {$xv1 - [rx buf1.G]}]
@@ -336,7 +337,8 @@ via 4 $xd $via_y
 wire m3 0.3 [px q1.S] [py q5.G] [px q1.S] [py q1.S]
 wire m4 0.4 $xd $via_y [px q1.S] $via_y
 via 3 [px q1.S] $via_y
-wire m3 0.3 [px q1.S] $via_y [px q5.G] [py q5.G]
+wire m3 0.3 [px q1.S] $via_y [px q1.S] [py q5.G]
+wire m3 0.4 [px q1.S] [py q5.G] [px q5.G] [py q5.G]
 via 2 [px q1.S] [py q1.S] 0.15
 rect m2 [expr {[px q1.S] - 0.15}] [py q1.S] [expr {[px q1.S] + 0.15}] [expr {[py q1.S] + 0.35}]
 via 2 [px q5.G] [py q5.G]
@@ -472,8 +474,9 @@ for {set i 0} {$i < $cols} {incr i} {
 }
 
 # The tap strip climbs to the nearest tab, where Via4 is clear of the MIMs,
-# at both ends: C1's column can split the plates in two.
-foreach xt [list [expr {[ux 0] + 0.8}] [expr {[ux [expr {$cols - 1}]] - 0.8}]] {
+# at both ends: C1's column can split the plates in two. The left climb
+# stays left of the first column, clear of Q4's VDD riser.
+foreach xt [list [expr {[ux 0] - 0.8}] [expr {[ux [expr {$cols - 1}]] - 0.8}]] {
     set best {}
     foreach {x y} $tabs {
         set d [expr {abs($x - $xt) + abs($y - $strip_y)}]

@@ -49,7 +49,7 @@ proc kappa::report {folder} {
         q1 "Q1 lv pMOS 0.15u/0.2u, Vs 0.55, well 1.2" {1e-13 1e-12 1e-11 1e-10}
         q4 "Q4 lv nMOS 0.15u/16u, Vs 0.45" {1e-11 1e-10 1e-9}
         q3 "Q3 hv nMOS 2u/1u, Vs 0.02" {1e-11 1e-10 1e-9}
-        q5 "Q5 hv nMOS 2u/2u, Vs 0.14" {1e-10 1e-9 1e-8}
+        q5 "Q5 hv nMOS 2.25u/3u, Vs 0.14" {1e-10 1e-9 1e-8}
     }
     set lines [list [format "%-42s %10s %9s %7s" device id_a vgs_v kappa]]
     foreach {name label targets} $devices {
