@@ -177,6 +177,20 @@ test space-run {only a run above 1 um counts beside wide Metal1} -body {
     }
 } -result {1 ok 0.22 ok}
 
+test space-run-mid {a run of 1.5 um counts, so a run threshold of 2 um would fail} -body {
+    set figures [case_figures tie.txt nplus.txt metal1_run_mid.txt]
+    dict with figures {
+        list $wide_metal1_count [near $space_metal1_um 0.30 0.0015] [near $space_metal1_margin_um 0.08 0.0015]
+    }
+} -result {1 ok ok}
+
+test space-run-mid-metal2 {the 0.24 um tier counts a run of 1.5 um as well} -body {
+    set figures [case_figures tie.txt nplus.txt metal2_run_mid.txt]
+    dict with figures {
+        list $wide_metal2_count [near $space_metal2_um 0.30 0.0015] [near $space_metal2_margin_um 0.06 0.0015]
+    }
+} -result {1 ok ok}
+
 test space-short {runs of 0.8 um and exactly 1 um give no space} -body {
     set figures [case_figures tie.txt nplus.txt metal1_short.txt]
     dict with figures {
