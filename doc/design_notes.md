@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record how the pixel was sized, every design failure met on the way with its cause and fix, and each attempt at a limit that is still missed. Since the tile was drawn, `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make all` simulates the extracted tile, and figures from it say so. The front end's sizing and the first cut's sections were run on the schematic (xschem netlists of the five leaf cells with the estimated wire loads that the pixel then carried), and say so too. The figures of the whole pixel at the end come from `signoff run signoff/ardlam.toml` on the extracted tile.
+These notes record how the pixel was sized, every design failure met on the way with its cause and fix, and each attempt at a limit that is still missed. Superseded designs and readings of the rows are kept in doc/design_history.md. Since the tile was drawn, `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make all` simulates the extracted tile, and figures from it say so. The front end's sizing and the first cut's sections were run on the schematic (xschem netlists of the five leaf cells with the estimated wire loads that the pixel then carried), and say so too. The figures of the whole pixel at the end come from `signoff run signoff/ardlam.toml` on the extracted tile.
 
 ## Front end
 
@@ -14,7 +14,7 @@ The figures of this section are from the first cut's schematic (xschem netlists 
 |---|---|---|
 | Q2 | 4u/12u | Its output conductance sets the amplifier gain. The lv nMOS has an Early voltage of only 1 to 2.5 V in weak inversion at 40 nA, almost independent of length, so the gain grows slowly with L. The 4 um width keeps PD at the first cut's 0.14 V at tt. |
 | Q6 | 1u/2u | The size of bench_vu's diode, so the amplifier carries the bench current. Its Early voltage (about 28 V) is ten times Q2's, so a 4 um long Q6 would add only 1 to 4 % of gain. |
-| Q5 | 2u/2u | Thick oxide, so no gate current reaches VPL. The hv threshold rises steeply at short length, so it stays 2 um long. |
+| Q5 | 2.25u/3u | Thick oxide, so no gate current reaches VPL. The hv threshold rises steeply at short length, so it is at least 2 um long. Its 6.75 um^2 of gate keeps VPL under the kit's antenna ratio, and a W/L of 0.75 gives the gate-source drop that the first 2u/2u device had (see the antenna failure below). |
 | VU bench current | 40 nA | The phase-margin budget (30 to 60 nA). |
 
 The amplifier current was read once with a 0 V source in series with Q6 in an edited copy of the loop deck (kit default gmin): 40.3 to 40.5 nA at tt, 39.6 to 40.0 nA at ss_cold and 40.8 to 41.1 nA at ff_hot over the four backgrounds.
@@ -37,44 +37,6 @@ scripts/post_startup.tcl gives settle_ms as the later of two times: the time PD 
 
 The first version judged V1 against VDD alone, so a pixel stuck at the low rail would have passed, and it also asked OUT and VPL to be still at the end. At ss_cold and the slow setting OUT follows Q1's seconds-long tail at 100 pA, while PD and V1 have long settled, so that record was refused. A second version took PD's target from an operating point of the same circuit before the ramp. At ss, 0 C and 1.32 V that operating point fell to a state with V1 at 0 V and PD at -0.29 V, which passes the 30 mV check on V1 - VPL, while the ramp itself ends with PD at 0.194 V, so the target now comes from the record. The extracted tile gives 0.552 ms at tt, 0.166 ms at ss_cold and 0.699 ms at ff_hot (`signoff sim signoff/ardlam.toml startup --corner CORNER --samples 0`).
 
-### Results while sizing
-
-These runs were made with the first-cut adaptive element (Q1 1u/2u, an lv diode pair and a fixed 0.3 V VM), before the final pair below, so the ff_hot failures in them belong to that element.
-
-Runs are `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` after `make netlist`.
-
-| Figure (loop) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pm_deg at 10 nA | 77.7 | 77.8 | 81.0 (edited records) |
-| fc_hz at 10 nA | 145 k | 149 k | 130 k (edited records) |
-| gm_db at 10 nA | 37.8 | 38.7 | 37.0 (edited records) |
-| pm at 100 pA | 100.7 | 96.1 | loop open |
-| pm at 300 pA | 92.5 | 87.2 | 107.1 (edited records) |
-| pm at 1 nA | 77.5 | 73.0 | 89.2 (edited records) |
-| pm_min_deg (background) | 77.5 (1 nA) | 73.0 (1 nA) | bench fails |
-| Amplifier gain, least (background) | 65.4 (100 pA) | 73.9 (100 pA) | 45.5 (300 pA, edited records) |
-| Amplifier gain at 10 nA | 74.8 | 76.9 | 61.2 (edited records) |
-| V1 at 100 pA, 300 pA, 1 nA, 10 nA (V) | 0.516, 0.553, 0.593, 0.671 | 0.674, 0.707, 0.744, 0.815 | 0.027, 0.213, 0.358, 0.478 |
-| VDD less V1 at 10 nA (V) | 0.529 | 0.265 | 0.842 |
-
-At ff_hot the bench fails at 100 pA (see below). The ff_hot figures marked "edited records" come from the same run's files, with the 100 pA records replaced by the 300 pA ones so that scripts/post_loop.tcl would run. The headroom row holds at ss_cold, 1.08 V and 10 nA, where the adapted V1 is 0.815 V, 0.265 V below VDD against the 0.2 V needed.
-
-| Figure (startup) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| settle_ms | 0.197 | 0.046 | bench fails (9.5 with a 5 mV still test) |
-| vpl_settle_ms | 0.096 | 0.107 | (12.0) |
-| out_settle_ms | 2.82 | 0.47 | (40.0) |
-| PD final (V) | 0.143 | 0.194 | (0.083) |
-
-The supply ramp brings V1 up with VDD, Q1 charges VPL within the ramp, and VPL overshoots its final level, so V1 drops to the low rail and recovers within a few milliseconds. Start-up is therefore far inside the 1000 ms limit and the 0.5 s target at ss_cold. With VM at 0.35 V instead of vm_slow (`--at vmset=0.35`) the settle time is 2.02 ms at tt and 0.042 ms at ss_cold.
-
-The crossings were run once with `--at vdd=...`:
-
-| Run | pm_deg at 10 nA | pm_min_deg | Least amplifier gain | settle_ms |
-|---|---|---|---|---|
-| ff_hot at 1.08 V (fast, hot, low supply) | 81.2 | 81.2 (10 nA) | 46.9 (100 pA) | 3.03 |
-| ss_cold at 1.32 V | 76.6 | 71.9 (1 nA) | 77.5 (100 pA) | not run |
-
 ### Headroom at ss_cold
 
 With the final adaptive element, the step bench at ss_cold (`signoff sim signoff/ardlam.toml step --corner ss_cold --samples 0`) gives 36.5 mV at 100 pA and 34.9 mV at 10 nA, worst over the three VM settings, so the thick-oxide Q5 at 2 um leaves the contrast swing its room at 1.08 V. The adapted V1 at 10 nA there is 0.815 V, 0.265 V below VDD (loop bench operating point at ss_cold, run while sizing with the first-cut adaptive element; the adapted V1 is set by PD and Q5, not by the pair).
@@ -94,7 +56,17 @@ With the final adaptive element, the step bench at ss_cold (`signoff sim signoff
 
 Q2 became 4u/12u. The gain is now above 60 at every background at tt and ss_cold, and at 10 nA at ff_hot. Below 10 nA at ff_hot it is unmet (53.4 at 1 nA, 45.5 at 300 pA), because gm/I falls with temperature and V1 is pulled low by the leakage below. A 5u/16u Q2 with a 1u/4u Q6 gave only 57.8 at 1 nA there, so more length is not the cure. A cascode on Q2 would be, but it would change the architecture.
 
-**Loop open at ff_hot and 100 pA.** At ff_hot the operating point at 100 pA has V1 at 0.027 V with VPL at 0.347 V, so the amplifier sits at its low rail and the loop gain never reaches 0 dB, and the loop bench fails there. The start-up bench fails at ff_hot for the same reason, because OUT still creeps by 2.7 mV over the last 0.5 s. The cause is leakage into VPL from Q1 (ardlam_adapt). With 0.35 V on all its terminals and its well at VDD, each of Q1's p+ diffusions takes 1.56 pA from the well at ff, 70 C and 1.32 V, against 17 fA at tt and 27 C, so Q1 must carry more than a picoampere from VPL to V1. At 1.08 V and 70 C the loop is closed at every background. The front end cannot mend this, so it stays open for the adaptive element.
+**VPL broke the kit's antenna rule.** The kit's antenna deck (`make antenna`) reported Ant.b_TopMetal1 and Ant.b_TopMetal2 in every pixel of the tile with a 2u/2u Q5. VPL carries about 1200 um^2 of metal, most of it the TopMetal1 top plates of the divider, and its only gate is Q5's 4 um^2, a ratio of 300 against the rule's 200. Its only diffusion, Q1's drain of 0.1005 um^2, is below the 0.16 um^2 that the deck accepts as protection, and a protection diode would put its leakage on VPL. Q5 therefore took more gate area at the same gate-source drop. Operating points of the hv nMOS at 1 nA with its source at 0.14 V (an exploration deck) gave these gate-source voltages.
+
+| Q5 | tt (V) | ss, 0 C (V) | ff, 70 C (V) |
+|---|---|---|---|
+| 2u/2u (first) | 0.5898 | 0.6741 | 0.4758 |
+| 3u/3u | 0.5799 | 0.6649 | 0.4647 |
+| 2.25u/3u (kept) | 0.5904 | 0.6746 | 0.4767 |
+| 2.5u/4u | 0.5914 | 0.6755 | 0.4780 |
+| 4u/2u | 0.5658 | 0.6521 | 0.4483 |
+
+A 3u/3u Q5 lowered V1 by 10 mV and with it Q1's current, so the corner at 1 nA fell from 731 to 580 Hz at the middle setting (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0`, extracted tile), which would have moved the window of Q1's current that the settings were chosen for. The hv threshold falls with length, so the kept 2.25u/3u (W/L of 0.75) matches the first device within 1 mV at every corner, and gives 75.6, 712 and 992 Hz at the three settings (the same run) against 75, 731 and 976 Hz before. Its ratio is about 178, and the deck reports no violation. A 2.5u/4u device would leave more margin (120) but no longer fits the pixel's row, because the longer Q5 pushes Q3 and CC past V1's wire. The longer Q5 also moved Q3 and Q4 1 um to the right, so Q4's gate contact now covers 70 % of its gate, to stay clear of the guard ring's VSS riser, and the tap strip's left climb to the plates moved to the left of the first column, to stay clear of Q4's VDD riser. The first redraw placed Q5's PD side on V1's Metal3 trunk and shorted the supply through the tap climb, which LVS reported.
 
 **Coarse start-up record.** The first start-up run let the solver double its step after the ramp, so PD's settling near 0.2 ms fell between samples about 0.1 ms apart. The supply waveform now carries breakpoints at 20 points a decade up to 20 ms. Note also that V1's end value scatters by about 1.5 mV between solver tolerance settings (reltol 1e-3 to 1e-5, with and without abstol=1e-15), because V1 sits above VPL by an amount set by femtoampere currents. The figures use the project's settings.
 
@@ -134,12 +106,6 @@ The corner is high on purpose. At 70 C and the fast process the drain junction o
 
 At 0.1 pA the Q1 figure drops to 0.63 because junction and gate currents of a few femtoamperes join the channel current. For long devices the exploration sweeps gave 0.85 to 0.86 for a 0.15u/2u Q1 and 0.88 for Q4 at the same source voltages. Note that the short Q1 also couples less from its source, so kappa_p a alone does not predict the rise. The hipass bench is the figure that counts.
 
-### How the symmetry row behaves (history)
-
-This was written for the centred row of the first cut. Every recovery has a large-signal part, where Q1's current grows exponentially with |V1 - VPL|, and a small-signal tail. A dc sweep of Q1 driven through the pair gives a growth exponent of about 0.5 above VPL and about 0.4 below it. In the long-channel picture these are 1 - kappa_p a and kappa_p a, but the short Q1 takes some of the coupling from its source and drain, so the two add to less than one. The down step ends at 316 pA, where I_A is 10^E times smaller (E about 0.65), so tau_down is the longer one at every corner in this arrangement. Only more room below V1 than above it can make up the difference. At ss_cold V1 sits at 0.71 V at 316 pA and the 1.08 V rail clips the up swing, so the room is 0.59 V below against 0.25 V above and the ratio comes closest to the limit. At ff_hot V1 sits at 0.35 V and only 0.31 V is left below it, which is where the ratio is worst.
-
-A pair with a = kappa4 (the paper's) reverses the imbalance and makes the down step tens to hundreds of times faster. Short lv followers were tried in dc sweeps and keep a at 0.86 to 0.89. A thick-oxide follower gives about 0.79 but puts VB 0.4 V below V1, where Q1 is fully on, so no two-transistor pair in this kit lands near the 0.65 to 0.7 that a balance would need.
-
 ### Attempts at the symmetry and tuning rows
 
 These three attempts judge the symmetry row as it stands, a decade step up from 100 pA and a decade step down from 10 nA, both ending at 1 nA, and the tuning row on the settled benches. They were run in exploration decks outside the repository, made from the schematic decks of `signoff sim signoff/ardlam.toml BENCH --corner tt --schematic` with the adapt cell, the divider and the three VM settings replaced, at tt, ss_cold and ff_hot. tau_ratio is given at the slow, middle and fast settings. The starting point (2 um Q3, 4 um units, 5 uA, 1 uA and 0.3 uA) gives tau_ratio 16.4, 4.18 and 3.44 at tt, 1.39, 3.48 and 3.08 at ss_cold and 21.0, 4.89 and 3.97 at ff_hot, and tau_range 4.76, 6.10 and 3.83.
@@ -164,38 +130,6 @@ The wide Q3 of attempts 1 and 3 is what meets the tuning row. It lowers VB at ev
 
 On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, slow and 100 pA to 14.42, because V1 sat 14 mV above VPL there, so the slow setting moved to 7.5 uA. That cost tuning range at ff_hot (9.52 at 0.3 uA), which the fast setting at 0.1 uA (VM of about 2 mV) wins back to 10.28. The kept design meets every row but symmetry on the extracted tile, with thin margins: the tuning range is 10.28 at ff_hot, and the mismatch yield is 0.98 at ss_cold and 0 C, where two samples with a strong Q1 give 24.7 mV for the step up at 10 nA and the fast setting. 8 um units raise that case by about 1 mV but drop the tuning range at ff_hot to 9.9 (schematic), so the units stay at 7 um. The symmetry row stays unmet at the slow setting at ss_cold (48.1) and ff_hot (18.4) and at ff_hot's middle setting (2.05). What is left is V1's adapted level, which moves from 0.36 V to 0.75 V over the corners while the supply's middle moves the other way, and the supply rail itself at ss_cold.
 
-### Attempts at the centred symmetry row (history)
-
-These attempts judged an earlier reading of the row, a decade step from 316 pA to 3.16 nA and its return, which ends one decade apart and so differs by 10^E in its small-signal tails alone. The row now compares a step up from 100 pA and a step down from 10 nA, both ending at 1 nA. The figures are kept as history.
-
-Attempts 1 and 2 were run in single-pixel exploration decks outside the repository, with the committed front end, divider, buffer and bias cells, 10 us edges and the same tau definition (last sample within 2 mV of the extreme to 63 % recovery). Later ones were run with `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` on the tile, with bench_vm replaced by the generator named in the row. Clip levels are V1 and VB at the high and low extremes.
-
-| # | Change | Corner | fhp_ratio | fhp at 1 nA (Hz) | tau_up / tau_down (ms) | tau_ratio | V1, VB high (V) | V1, VB low (V) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | Paper's pair. Q1 0.15u/2u, Q4 lv 0.15u/2u, Q3 lv 0.15u/10u sink, VM from a 130 pA mirror diode | tt | 3.7 | 15.6 | 6.84 / 0.016 | 415 | 1.169, 1.008 | 0.184, 0.130 |
-| | | ss_cold | 3.8 | 70.3 | 4.28 / 0.013 | 326 | 1.065, 0.815 | 0.408, 0.228 |
-| | | ff_hot | 2.6 | 42.1 | 1.73 / 0.069 | 25.1 | 1.246, 1.138 | 0.047, 0.075 |
-| 2 | Diode pair. Q1 0.15u/0.5u, Q4 0.15u/20u, Q3 hv 2u/1u, VM from an lv 4u/12u diode at 40 nA | tt | 22.6 | 41.9 | 0.093 / 1.12 | 12.0 | 1.053, n/a | 0.035, 0.384 |
-| | | ss_cold | 23.7 | 17.1 | 0.742 / 4.14 | 5.58 | 1.064, n/a | 0.092, 0.551 |
-| | | ff_hot | 23.7 | 162 | 0.008 / 0.960 | 115 | 0.837, n/a | 0.027, 0.185 |
-| 3 | Stronger Q1 and pair. Q1 0.15u/0.2u, Q4 0.15u/8u, Q3 hv 1u/1u, VM from an lv 40u/12u diode at 40 nA | tt | 17.2 | 423 | 0.0059 / 0.094 | 15.9 | 0.973, 0.619 | 0.055, 0.268 |
-| | | ss_cold | 18.9 | 165 | 0.098 / 0.257 | 2.62 | 1.058, 0.688 | 0.096, 0.414 |
-| | | ff_hot | 18.6 | 884 | 0.0052 / 0.152 | 28.9 | 0.782, 0.502 | 0.039, 0.162 |
-| 4 | As 3 with an lv Q3 0.15u/8u and a stack of two lv diodes for VM | tt | 19.3 | 500 | 0.0066 / 0.273 | 41.5 | 0.980, 0.629 | 0.050, 0.301 |
-| | | ss_cold | n/a | n/a | 0.429 / 3.23 | 7.52 | 1.069, 0.742 | 0.087, 0.506 |
-| | | ff_hot | 19.1 | 5188 | 0.0033 / 0.063 | 18.8 | 0.700, 0.414 | 0.049, 0.146 |
-| 5 | Final. Q4 0.15u/16u, Q3 hv 2u/1u, VM from the rsil generator, middle setting 1 uA | tt | 19.3 | 772 | 0.0046 / 0.058 | 12.6 | 0.916, 0.552 | 0.059, 0.257 |
-| | | ss_cold | 20.4 | 631 | 0.0090 / 0.073 | 8.10 | 1.034, 0.613 | 0.124, 0.357 |
-| | | ff_hot | 20.4 | 1156 | 0.0042 / 0.090 | 21.3 | 0.746, 0.462 | 0.040, 0.152 |
-
-Attempt 3 met every row but tuning. Its VM sat only 34 mV above ground at the middle setting, so the fast setting could not go lower and the tuning range was 4.2 at typical. In attempt 4 the ss_cold hipass operating point failed at 100 pA and an lv Q3 let VB rest on VM after down steps. A fixed 0.3 V VM with the lv Q3 gave a ratio of 262 at ff_hot for the same reason.
-
-Other variants were run at typical in the exploration decks. A MIM capacitor of 1.5 to 55 fF from V1 to VB, which pushes VB down with a falling V1, brought tau_down from 1.2 ms to 20 to 40 us between two neighbouring capacitor sizes, so the ratio jumped between 15 and 1.6 with no stable setting in between, and the fast down step was set by the 10 us edge rather than by Q1. It was dropped. With an earlier 2u/1u Q2, shortening Q1 from 2 um to 0.2 um moved the ratio from 6.4 to 4.4 at typical and the rise from 27 to 17. Weaker settings of the final pair (middle setting 4 uA) gave 26.8, 3.9 and 58.6 at tt, ss_cold and ff_hot, so the strong middle setting is kept.
-
-### The corners and the rails (history)
-
-This was written for the first cut, before CC, and its figures are from the centred symmetry row. Running adapt at ss_cold and ff_hot on both pairs shows that the clip room does set the ratio, as expected. It does not help to clamp V1 relative to VPL in this arrangement. The long step is the down step, so a clamp below VPL makes it longer, and a clamp above VPL would have to hold V1 within about 0.15 V of VPL while sinking Q6's 40 nA. Kit devices cannot do that on VPL. A thick-oxide pMOS with its gate on VPL (1u/0.45u) needs 0.54 to 0.56 V to conduct 40 nA. A thin-oxide device with its gate on VPL leaks 130 to 200 fA from gate to drain at 0.55 V (ff, 70 C, W = 0.15 um), which is as much as the whole leakage budget. The room below V1 is set by V1's adapted level, which spans 0.39 V (ff_hot) to 0.74 V (ss_cold) at 1 nA because of the thick-oxide Q5 and PD. The symmetry row therefore stays unmet. Its best figure is 2.62 at ss_cold (attempt 3), and the final design gives 8.1 to 21.3 across the corners.
-
 ### VM generator
 
 The bench model is a bench current into a kit silicided resistor, fed from the bench supply and passed through the usual 10 kOhm and 1 pF line. The settings are the same at every corner.
@@ -219,28 +153,6 @@ VM takes the pair's current, and the tracking of V1's level is done inside the p
 
 `make leakage` takes an operating point at 100 pA, ff_hot and the middle setting (schematic) and prints the currents of every device on VPL. With the current design it gives 187 fA of dc current through Q1, 202 fA from Q1's drain junction, 15.9 fA from Q1's gate to its drain, no gate current from the thick-oxide Q5, and V1 0.69 mV below VPL. The capacitors have no leakage in the kit's model. The first cut, with a 2 um Q3, gave a g_a U_T of 2.91 pA there against 207 fA in all, 7.1 % of Q1's current.
 
-### Rows with a 9 uA slow setting (history)
-
-The adaptive element was first signed off with im_slow at 9 uA, before the step, hipass and adapt benches ran at every VM setting. These figures are from that configuration and are kept because the tuning figures below were taken from it.
-
-All figures are from the schematic, `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` with the generator above, except the mismatch line.
-
-| Row | tt | ss_cold | ff_hot | Met |
-|---|---|---|---|---|
-| highpass_rise (fhp_ratio) | 19.3 | 20.4 | 20.4 | yes |
-| midband_gain | 10.20 to 10.57 | 10.48 to 10.60 | 9.22 to 10.16 | yes |
-| adapt_symmetry (tau_ratio) | 12.6 | 8.10 | 21.3 | no |
-| vm_tuning (tau_range) | 16.7 | 23.1 | 11.6 | yes |
-| contrast_step_100p, 10n (mV) | 38.9, 39.0 | 36.8, 36.2 | 39.8, 40.5 | yes |
-| function_corners (mV) | 42.2 | 39.3 | 44.7 | yes |
-| loop_phase_margin, least over backgrounds (deg) | 77.6 | 73.8 | 81.0 | yes |
-| startup (ms) | 1.41 | 0.84 | 1.33 | yes |
-| supply_current (uA) | 0.151 | | | yes |
-
-The mismatch run of hipass at typical (100 samples) gives a corner sigma over mean of 0.43 at 1 nA against the stretch limit of 0.25, with fhp_ratio between 18.8 and 20.3 in every sample. The short Q1 (0.03 um^2) dominates it. The mismatch yield of the step bench was not run. The pair carries 0.81 nA at 1 nA, typical, middle setting, and 1.3 nA at ff_hot.
-
-In the start-up bench at the slow setting V1 ends 27 mV above or below VPL (tt, ss_cold, ff_hot give +27, +35 and -20 mV), because the slowest Q1 is only a few times stronger than the gate and junction currents at 100 pA. With attempt 3's pair the same 9 uA slow setting made the operating point of the tuning bench fail at ss_cold, so the slow end has little room left.
-
 ## Bench set-up
 
 **Settled starting points.** At the slow end of the VM range, gmin and source stepping can fail, and ngspice then falls back to a transient operating point of only 10 us that leaves the pixel far from adapted. At the 9 uA setting at tt and 100 pA it returned V1 at 0.054 V against VPL at 0.563 V, and the step records that started there measured a pixel that had not settled. Every bench now sets `optran 1 1 1 300u 1 0`, so the fallback runs one second of transient in 0.3 ms steps (1 ms steps stopped with "timestep too small" in 3 of 200 mismatch samples of the step bench on the extracted tile), and every bench checks pixel 0 before its stimulus (or at its operating point for the AC benches) and stops with an error when V1 is more than 30 mV from VPL. The step bench is the exception: there a pixel that is not adapted before its step counts as a 0 mV step and prints unadapted_BG_SETTING, so a mismatch sample that loses its adapted state fails that sample of the yield row instead of voiding the whole row, and a nominal run still misses its contrast row. In an exploration deck at tt and 100 pA the fallback gives V1 - VPL of +8.4 mV at 9 uA and +18.6 mV at 12 uA, against +9.0 mV and +19.7 mV after a 2 s transient from the old fallback state.
@@ -252,22 +164,6 @@ Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 
 **Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
-
-## The VM range (history)
-
-This records the first cut's slow end, before the benches started from settled points. Running step, hipass and adapt at every setting showed that the slow end of the range was not usable. With im_slow at 9 uA (VM about 180 mV), the operating point at 100 pA and tt has V1 at 0.054 V against VPL at 0.563 V, the amplifier rails and the 100 pA contrast step reads 0.05 mV. Q1 is then too weak at 100 pA to hold VPL against the currents on it. The slow end was moved down until every setting held at every corner.
-
-| im_slow | VM at tt (mV) | Step at 100 pA, slow setting (tt / ss_cold / ff_hot, mV) | tau_range (tt / ss_cold / ff_hot) |
-|---|---|---|---|
-| 9 uA | 180 | 0.05 / not run / not run | 16.7 / 23.1 / 11.6 |
-| 7 uA | 140 | 40.9 / 0.01 / 42.5 | 8.97 / 12.4 / 6.70 |
-| 5 uA | 100 | 40.5 / 38.0 / 41.9 | 4.76 / 6.10 / 3.83 |
-
-The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a copy and in the project. The project keeps 5 uA, so the contrast rows hold over the whole range, and the tuning row is unmet with a best figure of 3.83 at ff_hot. The lever for a later attempt is a stronger Q1 at 100 pA, which lets the slow end rise again. It is bounded by the leakage budget at ff_hot, which is why Q1 is as narrow as the kit allows.
-
-**Mismatch at the slow setting.** The mismatch yield of the step bench (`signoff run`, ss_cold, 100 samples at 0 C and at 70 C) is 0.50 and 0.34 against 0.98. Every failing sample fails at 100 pA and the slow setting, where the loop rails, and gives 30 to 48 mV at the middle and fast settings. Q1 has 0.03 um^2 of gate, so its threshold spread (2.2 mV um over the root of its area, about 13 mV) moves its current by a factor of about 1.7 for one sigma, and the weakest samples lose the loop as the 9 uA setting did at typical. The same samples make the hipass post script fail at the slow setting, so the stretch row on the corner's spread is not measured in that run. A larger Q1 at the same current needs a lower VB and so a stronger pair, and was not tried.
-
-**Start-up at ss_cold.** With the slow setting at 5 uA, the start-up post script refuses the ss_cold record, because OUT still moves by 2.2 mV over the last 0.5 s of the 2 s record. The pixel is adapting there with Q1's small-signal tail at 100 pA, which is seconds long. At tt and ff_hot settle_ms is 0.447 ms and 0.543 ms.
 
 ## The window for Q1's current
 
