@@ -100,9 +100,9 @@ The corner is high on purpose. At 70 C and the fast process the drain junction o
 | Q3 hv nMOS 2u/1u | source 0.02 V | 10 pA | 0.251 | 0.731 |
 | | | 100 pA | 0.332 | 0.741 |
 | | | 1 nA | 0.412 | 0.749 |
-| Q5 hv nMOS 2u/2u | source 0.14 V | 100 pA | 0.371 | 0.750 |
-| | | 1 nA | 0.450 | 0.754 |
-| | | 10 nA | 0.529 | 0.737 |
+| Q5 hv nMOS 2.25u/3u | source 0.14 V | 100 pA | 0.371 | 0.748 |
+| | | 1 nA | 0.450 | 0.751 |
+| | | 10 nA | 0.531 | 0.721 |
 
 At 0.1 pA the Q1 figure drops to 0.63 because junction and gate currents of a few femtoamperes join the channel current. For long devices the exploration sweeps gave 0.85 to 0.86 for a 0.15u/2u Q1 and 0.88 for Q4 at the same source voltages. Note that the short Q1 also couples less from its source, so kappa_p a alone does not predict the rise. The hipass bench is the figure that counts.
 
