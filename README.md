@@ -75,7 +75,7 @@ Two commands do everything on a fresh machine of this project's kind, from the p
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, draws the tile in Magic, runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
+| `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, draws the tile in Magic, runs the kit's antenna deck on it (`make antenna`), runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
 | `make test` | The project's own tests (the Tcl measurements behind the benches and the model bench, the model in Icarus, the plot data and the layout's rule script). |
 
 The sign-off needs `signoff`, a tested command installed on this machine kind (`signoff help`).
@@ -101,6 +101,8 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 | `make window` | VM sweep of the adapted state at the process, temperature and supply ends, with Q1 2.05 sigma weak and strong |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges (char/crossings.toml) |
 | `make rules` | LU.b and wide-metal spacing margins of the tile's GDS (scripts/tile_rules.drc) |
+| `make antenna` | The kit's antenna deck on every drawn block, failing on any violation (CI runs it, because signoff runs no antenna rules on a drawn analog block) |
+| `make tolerance` | hipass and adapt at tt and ss_cold with abstol and chgtol ten times tighter than the configuration's, beside the same runs as configured |
 | `make layout-png` | The PNG of the tile in doc/, committed with this target as its generator |
 | `make kappa`, `make leakage` | Subthreshold slopes of the pixel's devices, and the currents into VPL at 100 pA and ff_hot |
 | `make plots` | The datasheet's transistor curves in doc/plots, committed with this target as their generator |
