@@ -1,51 +1,76 @@
 // Real-number model of one ardlam pixel.
-// The front end's loop holds VPL + BETA*V1 on a logarithmic law of the
-// photocurrent, so the charge on VPL and the photocurrent fix the V1 that it
-// wants, which V1 reaches through a second-order receptor response. Q1 moves
-// that charge by its current law and so adapts V1 back to VPL. Every state
-// advances once per clock, DT seconds apart.
-// The defaults are the tt figures of the model bench; the bench writes its own
-// characterised set for each corner.
+// Each node is written as its charge balance: the capacitances between PD, V1,
+// VPL and VB times the nodes' rates equal the currents of the pixel's devices,
+// each device with the law measured on its leaf cell. On every clock edge the
+// four node voltages take one implicit second-order step (BDF2, solved by
+// Newton) over the time since the previous edge, so the clock's period is free.
+// OUT follows V1 through the column follower's gain and pole. The defaults are
+// the tt figures of model/params; every corner's set is there.
 
 `timescale 1ns / 1ps
 
 module ardlam_pixel #(
-    parameter real DT = 1.0e-6,
+    // supply and temperature
+    parameter real VDD = 1.2,
+    parameter real TEMP = 27.0,
 
-    // front end: adapted VPL against photocurrent, and the amplifier's weight
-    parameter real VPL_1N = 0.5928,
-    parameter real S_DEC = 0.07769,
-    parameter real BETA = 0.01883,
-    parameter real V1_MIN = 0.0007473,
-    parameter real V1_MAX = 1.2,
+    // photocurrent range the laws were characterised over
+    parameter real IPH_MIN = 1e-11,
+    parameter real IPH_MAX = 1e-07,
 
-    // receptor: natural frequency and damping at 100 pA, 1 nA and 10 nA
-    parameter real FN_100P = 1.282e4,
-    parameter real FN_1N = 4.025e4,
-    parameter real FN_10N = 1.293e5,
-    parameter real ZETA_100P = 1.148,
-    parameter real ZETA_1N = 0.6668,
-    parameter real ZETA_10N = 1.188,
+    // Q5: adapted point at 1 nA, gate and source slopes, specific current
+    parameter real VPL_1N = 0.593413,
+    parameter real PD_1N = 0.142304,
+    parameter real S5 = 0.0326828094,
+    parameter real U5 = 0.0243251543,
+    parameter real I_S5 = 1.27219257e-07,
 
-    // divider
-    parameter real C1 = 1.514e-13,
-    parameter real CT = 1.9e-12,
+    // amplifier: Q6's current, Early voltage and knee, Q2's gate slope,
+    // specific current and Early voltage
+    parameter real I_AMP = 4.04516328e-08,
+    parameter real VE6 = 32.1067572,
+    parameter real U6 = 0.0313366596,
+    parameter real U2 = 0.0289043777,
+    parameter real I_S2 = 1.88893236e-07,
+    parameter real VE2 = 2.69253198,
 
-    // Q1 through the pair: conductance at VPL, its slopes, and its growth
-    parameter real G_REF = 8.085e-10,
-    parameter real VM_REF = 0.01739,
-    parameter real K_VPL = 19.85,
-    parameter real K_VPL_VM = -12.39,
-    parameter real K_VM = -18.85,
-    parameter real K_VM2 = 13.06,
-    parameter real V_UP = 0.04624,
-    parameter real V_DOWN = 0.0712,
-    parameter real I_LEAK = -9.224e-15,
+    // capacitances: PD and V1 to ground, Q2's gate to drain, the divider, CC and VB
+    parameter real C_PD = 2.32814052e-13,
+    parameter real C_V1 = 2.45697223e-14,
+    parameter real C_M = 3.51069554e-15,
+    parameter real C1 = 1.514261e-13,
+    parameter real CT = 1.90080306e-12,
+    parameter real CC = 1.00924424e-13,
+    parameter real C_VB = 3.76160066e-14,
+
+    // Q1: conductance at VPL with its gate at rest, growth at a fixed gate,
+    // gate slope, specific current and leakage
+    parameter real G_REF = 8.18673637e-10,
+    parameter real VM_REF = 0.0173969,
+    parameter real K_VPL = 19.8629426,
+    parameter real K_VPL_VM = -12.4738297,
+    parameter real K_VM = -18.8670473,
+    parameter real K_VM2 = 13.1118125,
+    parameter real U_F = 0.0310318186,
+    parameter real U_R = 2.4041784,
+    parameter real V_G = 0.0360709877,
+    parameter real I_S1 = 4.83244958e-07,
+    parameter real I_LEAK = -9.15947587e-15,
+
+    // pair: Q4 follows V1 into VB, Q3 returns its current into VM
+    parameter real I_S4 = 4.38481997e-09,
+    parameter real VT4 = 0.151741633,
+    parameter real U4G = 0.0282954149,
+    parameter real U4S = 0.0252909553,
+    parameter real I3_REF = 2.72460306e-09,
+    parameter real VB_REF = 0.388028096,
+    parameter real U3 = 0.0346834204,
+    parameter real U3M = 0.0259663234,
 
     // follower into the column load
-    parameter real A_BUF = 0.8651,
-    parameter real V_BUF = 0.1692,
-    parameter real F_BUF = 6.348e5
+    parameter real A_BUF = 0.865117603,
+    parameter real V_BUF = 0.169177367,
+    parameter real F_BUF = 634783.891
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -55,50 +80,185 @@ module ardlam_pixel #(
 );
 
     localparam real PI = 3.141592653589793;
-    localparam real I_MIN = 1.0e-15;
+    localparam real UT = 8.617333262e-5 * (TEMP + 273.15);
+    localparam real I_REF = 1.0e-9;
+    localparam real U_E = 1.0 / (1.0 / U_F + 1.0 / U_R);
 
-    real receptor, receptor_rate;
-    real charge;
-    real v1, vpl, follower;
+    // Newton stops when no node moves by more than V_TOL, and no node moves
+    // by more than V_STEP in one iteration, so a large step cannot overshoot.
+    localparam int ITERATIONS = 8;
+    localparam real V_TOL = 1.0e-7;
+    localparam real V_STEP = 0.1;
 
-    // front-end law
-
-    function automatic real log_law(input real current);
-        return (1.0 + BETA) * (VPL_1N + S_DEC * $log10(current / 1.0e-9));
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
     endfunction
 
-    // receptor figures, interpolated in log current and held beyond the ends
+    // EKV interpolation from weak to strong inversion, its slope, and its inverse
 
-    function automatic real between(input real current, input real at_100p,
-                                    input real at_1n, input real at_10n);
-        real decade;
-        decade = $log10(current / 1.0e-9);
-        if (decade < -1.0) decade = -1.0;
-        if (decade > 1.0) decade = 1.0;
-        if (decade < 0.0) return at_1n + decade * (at_1n - at_100p);
-        return at_1n + decade * (at_10n - at_1n);
+    task automatic ekv(input real x, output real level, output real slope);
+        real lift, rise;
+        if (x > 80.0) begin
+            level = 0.25 * x * x;
+            slope = 0.5 * x;
+        end else begin
+            rise = $exp(0.5 * x);
+            lift = $ln(1.0 + rise);
+            level = lift * lift;
+            slope = lift * rise / (1.0 + rise);
+        end
+    endtask
+
+    function automatic real ekv_slope(input real x);
+        real rise;
+        rise = $exp(0.5 * x);
+        return $ln(1.0 + rise) * rise / (1.0 + rise);
     endfunction
 
-    function automatic real natural_frequency(input real current);
-        return 10.0 ** between(current, $log10(FN_100P), $log10(FN_1N), $log10(FN_10N));
+    function automatic real ekv_level(input real level);
+        return 2.0 * $ln($exp($sqrt(level)) - 1.0);
     endfunction
 
-    // Q1's law, current from V1 into VPL
+    function automatic real ekv_at(input real level);
+        real lift;
+        lift = $ln(1.0 + $exp(0.5 * ekv_level(level)));
+        return lift * lift;
+    endfunction
 
-    function automatic real forward_scale(input real vpl_now, input real vm_now);
+    localparam real X5 = ekv_level(I_REF / I_S5);
+    localparam real X2 = ekv_level(I_AMP / I_S2);
+    localparam real F5 = ekv_at(I_REF / I_S5);
+    localparam real F2 = ekv_at(I_AMP / I_S2);
+
+    // Q1's conductance at VPL with its gate at rest, fitted over VM and the backgrounds
+
+    function automatic real conductance(input real vpl_now, input real vm_now);
         real shift;
         shift = vm_now - VM_REF;
         return G_REF * $exp((K_VPL + K_VPL_VM * shift) * (vpl_now - VPL_1N) + K_VM * shift
-            + K_VM2 * shift * shift) / (1.0 / V_UP + 1.0 / V_DOWN);
+            + K_VM2 * shift * shift);
     endfunction
 
-    function automatic real q1_current(input real delta, input real scale);
-        return scale * ($exp(delta / V_UP) - $exp(-delta / V_DOWN)) + I_LEAK;
+    function automatic real q3_current(input real vb_now, input real vm_now);
+        return I3_REF * $exp((vb_now - VB_REF) / U3 - (vm_now - VM_REF) / U3M);
     endfunction
 
-    function automatic real q1_slope(input real delta, input real scale);
-        return scale * ($exp(delta / V_UP) / V_UP + $exp(-delta / V_DOWN) / V_DOWN);
-    endfunction
+    // One Newton correction towards VB where the pair balances with V1 at VPL,
+    // and the slope of that rest in VPL
+    task automatic gate_rest(input real vpl_now, input real vm_now, inout real level,
+                             output real slope);
+        real x4, f4, g4, pull, gain;
+        x4 = (vpl_now - VT4) / U4G - level / U4S;
+        ekv(x4, f4, g4);
+        pull = q3_current(level, vm_now);
+        gain = pull / U3 + I_S4 * g4 / U4S;
+        level = level + (I_S4 * f4 - pull) / gain;
+        slope = I_S4 * g4 / U4G / gain;
+    endtask
+
+    // One Newton correction of C dx/dt = i(x) at the iterate x (PD, V1, VPL,
+    // VB), where the rate is the BDF2 difference (a x + b x_now + c x_before)
+    // over dt; a dt of zero asks for the DC point. PD and VB each hang on one
+    // other node, so they are eliminated first and a 2 by 2 system in V1 and
+    // VPL is left. The slope of Q1's normalisation in VPL is left out of the
+    // Jacobian, which only slows Newton a little.
+    task automatic correct(input real pd, input real v1, input real vpl, input real vb,
+                           input real rate_pd, input real rate_v1, input real rate_vpl,
+                           input real rate_vb, input real dt, input real a, input real current,
+                           input real vm_now, inout real vb_rest,
+                           output real d_pd, output real d_v1, output real d_vpl, output real d_vb);
+        real x5, f5, g5, e6, early6, knee6, x2, f2, g2, e2, early2, knee2;
+        real g, xa, ga, shift, xf, ff, gf, xr, fr, gr, scale, rest_slope;
+        real x4, f4, g4, i3;
+        real i5, i6, i2, i1, i4, di1_v1, di1_vb;
+        real k, r0, r1, r2, r3;
+        real m00, m01, m02, m10, m11, m12, m13, m21, m22, m23, m31, m33;
+        real a11, a12, a21, a22, b1, b2, det, size, limit;
+
+        // Q5 returns the photocurrent into PD
+        x5 = X5 + (vpl - VPL_1N) / S5 - (pd - PD_1N) / U5;
+        ekv(x5, f5, g5);
+        i5 = I_REF * f5 / F5;
+
+        // amplifier: Q6 sources into V1, Q2 sinks it
+        e6 = $exp(-(VDD - v1) / U6);
+        early6 = 1.0 - (v1 - VPL_1N) / VE6;
+        knee6 = 1.0 - e6;
+        i6 = I_AMP * early6 * knee6;
+        x2 = X2 + (pd - PD_1N) / U2;
+        ekv(x2, f2, g2);
+        e2 = $exp(-v1 / UT);
+        early2 = 1.0 + (v1 - VPL_1N) / VE2;
+        knee2 = 1.0 - e2;
+        i2 = I_AMP * f2 / F2 * early2 * knee2;
+
+        // Q1 from V1 into VPL, scaled from its gate at rest by VB's departure
+        gate_rest(vpl, vm_now, vb_rest, rest_slope);
+        g = conductance(vpl, vm_now);
+        xa = $ln(g * U_E / I_S1);
+        ga = ekv_slope(xa);
+        shift = (vb - vb_rest) / V_G;
+        xf = xa + (v1 - vpl) / U_F - shift;
+        xr = xa - (v1 - vpl) / U_R - shift;
+        ekv(xf, ff, gf);
+        ekv(xr, fr, gr);
+        scale = g * U_E / ga;
+        i1 = scale * (ff - fr) + I_LEAK;
+        di1_v1 = scale * (gf / U_F + gr / U_R);
+        di1_vb = -scale * (gf - gr) / V_G;
+
+        // pair
+        x4 = (v1 - VT4) / U4G - vb / U4S;
+        ekv(x4, f4, g4);
+        i4 = I_S4 * f4;
+        i3 = q3_current(vb, vm_now);
+
+        // residuals, node current less charging current
+        k = dt > 0.0 ? a / dt : 0.0;
+        r0 = i5 - current - ((C_PD + C_M) * rate_pd - C_M * rate_v1);
+        r1 = i6 - i2 - i1 - (-C_M * rate_pd + (C_V1 + C_M + C1 + CC) * rate_v1 - C1 * rate_vpl
+            - CC * rate_vb);
+        r2 = i1 - (-C1 * rate_v1 + CT * rate_vpl);
+        r3 = i4 - i3 - (-CC * rate_v1 + (CC + C_VB) * rate_vb);
+
+        // slopes of the residuals, k C less the currents' Jacobian
+        m00 = k * (C_PD + C_M) + I_REF * g5 / F5 / U5;
+        m01 = -k * C_M;
+        m02 = -I_REF * g5 / F5 / S5;
+        m10 = -k * C_M + I_AMP * g2 / F2 / U2 * early2 * knee2;
+        m11 = k * (C_V1 + C_M + C1 + CC) + I_AMP * (knee6 / VE6 + early6 * e6 / U6)
+            + I_AMP * f2 / F2 * (knee2 / VE2 + early2 * e2 / UT) + di1_v1;
+        m12 = -k * C1 - di1_v1 - di1_vb * rest_slope;
+        m13 = -k * CC + di1_vb;
+        m21 = -k * C1 - di1_v1;
+        m22 = k * CT + di1_v1 + di1_vb * rest_slope;
+        m23 = -di1_vb;
+        m31 = -k * CC - I_S4 * g4 / U4G;
+        m33 = k * (CC + C_VB) + I_S4 * g4 / U4S + i3 / U3;
+
+        // PD and VB out, then V1 and VPL
+        a11 = m11 - m10 * m01 / m00 - m13 * m31 / m33;
+        a12 = m12 - m10 * m02 / m00;
+        a21 = m21 - m23 * m31 / m33;
+        a22 = m22;
+        b1 = r1 - m10 * r0 / m00 - m13 * r3 / m33;
+        b2 = r2 - m23 * r3 / m33;
+        det = a11 * a22 - a12 * a21;
+        d_v1 = (b1 * a22 - a12 * b2) / det;
+        d_vpl = (a11 * b2 - a21 * b1) / det;
+        d_pd = (r0 - m01 * d_v1 - m02 * d_vpl) / m00;
+        d_vb = (r3 - m31 * d_v1) / m33;
+
+        // no node moves by more than V_STEP in one correction
+        size = magnitude(d_pd) > magnitude(d_v1) ? magnitude(d_pd) : magnitude(d_v1);
+        size = magnitude(d_vpl) > size ? magnitude(d_vpl) : size;
+        size = magnitude(d_vb) > size ? magnitude(d_vb) : size;
+        limit = size > V_STEP ? V_STEP / size : 1.0;
+        d_pd = limit * d_pd;
+        d_v1 = limit * d_v1;
+        d_vpl = limit * d_vpl;
+        d_vb = limit * d_vb;
+    endtask
 
     function automatic real follow(input real v1_now);
         real level;
@@ -106,66 +266,112 @@ module ardlam_pixel #(
         return level > 0.0 ? level : 0.0;
     endfunction
 
-    // next state
-
-    real current, target, omega, zeta, a11, a12, a21, a22, det;
-    real drive, delta, scale, slope, rate_drive;
-    real receptor_next, receptor_rate_next, charge_next, v1_next, vpl_next, follower_next;
-    real rest_delta, rest_vpl, rest_v1;
-
-    always @* begin
-        current = iph > I_MIN ? iph : I_MIN;
-        target = log_law(current);
-
-        // adapted state for reset: V1 = VPL, less Q1's leakage offset
-        rest_delta = -I_LEAK / q1_slope(0.0, forward_scale(target / (1.0 + BETA), vm));
-        rest_vpl = (target - BETA * rest_delta) / (1.0 + BETA);
-        rest_v1 = rest_vpl + rest_delta;
-
-        // Q1 moves the charge on VPL, linearly implicit so that a steep law stays stable
-        delta = v1 - vpl;
-        scale = forward_scale(vpl, vm);
-        slope = q1_slope(delta, scale);
-        charge_next = charge + DT * q1_current(delta, scale) / (1.0 + DT * slope / CT);
-
-        // Receptor, backward Euler on x'' = wn^2 (u - x) - 2 zeta wn x'. The drive u
-        // is the V1 that the front end would hold for this photocurrent and charge.
-        omega = 2.0 * PI * natural_frequency(current);
-        zeta = between(current, ZETA_100P, ZETA_1N, ZETA_10N);
-        drive = (CT * target - charge_next) / (C1 + BETA * CT);
-        rate_drive = receptor_rate + DT * omega * omega * drive;
-        a11 = 1.0;
-        a12 = -DT;
-        a21 = DT * omega * omega;
-        a22 = 1.0 + 2.0 * DT * zeta * omega;
-        det = a11 * a22 - a12 * a21;
-        receptor_next = (a22 * receptor - a12 * rate_drive) / det;
-        receptor_rate_next = (a11 * rate_drive - a21 * receptor) / det;
-
-        v1_next = receptor_next < V1_MIN ? V1_MIN : (receptor_next > V1_MAX ? V1_MAX : receptor_next);
-        vpl_next = (charge_next + C1 * v1_next) / CT;
-
-        // follower pole, exact for a step held over DT
-        follower_next = follower + (follow(v1_next) - follower) * (1.0 - $exp(-2.0 * PI * F_BUF * DT));
-    end
-
     // state
 
+    real pd, v1, vpl, vb;
+    real pd_before, v1_before, vpl_before, vb_before;
+    real gate_at_rest;
+    real last_time, last_step;
+    real follower;
+    bit range_reported, newton_reported;
+
     always @(posedge clk or negedge rst_n) begin
+        real time_now, dt, ratio, held, a, b, c, rest;
+        real pd_next, v1_next, vpl_next, vb_next;
+        real d_pd, d_v1, d_vpl, d_vb, largest;
+        bit converged;
+
+        time_now = $realtime * 1.0e-9;
+
+        // photocurrent held inside the characterised range, reported once
+        held = iph;
+        if (!(iph >= IPH_MIN && iph <= IPH_MAX)) begin
+            held = iph > IPH_MAX ? IPH_MAX : IPH_MIN;
+            if (!range_reported)
+                $warning("ardlam_pixel: photocurrent %g A lies outside the characterised %g to %g A; held at %g A",
+                    iph, IPH_MIN, IPH_MAX, held);
+            range_reported <= 1'b1;
+        end
+
         if (!rst_n) begin
-            receptor <= rest_v1;
-            receptor_rate <= 0.0;
-            charge <= CT * rest_vpl - C1 * rest_v1;
-            v1 <= rest_v1;
-            vpl <= rest_vpl;
-            follower <= follow(rest_v1);
+            // adapted state: the DC point, from the log law's guess
+            dt = 0.0;
+            ratio = 0.0;
+            pd_next = PD_1N;
+            v1_next = VPL_1N + S5 * $ln(held / I_REF);
+            vpl_next = v1_next;
+            vb_next = VB_REF;
+            rest = VB_REF;
         end else begin
-            receptor <= receptor_next;
-            receptor_rate <= receptor_rate_next;
-            charge <= charge_next;
+            // A step more than twice the last one takes backward Euler,
+            // because variable-step BDF2 loses stability above a ratio of 2.4.
+            dt = time_now - last_time;
+            ratio = last_step > 0.0 ? dt / last_step : 1.0;
+            if (ratio > 2.0) ratio = 0.0;
+
+            // start from the straight line through the last two states
+            pd_next = pd + ratio * (pd - pd_before);
+            v1_next = v1 + ratio * (v1 - v1_before);
+            vpl_next = vpl + ratio * (vpl - vpl_before);
+            vb_next = vb + ratio * (vb - vb_before);
+            rest = gate_at_rest;
+        end
+        a = (1.0 + 2.0 * ratio) / (1.0 + ratio);
+        b = -(1.0 + ratio);
+        c = ratio * ratio / (1.0 + ratio);
+
+        converged = 1'b0;
+        if (!rst_n || dt > 0.0) begin
+            for (int pass = 0; pass < (rst_n ? ITERATIONS : 4 * ITERATIONS) && !converged; pass++) begin
+                correct(pd_next, v1_next, vpl_next, vb_next,
+                        dt > 0.0 ? (a * pd_next + b * pd + c * pd_before) / dt : 0.0,
+                        dt > 0.0 ? (a * v1_next + b * v1 + c * v1_before) / dt : 0.0,
+                        dt > 0.0 ? (a * vpl_next + b * vpl + c * vpl_before) / dt : 0.0,
+                        dt > 0.0 ? (a * vb_next + b * vb + c * vb_before) / dt : 0.0,
+                        dt, a, held, vm, rest, d_pd, d_v1, d_vpl, d_vb);
+                pd_next = pd_next + d_pd;
+                v1_next = v1_next + d_v1;
+                vpl_next = vpl_next + d_vpl;
+                vb_next = vb_next + d_vb;
+                largest = magnitude(d_pd) > magnitude(d_v1) ? magnitude(d_pd) : magnitude(d_v1);
+                largest = magnitude(d_vpl) > largest ? magnitude(d_vpl) : largest;
+                largest = magnitude(d_vb) > largest ? magnitude(d_vb) : largest;
+                converged = largest < V_TOL;
+            end
+        end
+
+        if (!rst_n) begin
+            if (!converged)
+                $fatal(1, "ardlam_pixel: no adapted state found for %g A and VM %g V", held, vm);
+            pd <= pd_next;
             v1 <= v1_next;
             vpl <= vpl_next;
-            follower <= follower_next;
+            vb <= vb_next;
+            pd_before <= pd_next;
+            v1_before <= v1_next;
+            vpl_before <= vpl_next;
+            vb_before <= vb_next;
+            gate_at_rest <= rest;
+            follower <= follow(v1_next);
+            last_time <= time_now;
+            last_step <= 0.0;
+        end else if (dt > 0.0) begin
+            if (!converged && !newton_reported)
+                $warning("ardlam_pixel: Newton did not converge within %0d iterations at %g s (step %g s)",
+                    ITERATIONS, time_now, dt);
+            if (!converged) newton_reported <= 1'b1;
+            pd <= pd_next;
+            v1 <= v1_next;
+            vpl <= vpl_next;
+            vb <= vb_next;
+            pd_before <= pd;
+            v1_before <= v1;
+            vpl_before <= vpl;
+            vb_before <= vb;
+            gate_at_rest <= rest;
+            follower <= follower + (follow(v1_next) - follower) * (1.0 - $exp(-2.0 * PI * F_BUF * dt));
+            last_time <= time_now;
+            last_step <= dt;
         end
     end
 

@@ -4,7 +4,7 @@
 
 module ardlam_pixel_tb;
 
-    parameter real DT = 1.0e-6;
+    parameter real PERIOD = 1.0e-6;
     parameter real FREQ = 1.0e3;
     parameter real IBG = 1.0e-9;
     parameter real DEPTH = 0.01;
@@ -20,12 +20,13 @@ module ardlam_pixel_tb;
     real iph, vm, out;
     integer step, file;
 
-    ardlam_pixel #(
-        .DT(DT)
 `ifdef ARDLAM_PARAMS
+    ardlam_pixel #(
 `include "ardlam_params.svh"
-`endif
     ) dut (
+`else
+    ardlam_pixel dut (
+`endif
         .clk(clk),
         .rst_n(rst_n),
         .iph(iph),
@@ -33,8 +34,8 @@ module ardlam_pixel_tb;
         .out(out)
     );
 
-    // the clock period is DT in nanoseconds
-    always #(DT * 0.5e9) clk = ~clk;
+    // the clock period is PERIOD, in nanoseconds here
+    always #(PERIOD * 0.5e9) clk = ~clk;
 
     initial begin
         iph = IBG;
@@ -51,11 +52,11 @@ module ardlam_pixel_tb;
         rst_n = 1'b1;
 
         for (step = 1; step <= SETTLE + RECORD; step = step + 1) begin
-            iph = IBG * (1.0 + DEPTH * $sin(2.0 * PI * FREQ * step * DT));
+            iph = IBG * (1.0 + DEPTH * $sin(2.0 * PI * FREQ * step * PERIOD));
             @(posedge clk);
             #1;
             if (step > SETTLE && (step - SETTLE) % STRIDE == 0)
-                $fdisplay(file, "%.12e %.12e", step * DT, out);
+                $fdisplay(file, "%.12e %.12e", step * PERIOD, out);
             @(negedge clk);
         end
 

@@ -4,7 +4,7 @@
 
 module ardlam_scene_tb;
 
-    parameter real DT = 2.0e-6;
+    parameter real PERIOD = 2.0e-6;
     parameter real IBG = 1.0e-9;
     parameter real CONTRAST = 0.5;
     parameter real VM = 0.0174;
@@ -20,12 +20,13 @@ module ardlam_scene_tb;
     real iph, vm, out, t, share;
     integer step, steps, file;
 
-    ardlam_pixel #(
-        .DT(DT)
 `ifdef ARDLAM_PARAMS
+    ardlam_pixel #(
 `include "ardlam_params.svh"
-`endif
     ) dut (
+`else
+    ardlam_pixel dut (
+`endif
         .clk(clk),
         .rst_n(rst_n),
         .iph(iph),
@@ -33,7 +34,7 @@ module ardlam_scene_tb;
         .out(out)
     );
 
-    always #(DT * 0.5e9) clk = ~clk;
+    always #(PERIOD * 0.5e9) clk = ~clk;
 
     // share of the pixel that the bar covers: its edges take T_EDGE to cross
     function automatic real covered(input real time_now);
@@ -50,7 +51,7 @@ module ardlam_scene_tb;
     initial begin
         iph = IBG;
         vm = VM;
-        steps = $rtoi(T_END / DT);
+        steps = $rtoi(T_END / PERIOD);
         file = $fopen("model_scene.txt", "w");
         if (file == 0) begin
             $display("error: cannot write model_scene.txt");
@@ -63,7 +64,7 @@ module ardlam_scene_tb;
         rst_n = 1'b1;
 
         for (step = 1; step <= steps; step = step + 1) begin
-            t = step * DT;
+            t = step * PERIOD;
             share = covered(t);
             iph = IBG * (1.0 + CONTRAST * share);
             @(posedge clk);

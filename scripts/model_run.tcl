@@ -2,10 +2,16 @@
 
 namespace eval model {}
 
-proc model::write_params {folder params} {
+# The parameters as a named override list, ready to go between #( and )
+proc model::write_params {folder params {title {}}} {
     set lines {}
-    foreach {name value} $params {
-        lappend lines "    , .$name\([format %.9g $value]\)"
+    if {$title ne ""} {
+        lappend lines "// $title"
+    }
+    set names [dict keys $params]
+    foreach name $names {
+        set comma [expr {$name eq [lindex $names end] ? "" : ","}]
+        lappend lines "    .$name\([format %.9g [dict get $params $name]]\)$comma"
     }
     set channel [open [file join $folder ardlam_params.svh] w]
     puts $channel [join $lines \n]
@@ -21,8 +27,14 @@ proc model::read_params {path} {
     set text [read $channel]
     close $channel
     set params [dict create]
-    foreach line [split [string trim $text] \n] {
-        if {![regexp {^\s*,\s*\.(\w+)\(([^)]+)\)\s*$} $line -> name value] || ![string is double -strict $value]} {
+    set lines [split [string trimright $text] \n]
+    set last [expr {[llength $lines] - 1}]
+    foreach line $lines index [lsearch -all $lines *] {
+        if {[regexp {^\s*//} $line]} {
+            continue
+        }
+        set pattern [expr {$index == $last ? {^\s*\.(\w+)\(([^)]+)\)\s*$} : {^\s*\.(\w+)\(([^)]+)\),\s*$}}]
+        if {![regexp $pattern $line -> name value] || ![string is double -strict $value]} {
             error "model: $path: cannot read '$line'"
         }
         dict set params $name $value
@@ -33,13 +45,18 @@ proc model::read_params {path} {
     return $params
 }
 
-# time constant of the high-pass corner from the law's slope at VPL
+# Time constant of the high-pass corner from Q1's conductance at VPL. The
+# front end's loop weight beta, (S5 / U5) over the amplifier's gain, takes
+# the fraction beta CT into the divider's C1.
 proc model::hp_time_constant {params vm vpl} {
     dict with params {
         set shift [expr {$vm - $VM_REF}]
         set slope [expr {$G_REF * exp(($K_VPL + $K_VPL_VM * $shift) * ($vpl - $VPL_1N) + $K_VM * $shift
             + $K_VM2 * $shift ** 2)}]
-        return [expr {($C1 + $BETA * $CT) / ($slope * (1.0 + $BETA))}]
+        set x2 [model::ekv_level [expr {$I_AMP / $I_S2}]]
+        set gain [expr {[model::ekv_slope $x2] / [model::ekv $x2] / $U2 / (1.0 / $VE2 + 1.0 / $VE6)}]
+        set beta [expr {$S5 / $U5 / $gain}]
+        return [expr {($C1 + $beta * $CT) / ($slope * (1.0 + $beta))}]
     }
 }
 
@@ -70,10 +87,13 @@ proc model::icarus {root folder top sources overrides tag {defaults 0}} {
 }
 
 # Transimpedance against frequency at one background and VM, by lock-in on
-# whole periods of a small sinusoid, and its -3 dB corner. The start-up
-# transient decays with tau and is smaller by f_corner / f above the corner.
+# whole periods of a small sinusoid, and its -3 dB corner. The clock runs at
+# a 64th of the period. The start-up transient decays with tau, and above the
+# corner it leaks into the lock-in by (f_corner / f)^2 only, so it is given
+# until it is 1e-4 of the signal, and the receptor's own start another 50 us
+# and four periods.
 proc model::highpass_corner {root folder params vm ibg depth tag per_decade} {
-    set vpl [expr {[dict get $params VPL_1N] + [dict get $params S_DEC] * log10($ibg / 1e-9)}]
+    set vpl [expr {[dict get $params VPL_1N] + [dict get $params S5] * log($ibg / 1e-9)}]
     set tau [hp_time_constant $params $vm $vpl]
     set f_corner [expr {1.0 / (2.0 * acos(-1.0) * $tau)}]
     set top [expr {max(1e5, 30.0 * $f_corner)}]
@@ -83,13 +103,12 @@ proc model::highpass_corner {root folder params vm ibg depth tag per_decade} {
     set last [expr {int(floor($per_decade * log10($top)))}]
     for {set k $first} {$k <= $last} {incr k} {
         set freq [expr {10.0 ** (double($k) / $per_decade)}]
-        set period [expr {1.0 / $freq}]
-        set stride [expr {max(1, int(ceil($period / 64.0 / ($tau / 200.0))))}]
-        set dt [expr {$period / 64.0 / $stride}]
-        set settle [expr {int(ceil(($tau * max(3.0, log(1e4 * min(1.0, $f_corner / $freq))) + $period) / $dt))}]
+        set period [expr {1.0 / $freq / 64.0}]
+        set leak [expr {min(1.0, ($f_corner / $freq) ** 2)}]
+        set wait [expr {$tau * max(0.0, log(1e4 * $leak)) + 50e-6 + 4.0 / $freq}]
+        set settle [expr {int(ceil($wait / $period))}]
         model::icarus $root $folder ardlam_pixel_tb {ardlam_pixel.sv ardlam_pixel_tb.sv} \
-            [list DT $dt FREQ $freq IBG $ibg DEPTH $depth VM $vm SETTLE $settle \
-                RECORD [expr {2 * 64 * $stride}] STRIDE $stride] $tag
+            [list PERIOD $period FREQ $freq IBG $ibg DEPTH $depth VM $vm SETTLE $settle RECORD 128] $tag
         set table [measure::read_table model_ac.txt]
         set amplitude [lockin [measure::column $table time] [measure::column $table out] $freq]
         lappend rows "$freq [expr {20.0 * log10($amplitude / ($ibg * $depth))}]"

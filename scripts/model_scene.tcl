@@ -54,7 +54,7 @@ if {[catch {
                 foreach {background current} $currents {
                     foreach {edge contrast} {up 0.15 down -0.1304347826} {
                         model::icarus $root $folder ardlam_scene_tb {ardlam_pixel.sv ardlam_scene_tb.sv} \
-                            [list DT 2e-7 IBG $current CONTRAST $contrast VM $vm T_FIRST 1e-3 T_EDGE 1e-5 \
+                            [list PERIOD 2e-7 IBG $current CONTRAST $contrast VM $vm T_FIRST 1e-3 T_EDGE 1e-5 \
                                 T_BAR 1.0 T_REPEAT 2.0 T_END 6e-3 STRIDE 5] step
                         set table [measure::read_table model_scene.txt]
                         set outs [measure::column $table out]

@@ -1,11 +1,10 @@
-* ardlam model: front end's law, amplifier weight, swing and receptor response
+* ardlam model: front end's adapted law, device laws at forced pins, and receptor response
 
 .include model_cells.inc
 .include tile_wiring.inc
 
-.param ibg=1n vpl_hold=0.6
-
-
+.param ibg=1n vpl_hold=0.6 pd_force=0.15 vpl_force=0.6 v1_force=0.6
+.csparam supply={vdd}
 
 vdd VDD 0 {vdd}
 xvu VDD 0 VU bench_vu iamp=40n
@@ -16,11 +15,13 @@ ltie V1L VPLL 1e15
 ilaw PDL 0 {ibg}
 cpdl PDL 0 100f
 
-* open loop: VPL forced, V1 free
-xopen VDD 0 PDO V1O VPLO VU ardlam_front
-vforce VPLO 0 0.6
-iopen PDO 0 1n
-cpdo PDO 0 100f
+* Forced pins: PD, VPL and V1 held by sources, and the cell's supply through
+* vsup, which carries Q6's current and Q5's. vpd takes Q5's current.
+vsup VDD VDDF 0
+xforce VDDF 0 PDF V1F VPLF VU ardlam_front
+vpd PDF 0 {pd_force}
+vvpl VPLF 0 {vpl_force}
+vv1 V1F 0 {v1_force}
 
 * Receptor: front and divider with pixel 0's wiring and V1's loads. The
 * adaptive element's VPL pin is held apart, so that Q1 cannot close the
@@ -48,14 +49,15 @@ cout OUT 0 500f
 set wr_singlescale
 set wr_vecnames
 
-echo "iph vpl v1" > front_law.txt
+echo "iph vpl v1 pd" > front_law.txt
 foreach bg 1e-11 3.162e-11 1e-10 3.162e-10 1e-9 3.162e-9 1e-8 3.162e-8 1e-7
   alterparam ibg = $bg
   reset
   op
   let vpl_now = v(vpll)
   let v1_now = v(v1l)
-  echo "$bg $&vpl_now $&v1_now" >> front_law.txt
+  let pd_now = v(pdl)
+  echo "$bg $&vpl_now $&v1_now $&pd_now" >> front_law.txt
 
   * the held VPL pin sits at this background's adapted level
   let wanted = 0
@@ -66,6 +68,8 @@ foreach bg 1e-11 3.162e-11 1e-10 3.162e-10 1e-9 3.162e-9 1e-8 3.162e-8 1e-7
   if $bg eq 1e-9
     set tag = "1n"
     let wanted = 1
+    set pd_1n = "$&pd_now"
+    set vpl_1n = "$&vpl_now"
   end
   if $bg eq 1e-8
     set tag = "10n"
@@ -81,13 +85,32 @@ foreach bg 1e-11 3.162e-11 1e-10 3.162e-10 1e-9 3.162e-9 1e-8 3.162e-8 1e-7
   end
 end
 
-* open loop at 1 nA: V1 against the forced VPL, for the amplifier's weight and swing
+* amplifier: V1 swept from rail to rail with PD held about its adapted level at 1 nA
 alterparam ibg = 1n
+alterparam vpl_force = $vpl_1n
 reset
-op
-let supply = v(vdd)
-dc vforce 0 $&supply 0.5m
-let v1_open = v(v1o)
-wrdata front_open.txt v1_open
+echo "index pd" > front_amp.txt
+set index = 0
+foreach offset -0.1 -0.05 -0.02 -0.01 0 0.01 0.02 0.05 0.1
+  let pd_level = $pd_1n + ($offset)
+  echo "$index $&pd_level" >> front_amp.txt
+  alter vpd dc = $&pd_level
+  dc vv1 0 $&supply 5m
+  let i6 = i(vsup) - i(vpd)
+  let i2 = i6 - i(vv1)
+  wrdata amp_{$index}.txt i6 i2
+  let next_index = $index + 1
+  set index = "$&next_index"
+end
+
+* Q5: its gate swept with PD at the adapted level, then its source with VPL there
+alter vpd dc = $pd_1n
+dc vvpl 0.2 1.0 5m
+let i5 = i(vpd)
+wrdata q5_gate.txt i5
+alter vvpl dc = $vpl_1n
+dc vpd 0 0.4 2m
+let i5 = i(vpd)
+wrdata q5_source.txt i5
 .endc
 .end

@@ -10,4 +10,7 @@ Cw5 PD0 xpix0_v1 1.5e-15
 Cw6 PD0 xpix0_vpl 0.25e-15
 Cw7 PD0 VSS 8e-15
 Cw8 VSS xpix1_v1 4e-15
+Cw9 xpix0_xadapt_vb xpix0_v1 1.2e-15
+Cw10 VSS xpix0_xadapt_vb 3.7e-15
+Cw11 VM xpix0_xadapt_vb 1.6e-15
 .ends

@@ -419,3 +419,134 @@ fhp_error_pct does not catch the fault, as expected. The corner rises by 1.6 tim
 The corner at 1 nA is 75, 731 and 976 Hz at tt at the slow, middle and fast settings (44, 591 and 849 Hz at ss_cold, 157, 1131 and 1459 Hz at ff_hot), and the adaptation time constant for a contrast step at 1 nA is 1.57 ms at the slow setting and 0.116 ms at the fast one at tt. signoff/ardlam_tile.toml signs off the drawn tile with SIGNOFF PASS (zero DRC errors, LVS match, function_tile 39.8 mV at ss_cold, and the planted layout fault caught by lvs).
 
 The first cut's figures (schematic, 2 um Q3, no CC, 4 um units) are kept in git history; its symmetry ran to 72.5, its tuning range was 3.8 to 6.1, and its mismatch yield read 0.50 and 0.34 from unsettled starting points.
+
+## Model: large signals (new)
+
+The real-number model now writes each inner node of the pixel as its charge balance. PD, V1, VPL and VB are its states, and the capacitances between them times their rates equal the currents of Q5, Q6, Q2, Q1, Q4 and Q3, each device with a law measured on its leaf cell at the bench's corner. The old model held V1 on a second-order receptor response and took VB as V1's DC image through the pair, which served the small-signal corner but not a decade step (design review R35): at tt and the middle setting it peaked at 1.026 V against the transistors' 0.884 V and settled in 561 us against 45 us.
+
+### Equations
+
+| Node | Current into the node | Capacitance |
+|---|---|---|
+| PD | I5 - I_ph | C_PD to ground, C_M (Q2's gate to drain) to V1 |
+| V1 | I6 - I2 - I1 | C_V1 to ground, C_M to PD, C1 to VPL, CC to VB |
+| VPL | I1 | C1 to V1, CT - C1 to ground |
+| VB | I4 - I3 | CC to V1, C_VB to ground |
+
+| Device | Law |
+|---|---|
+| Q5 | I5 = I_S5 F(x5), x5 = X5 + (VPL - VPL_1N)/S5 - (PD - PD_1N)/U5, with X5 so that I5 is 1 nA at the adapted point |
+| Q6 | I6 = I_AMP (1 - (V1 - VPL_1N)/VE6) (1 - exp(-(VDD - V1)/U6)) |
+| Q2 | I2 = I_AMP F(X2 + (PD - PD_1N)/U2)/F(X2) (1 + (V1 - VPL_1N)/VE2) (1 - exp(-V1/U_T)) |
+| Q1 | I1 = G U / F'(xa) [F(xa + d/U_F - s) - F(xa - d/U_R - s)] + I_LEAK, with d = V1 - VPL, s = (VB - VB_rest)/V_G, xa = ln(G U/I_S1) and 1/U = 1/U_F + 1/U_R |
+| Q4 | I4 = I_S4 F((V1 - VT4)/U4G - VB/U4S) |
+| Q3 | I3 = I3_REF exp((VB - VB_REF)/U3 - (VM - VM_REF)/U3M) |
+
+F(x) = ln^2(1 + e^(x/2)) is the EKV interpolation from weak to strong inversion. G is Q1's conductance at VPL with its gate at the pair's rest VB_rest, where Q4 and Q3 balance with V1 at VPL, and it is fitted over VM and the backgrounds as before. Q1's law is therefore exact in the small signal, a VB away from its rest scales it by exp(-(VB - VB_rest)/V_G), and it bends into strong inversion at I_S1. OUT follows V1 through the follower's gain, offset and pole, as before.
+
+On each rising clock edge the four nodes take one BDF2 step over the time since the last edge, read from $realtime, so any clock period works and a clock that changes its period works too. A step more than twice the last one takes backward Euler, because variable-step BDF2 loses stability above a ratio of 2.4. Newton solves each step, starting from the straight line through the last two states, and it takes 1.15 iterations a clock on the decade steps. PD and VB each hang on one other node, so they are eliminated first and a 2-by-2 system in V1 and VPL is left. In reset the model solves its DC point, the adapted state, and stops with $fatal if it finds none. A photocurrent outside the 10 pA to 100 nA of the front end's characterised law (zero or less included) is reported once with $warning and held at the range's edge. Q1 and the pair were characterised at 100 pA to 10 nA, and G is extrapolated in VPL beyond them. The model lints clean with `verilator --lint-only -Wall` and compiles without warnings in `iverilog -g2012 -Wall`.
+
+### Characterisation
+
+Every deck runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, on the leaf cells.
+
+| Parameters | Deck | Fit |
+|---|---|---|
+| VPL_1N, PD_1N | front.sp, adapted law from 10 pA to 100 nA | the adapted point at 1 nA |
+| S5, U5, I_S5 | front.sp, Q5's gate swept with PD held at PD_1N, then its source with VPL at VPL_1N | EKV fit: a golden search over ln I_S with the exponent's coefficients by least squares inside |
+| I_AMP, VE6, U6 | front.sp, V1 swept from rail to rail with PD held at PD_1N | Q6's current and slope at VPL_1N, and its knee 0.12 V below VDD |
+| U2, I_S2, VE2 | the same at nine PD levels from PD_1N - 0.1 V to + 0.1 V | EKV fit of Q2 at V1 = VPL_1N, and its Early voltage at PD_1N |
+| C_PD, C_V1, C_M | front.sp, the receptor's AC at 100 pA, 1 nA and 10 nA (unchanged) | Newton on the model's own linear response, so that it has the transistors' natural frequency and damping at 1 nA and their damping at 10 nA |
+| G_REF, K_VM, K_VM2, K_VPL, K_VPL_VM, I_LEAK | adapt.sp, V1 swept over VPL +- 0.6 V at each setting and background | as before |
+| V_G | the same sweeps | ln G against VB at rest over the settings, one intercept a background |
+| U_F, U_R | the middle setting at 1 nA | the current scaled back to VB at rest, at +0.1 V and -0.3 V |
+| I_S1 | all nine sweeps, 0.25 V to 0.6 V either side of VPL | golden search |
+| I_S4, VT4, U4G, U4S, I3_REF, U3, U3M, VB_REF | adapt.sp, the pair's current through VM in the same sweeps | Q3 by least squares in VB and VM, Q4 by EKV fit |
+| CC, C_VB | adapt.sp, AC of VB against V1 at 1 nA and the middle setting, plus pixel 0's VB wiring from the extraction | VB over V1 far above the pair's pole gives CC over the total, and the pole gives the total |
+
+At tt (`signoff sim signoff/ardlam.toml model --corner tt`) the fits leave an rms error in ln I of 0.043 for Q5, 0.011 for Q2 and 0.052 for Q4. The calibration gives C_PD 233 fF (the bench's photodiode alone is 100 fF), C_V1 24.6 fF and C_M 3.5 fF. The model's receptor then has 12.89 kHz and a damping of 1.07 at 100 pA (transistors 12.83 kHz and 1.12), and 126.7 kHz at 10 nA (127.8 kHz). CC comes out at 101 fF and C_VB at 38 fF. The bench refuses a law sweep whose VPL is more than 1 mV from its background's adapted level.
+
+### The step comparison
+
+benches/model/steps.sp applies the adapt bench's steps to the extracted tile: pixel 0 adapted for 100 us, then a 10 us linear edge up from 100 pA or down from 10 nA to 1 nA, with the neighbours at the starting background. At the middle and fast settings the time step is held at 0.2 us over the whole record, which ends 2.1 ms after the step. The slow setting settles in about 4 ms and needs a 20 ms record, so there the bench writes a grid of breakpoints 0.2 us apart over the first 2 ms into steps_timing.inc, and the time step is 20 us beyond it. The model runs the same stimulus in Icarus (model/ardlam_step_tb.sv) on a 0.2 us clock that slows to 5 us after 2 ms at the slow setting.
+
+model::step_figures reads V1 at the step, V1's extreme in the edge's direction, and the times after the step from which OUT and V1 stay within 10 mV of their last samples. It refuses a record that ends before its stop time, one whose OUT moves by more than 2 mV over its last quarter, one that settles only in its last quarter, a V1 that swings further against the edge than with it, and a garbled sample. The bench prints the figures for each direction and setting, and the worst peak error and settle ratio as step_peak_error_pct and step_settle_ratio, which the project rows model_step_peak (at most 10 %) and model_step_settle (at most 2) judge at tt.
+
+### Result
+
+`signoff sim signoff/ardlam.toml model --corner tt`, the model against the extracted tile. The excursion is V1's peak less its level at the step. Settling is to 10 mV of the last sample, counted from the step.
+
+| Setting, step | V1 peak, transistors / model (V) | Excursion, transistors / model (V) | Peak error | OUT settles, transistors / model (us) | Ratio | V1 settles, transistors / model (us) |
+|---|---|---|---|---|---|---|
+| slow, up | 1.0099 / 1.0143 | +0.4961 / +0.4963 | 0.04 % | 4052 / 4180 | 1.03 | 4332 / 4475 |
+| slow, down | 0.1954 / 0.1885 | -0.4768 / -0.4851 | 1.74 % | 4192 / 4150 | 1.01 | 4492 / 4460 |
+| middle, up | 0.8839 / 0.8873 | +0.3684 / +0.3696 | 0.33 % | 41.3 / 34.2 | 1.21 | 41.7 / 62.4 |
+| middle, down | 0.2480 / 0.2408 | -0.4243 / -0.4328 | 2.02 % | 233.3 / 257.4 | 1.10 | 265.9 / 290.6 |
+| fast, up | 0.8688 / 0.8719 | +0.3532 / +0.3542 | 0.28 % | 49.7 / 45.0 | 1.10 | 74.5 / 45.8 |
+| fast, down | 0.2532 / 0.2459 | -0.4192 / -0.4277 | 2.03 % | 151.9 / 174.8 | 1.15 | 176.5 / 199.8 |
+
+The worst peak error is 2.03 % (fast, down) and the worst settle ratio 1.21 (middle, up), against 10 % and 2. The corner at 1 nA (model_highpass) is in the same run:
+
+| Setting | Model (Hz) | Transistors (Hz) | Error |
+|---|---|---|---|
+| slow | 75.2 | 75.6 | 0.55 % |
+| middle | 726.0 | 712.2 | 1.94 % |
+| fast | 969.9 | 992.3 | 2.26 % |
+
+The worst, 2.26 %, meets the limit of 15 % and the design target of 5 %. At ss_cold and ff_hot (`make model-params`, the same bench at those corners, which compares the corner but runs no steps) the errors are 0.38, 2.06 and 2.17 % and 1.52, 2.78 and 2.95 %.
+
+Note that the settle time is a sensitive figure. After the step up at the middle setting, V1 ends its fast recovery 13 mV below its final level in the transistors and rings back to within 3 mV by 50 us. A landing 15 mV off instead leaves OUT outside the 10 mV band until the small-signal tail (about 0.2 ms) brings it in, so about 2 fC of charge moved by Q1 in the first 30 us decides between 40 us and 200 us.
+
+### Attempts
+
+Attempts 1 to 5 were run in an exploration script outside the repository, which carried the model's equations in Python with the same characterisation at tt, against records of the steps deck at tt with a 0.2 us time step (the slow setting's settling from a 30 ms record at a 20 us step).
+
+Each cell gives the peak error and the settle ratio.
+
+| # | Change | Slow, up | Slow, down | Middle, up | Middle, down | Fast, up | Fast, down |
+|---|---|---|---|---|---|---|---|
+| 1 | The old structure with Q1's law fitted over +-0.6 V and VB a state with CC, the charge path outside the receptor | 2.5 %, 1.12 | 11.9 %, 1.35 | 4.7 %, 10.5 | 11.3 %, 2.71 | 4.9 %, 6.49 | 11.3 %, 3.22 |
+| 2 | The same with the charge path through the receptor, as in the old model | not run | not run | V1 swings between the rails | 20.0 %, 1.36 | not run | not run |
+| 3 | Nodes PD and V1 with the front end's device laws, C_PD and C_V1 from the receptor's frequency and damping at 1 nA, backward Euler on a 0.2 us clock | not run | not run | 2.8 %, 4.96 | 1.8 %, 1.34 | not run | not run |
+| 4 | C_M added and fitted to the damping at 10 nA | 0.4 %, 1.05 | 2.5 %, 1.01 | 0.1 %, 3.89 | 0.5 %, 1.56 | 0.1 %, 1.46 | 0.3 %, 1.77 |
+| 5 | BDF2 in place of backward Euler | 0.0 %, 1.04 | 1.8 %, 1.12 | 0.3 %, 1.20 | 0.4 %, 1.09 | 0.2 %, 1.11 | 0.6 %, 1.17 |
+| 6 | Attempt 5 in SystemVerilog, in the bench (kept) | 0.04 %, 1.03 | 1.74 %, 1.01 | 0.33 %, 1.21 | 2.02 %, 1.10 | 0.28 %, 1.10 | 2.03 %, 1.15 |
+
+In attempt 1 V1 fell from its peak as soon as Q1 moved charge, while in the transistors V1 stays near its peak for 5 us and VPL overshoots its final level by 14 mV, because Q1's current lands on VPL and reaches V1 only through Q5, PD and Q2. The model then delivered its charge too late and crept back over 0.4 ms. Filtering the charge path as the old model did (attempt 2) put the exponential Q1 behind a 4 us lag, and V1 oscillated between the rails. Attempt 3 followed the transistors' waveforms within 10 to 20 mV but could not match the receptor's damping at 100 pA and 10 nA (0.46 and 1.80 against 1.12 and 1.17). The damping rises towards both ends of the range, as a PD term in the square root of the current and a V1 term in its inverse, and only a Miller capacitance between PD and V1 gives the V1 term its size (attempt 4, which predicts 1.08 at 100 pA). The middle setting's step up still had V1 8 mV above its final level at 40 us, where the transistors are 13 mV below it. On a 0.05, 0.1, 0.2 and 0.4 us clock backward Euler gave that step's settling as about 60, 77, 161 and 175 us, so its numerical damping of the receptor's ringing was the cause, and BDF2 (attempt 5) gives 34 us on every clock from 0.05 us to 1 us.
+
+### Bench and model failures on the way
+
+**Control vectors do not survive a reset.** The first +-0.6 V sweep in adapt.sp set its end with `let stop = v(vdd)` after `reset`. The vector belonged to the previous plot, and all nine sweeps silently kept the first background's VPL of 0.516 V. Numbers that cross a reset now go through `.csparam` (the supply) or a shell variable (`set pd_1n = "$&pd_now"`), and the bench checks each sweep's VPL.
+
+**A pulse's corners are breakpoints only in its first period.** A 0.2 us PULSE with a pulse count in ngspice-45 left the solver at its coarse step after the first period, so the grid is a piecewise-linear source of 10001 points written by the bench. Each breakpoint cuts the next step to a tenth of the interval, so the grid costs about four solver points every 0.2 us (44 s for 2 ms of the tile against 12 s with a 0.2 us maximum step), and only the slow setting, whose record is ten times longer, uses it. A coarse run at a 20 us step cannot stand in for the record's tail, because at the slow setting it differed from the fine one by 24 mV 50 us after the step and still by 3.3 mV at 2 ms.
+
+**Icarus and Verilator.** Icarus 13 has no unpacked-array ports on tasks and no output arguments on functions, and it warns about reals in `always_ff`, while Verilator has no `$abs`. The model passes scalars to tasks, keeps its state in a plain `always` block and has its own `magnitude` function.
+
+**The first SystemVerilog version took 1.2 ms a clock in Icarus.** It solved the Newton step with loops over a 4-by-5 array and balanced the pair with four Newton steps inside each evaluation. The elimination written out for the circuit's structure, the straight-line start and a single correction of VB's rest in each iteration brought it to about 0.12 ms a clock.
+
+**The corner measurement's clock rule.** The corner's runs put the clock at a 64th of the period and at most tau/200, and waited at least 3 tau, which the old model's backward Euler needed. With BDF2 a 64th of the period is enough. Above the corner the start-up transient leaks into the lock-in by (f_corner/f)^2 only, so the wait is tau ln(1e4 min(1, (f_corner/f)^2)) plus 50 us and four periods for the receptor. At the middle setting this gives 726.04 Hz in 15 s of Icarus against 728.30 Hz in 164 s with the old rule, and the three settings' corners take about 40 s at tt instead of about 6 minutes.
+
+**A NaN passed the sample check.** `string is double` accepts `nan`, so model::step_figures tests every sample with measure::IsNumber (tests/model.test, step-6).
+
+### Parameters for a chip simulation
+
+`make model-params` runs `signoff sim signoff/ardlam.toml model --corner C` at tt, ss_cold and ff_hot one after another and copies each run's ardlam_params.svh to model/params/ardlam_params_C.svh. Each file's first line says that it was generated by scripts/model_bench.tcl at that corner, and each is a named parameter list, placed in a chip simulation as
+
+```
+ardlam_pixel #(
+`include "ardlam_params_ss_cold.svh"
+) pixel (.clk(clk), .rst_n(rst_n), .iph(iph), .vm(vm), .out(out));
+```
+
+with model/params on the include path. The model's defaults are the tt file's figures, which tests/model.test checks, and it also checks that the model holds its adapted state with every corner's file.
+
+| Test (tests/model.test) | What it checks |
+|---|---|
+| step-model-1, step-model-2 | The decade steps at the middle setting on the defaults stay within 10 % and a factor of 2 of the transistors' figures, and V1 does not ring more than 0.1 V past its final level |
+| clock-1, clock-2 | A 0.5 us clock, a clock that slows from 0.2 us to 5 us and a 0.02 us clock give the 0.2 us clock's response within 3 mV |
+| range-1, range-2, range-3 | A photocurrent of zero, below zero and above 100 nA is reported exactly once and held at 10 pA or 100 nA |
+| corners-1, corners-2, corners-3 | The committed files' first lines, the adapted state with each, and the defaults against the tt file |
+
+### Run time
+
+At tt the model bench took 3 min 27 s in its last run (`time signoff sim signoff/ardlam.toml model --corner tt`, beside two other simulations on the machine, and 3 min 8 s in a quieter run), of which about 110 s is the steps deck on the extracted tile, 16 s the model's steps in Icarus and 40 s the corners in Icarus. Before this change it took 6 min 8 s on the same machine, almost all of it in Icarus. At ss_cold and ff_hot, where the steps do not run, it took 57 s and 46 s (`make model-params`). tests/model.test takes 27 s, against 3.5 s before.
