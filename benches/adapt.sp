@@ -5,6 +5,11 @@
 .include benches/include/ardlam_fixture.spice
 
 .param ibg=100p ratio=10 tstep=1m vmset={im_mid}
+.param fine_step=0.2u fine_span=2m t_stop=300m
+.csparam t_step={tstep}
+.csparam fine_step={fine_step}
+.csparam fine_span={fine_span}
+.csparam t_stop={t_stop}
 
 vdd VDD 0 {vdd}
 xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
@@ -14,11 +19,22 @@ xvm VDD 0 VM bench_vm im={vmset}
 * measured photodiode: the neighbours stay at the starting background
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 
+* Solver pacing on a node of its own. The pulse's corners are breakpoints
+* fine_step apart for fine_span after the step, which holds the time step to
+* 0.2 us over the recovery of about 10 us, while the 20 us step stays elsewhere.
+* Each breakpoint costs about four solver steps, because ngspice cuts the step
+* tenfold after one. The cheaper paces that were tried are in the design notes.
+vpace pace 0 PULSE(0 1 {tstep} {fine_step} {fine_step} {fine_step} {4*fine_step} {fine_span/(4*fine_step)})
+rpace pace 0 1k
+
 .control
 set wr_singlescale
 set wr_vecnames
-echo "t_up 1e-3" > adapt_meta.txt
-echo "t_down 1e-3" >> adapt_meta.txt
+echo "t_up $&t_step" > adapt_meta.txt
+echo "t_down $&t_step" >> adapt_meta.txt
+echo "t_stop $&t_stop" >> adapt_meta.txt
+echo "fine_step $&fine_step" >> adapt_meta.txt
+echo "fine_span $&fine_span" >> adapt_meta.txt
 
 * A failed operating point falls back to one second of transient in
 * steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
@@ -36,7 +52,7 @@ foreach setting slow mid fast
       alterparam ratio = 0.1
     end
     reset
-    tran 20u 300m
+    tran 20u $&t_stop
 
     * adapted before the step, or the record means nothing
     let offset = v(xtile.xpix0.v1) - v(xtile.xpix0.vpl)

@@ -3,7 +3,8 @@
 .include spice/ardlam_tile.spice
 .include benches/include/ardlam_bench.spice
 
-.param ibg=100p vmset={im_slow} tramp=10u
+.param ibg=100p vmset={im_slow} tramp=10u t_stop=2
+.csparam t_stop={t_stop}
 
 * The flat points after the ramp are breakpoints, 20 a decade up to 20 ms,
 * so the solver cannot double its step past the early settling and the
@@ -50,8 +51,10 @@ set wr_vecnames
 
 save v(vdd) v(pd0) v(xtile.xpix0.v1) v(xtile.xpix0.vpl) v(out0)
 
+echo "t_stop $&t_stop" > startup_meta.txt
+
 * every node starts at zero
-tran 10n 2 0 2m uic
+tran 10n $&t_stop 0 2m uic
 let vdd = v(vdd)
 let pd = v(pd0)
 let v1 = v(xtile.xpix0.v1)

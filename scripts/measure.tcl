@@ -90,6 +90,10 @@ proc measure::CheckSeries {what xs ys {least 3}} {
         if {![string is double -strict $x] || ![string is double -strict $y]} {
             error "measure: $what: non-numeric sample ($x, $y)"
         }
+        # string is double takes nan and inf, which expr refuses to multiply by zero
+        if {[catch {expr {$x * 0.0 + $y * 0.0}}]} {
+            error "measure: $what: non-finite sample ($x, $y)"
+        }
     }
 }
 
@@ -215,6 +219,13 @@ proc measure::adapt_tau {times values t_step} {
         error "measure: adapt_tau: no 63 % recovery from the $swing extreme $extreme towards $final within the record"
     }
 
+    # Too coarse a record puts the 63 % point between two distant samples,
+    # and the straight line between them reads the wrong time.
+    set inside [expr {$i - 1 - $start_index}]
+    if {$inside < 10} {
+        error "measure: adapt_tau: $inside samples between the start of the recovery at $t_start s and its 63 % point at $t_cross s, at least 10 are needed"
+    }
+
     # The final value is the last sample, so a short record pulls the 63 %
     # point early. Five time constants keep that error near 1 %.
     set tau [expr {$t_cross - $t_start}]
@@ -225,6 +236,214 @@ proc measure::adapt_tau {times values t_step} {
     return [dict create tau $tau extreme $extreme \
         t_extreme [lindex $times $extreme_index] final $final start_level $start_level \
         t_start $t_start swing $swing]
+}
+
+# Time from t_step until the values stay within band of final, with the
+# entry into the band interpolated. The final value counts only if the
+# record has stopped moving, so a record cut while still settling fails.
+proc measure::blind_time {times values t_step final band} {
+    CheckSeries blind_time $times $values
+    CheckNumber "blind_time step time" $t_step
+    CheckNumber "blind_time final value" $final
+    CheckNumber "blind_time band" $band
+    if {$band <= 0} {
+        error "measure: blind_time: band $band is not positive"
+    }
+    set t_end [lindex $times end]
+    if {$t_step < [lindex $times 0] || $t_step >= $t_end} {
+        error "measure: blind_time: step at $t_step lies outside the record, [lindex $times 0] to $t_end"
+    }
+
+    set last [lindex $values end]
+    if {abs($last - $final) > $band} {
+        error "measure: blind_time: the last sample $last is outside $final +- $band"
+    }
+    set window [expr {$t_end - 0.25 * ($t_end - $t_step)}]
+    set drift 0.0
+    foreach t $times v $values {
+        if {$t >= $window} {
+            set drift [expr {max($drift, abs($v - $last))}]
+        }
+    }
+    if {$drift > 0.2 * $band} {
+        error "measure: blind_time: the values still move by $drift over the last quarter of the record, more than a fifth of the band $band"
+    }
+
+    set outside -1
+    set index 0
+    foreach t $times v $values {
+        if {$t >= $t_step && abs($v - $final) > $band} {
+            set outside $index
+        }
+        incr index
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    set next [expr {$outside + 1}]
+    set v0 [lindex $values $outside]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set t_in [Cross [lindex $times $outside] $v0 [lindex $times $next] [lindex $values $next] $edge]
+    return [expr {$t_in - $t_step}]
+}
+
+# Time constant of the approach to final after t_from, by a straight-line
+# fit of ln|v - final|. The fit starts where the values are within outer of
+# final and no longer cross it, at their largest distance from it there, and
+# stops at the last sample at least inner away before they stay within inner.
+proc measure::tail_tau {times values t_from final outer inner} {
+    CheckSeries tail_tau $times $values
+    foreach {what value} [list "start time" $t_from "final value" $final "outer band" $outer "inner band" $inner] {
+        CheckNumber "tail_tau $what" $value
+    }
+    if {$inner <= 0 || $outer <= $inner} {
+        error "measure: tail_tau: bands must satisfy 0 < inner < outer, got $inner and $outer"
+    }
+    set count [llength $times]
+    set first -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $times $i] >= $t_from} {
+            set first $i
+            break
+        }
+    }
+    if {$first < 0} {
+        error "measure: tail_tau: no sample at or after $t_from"
+    }
+    set deviations {}
+    foreach v $values {
+        lappend deviations [expr {$v - $final}]
+    }
+
+    # end of the fit: the values stay within inner from here on
+    set stop $count
+    while {$stop > $first && abs([lindex $deviations [expr {$stop - 1}]]) < $inner} {
+        incr stop -1
+    }
+    if {$stop == $count} {
+        error "measure: tail_tau: the record ends [lindex $deviations end] from $final, outside the inner band $inner"
+    }
+    if {$stop == $first} {
+        error "measure: tail_tau: the values are within $inner of $final from $t_from on, so there is no tail to fit"
+    }
+
+    # start: after the last crossing of final and the last sample outside outer
+    set start $first
+    set side 0
+    for {set i $first} {$i < $stop} {incr i} {
+        set d [lindex $deviations $i]
+        set sign [expr {$d > 0 ? 1 : ($d < 0 ? -1 : 0)}]
+        if {($sign != 0 && $side != 0 && $sign != $side) || abs($d) > $outer} {
+            set start $i
+        }
+        if {$sign != 0} {
+            set side $sign
+        }
+    }
+    if {abs([lindex $deviations $start]) > $outer} {
+        incr start
+    }
+    set peak $start
+    for {set i $start} {$i < $stop} {incr i} {
+        if {abs([lindex $deviations $i]) > abs([lindex $deviations $peak])} {
+            set peak $i
+        }
+    }
+
+    set xs {}
+    set ys {}
+    for {set i $peak} {$i < $stop} {incr i} {
+        set d [expr {abs([lindex $deviations $i])}]
+        if {$d >= $inner} {
+            lappend xs [lindex $times $i]
+            lappend ys [expr {log($d)}]
+        }
+    }
+    set used [llength $xs]
+    if {$used < 10} {
+        error "measure: tail_tau: $used samples between $outer and $inner from $final, at least 10 are needed"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $used}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $used}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    if {$sxx == 0 || $sxy >= 0} {
+        error "measure: tail_tau: the distance from $final does not shrink over the fitted span"
+    }
+    set tau [expr {-$sxx / $sxy}]
+
+    # The final value is the last sample, as in adapt_tau.
+    set t_start [lindex $xs 0]
+    if {[lindex $times end] - $t_start < 5.0 * $tau} {
+        error "measure: tail_tau: record ends [expr {[lindex $times end] - $t_start}] s after the tail starts, less than five time constants of $tau s"
+    }
+    return [dict create tau $tau t_start $t_start t_stop [lindex $xs end] \
+        start_deviation [lindex $deviations $peak] samples $used]
+}
+
+# How far the values go past final after t_extreme, opposite to the swing
+# that reached the extreme; zero when they never do
+proc measure::overshoot {times values t_extreme final swing} {
+    CheckSeries overshoot $times $values
+    CheckNumber "overshoot extreme time" $t_extreme
+    CheckNumber "overshoot final value" $final
+    switch -- $swing {
+        up {set sense 1.0}
+        down {set sense -1.0}
+        default {error "measure: overshoot: swing must be up or down, got '$swing'"}
+    }
+    if {$t_extreme < [lindex $times 0] || $t_extreme >= [lindex $times end]} {
+        error "measure: overshoot: extreme at $t_extreme lies outside the record, [lindex $times 0] to [lindex $times end]"
+    }
+    set largest 0.0
+    foreach t $times v $values {
+        if {$t > $t_extreme} {
+            set largest [expr {max($largest, $sense * ($final - $v))}]
+        }
+    }
+    return $largest
+}
+
+# Largest sample spacing over the span from t_from to t_to
+proc measure::max_step {times t_from t_to} {
+    CheckSeries max_step $times $times 2
+    CheckNumber "max_step start" $t_from
+    CheckNumber "max_step end" $t_to
+    if {$t_to <= $t_from} {
+        error "measure: max_step: span from $t_from to $t_to is empty"
+    }
+    if {[lindex $times 0] > $t_from || [lindex $times end] < $t_to} {
+        error "measure: max_step: the record from [lindex $times 0] to [lindex $times end] does not cover $t_from to $t_to"
+    }
+    set largest 0.0
+    set previous [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        if {$t < $previous} {
+            error "measure: max_step: time falls from $previous to $t"
+        }
+        if {$t > $t_from && $previous < $t_to} {
+            set largest [expr {max($largest, $t - $previous)}]
+        }
+        set previous $t
+    }
+    return $largest
+}
+
+# A transient record must run to the stop time of its analysis.
+proc measure::check_stop {times t_stop} {
+    CheckSeries check_stop $times $times 2
+    CheckNumber "check_stop stop time" $t_stop
+    if {$t_stop <= 0} {
+        error "measure: check_stop: stop time $t_stop is not positive"
+    }
+    set t_end [lindex $times end]
+    if {abs($t_end - $t_stop) > 1e-6 * $t_stop} {
+        error "measure: check_stop: the record ends at $t_end s, not at the analysis stop time of $t_stop s"
+    }
 }
 
 # Frequency response
@@ -297,6 +516,51 @@ proc measure::highpass {freqs mag_db} {
     set peaking [expr {max(0.0, [tcl::mathfunc::max {*}$mag_db] - $plateau)}]
     return [dict create plateau_db $plateau fhp_hz $fhp peaking_db $peaking \
         f_plateau_hz [lindex $freqs $plateau_index]]
+}
+
+# A band-pass record must cover both sides of its plateau. Below it the
+# response must fall 3 dB, so the high-pass corner is crossed, and its lowest
+# decade must be flat within 0.1 dB, because midband_gain takes the floor
+# from the first point. Above it the response must fall 3 dB again, so a
+# sweep stopped short of the roll-off cannot pass an edge for a plateau.
+proc measure::band_coverage {freqs mag_db} {
+    set plateau_index [PlateauIndex band_coverage $freqs $mag_db]
+    set plateau [lindex $mag_db $plateau_index]
+    set f_plateau [lindex $freqs $plateau_index]
+    set level [expr {$plateau - 3.0}]
+
+    set below 0
+    set above 0
+    foreach f $freqs m $mag_db {
+        if {$m <= $level} {
+            if {$f < $f_plateau} {
+                incr below
+            } else {
+                incr above
+            }
+        }
+    }
+    if {$below == 0} {
+        error "measure: band_coverage: the record starts at [lindex $freqs 0] Hz without falling 3 dB under its plateau of $plateau dB at $f_plateau Hz"
+    }
+    if {$above == 0} {
+        error "measure: band_coverage: the record ends at [lindex $freqs end] Hz without falling 3 dB under its plateau of $plateau dB at $f_plateau Hz again"
+    }
+
+    set f_first [lindex $freqs 0]
+    if {[lindex $freqs end] < 10.0 * $f_first} {
+        error "measure: band_coverage: the record spans less than a decade"
+    }
+    set spread 0.0
+    foreach f $freqs m $mag_db {
+        if {$f <= 10.0 * $f_first} {
+            set spread [expr {max($spread, abs($m - [lindex $mag_db 0]))}]
+        }
+    }
+    if {$spread > 0.1} {
+        error "measure: band_coverage: the response moves by $spread dB over the lowest decade from $f_first Hz, so the record starts above its floor"
+    }
+    return [dict create plateau_db $plateau f_plateau_hz $f_plateau]
 }
 
 proc measure::midband_gain {freqs mag_db} {

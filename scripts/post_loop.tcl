@@ -58,6 +58,17 @@ proc least_phase_attenuation {freqs mag_db phase_deg fc} {
     return $best_db
 }
 
+# The amplifier gain is read at 10 Hz, and the margins need the sweep to
+# reach well past the crossover, where the phase keeps turning.
+proc check_span {freqs fc} {
+    if {[lindex $freqs 0] > 10.0} {
+        error "the sweep starts at [lindex $freqs 0] Hz, above the 10 Hz where the amplifier gain is read"
+    }
+    if {[lindex $freqs end] < 10.0 * $fc} {
+        error "the sweep ends at [lindex $freqs end] Hz, less than a decade above the crossover at $fc Hz"
+    }
+}
+
 proc amplifier_gain {freqs table} {
     foreach name {v1_re v1_im pd_re pd_im} {
         set $name [measure::column $table $name]
@@ -91,8 +102,11 @@ if {[catch {
         }
         lassign [tian_loop_gain [measure::column $voltage vpl_re] [measure::column $voltage vpl_im] \
             [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
-        if {[catch {measure::loop_margin $freqs $mag_db $phase_deg} result]} {
-            error "post_loop: at $label: $result"
+        if {[catch {
+            set result [measure::loop_margin $freqs $mag_db $phase_deg]
+            check_span $freqs [dict get $result fc_hz]
+        } message]} {
+            error "post_loop: at $label: $message"
         }
         set margin($label) $result
         set pm_by_background($nanoamps) [dict get $result pm_deg]

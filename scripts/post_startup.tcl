@@ -42,8 +42,13 @@ proc clear_time {times vdd v1 margin} {
 # report a failure as one line
 if {[catch {
     set folder [signoff_dir]
+    set meta_path [file join $folder startup_meta.txt]
+    set t_stop [meta_value [read_meta $meta_path] $meta_path t_stop]
     set table [measure::read_table [file join $folder startup.txt]]
     set times [measure::column $table time]
+    if {[catch {measure::check_stop $times $t_stop} message]} {
+        error "post_startup: startup.txt: $message"
+    }
     set vdd [measure::column $table vdd]
     foreach name {pd v1 vpl out} {
         set wave($name) [measure::column $table $name]

@@ -35,6 +35,31 @@ proc recovery {pre clip final tau step_index release_index count dt {droop 0.0}}
     return [list $times $values]
 }
 
+# As recovery, but after release the values fall past final with time
+# constant tau_fast towards final - overshoot, and after twenty of those
+# return to final with time constant tau_tail. A negative overshoot turns
+# the excursion the other way.
+proc overshoot_recovery {pre clip final overshoot tau_fast tau_tail step_index release_index count dt} {
+    set times {}
+    set values {}
+    set target [expr {$final - $overshoot}]
+    set turn [expr {$release_index + round(20.0 * $tau_fast / $dt)}]
+    set level_at_turn [expr {$target + ($clip - $target) * exp(-($turn - $release_index) * $dt / $tau_fast)}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$i * $dt}]
+        if {$i <= $step_index} {
+            lappend values $pre
+        } elseif {$i <= $release_index} {
+            lappend values $clip
+        } elseif {$i <= $turn} {
+            lappend values [expr {$target + ($clip - $target) * exp(-($i - $release_index) * $dt / $tau_fast)}]
+        } else {
+            lappend values [expr {$final + ($level_at_turn - $final) * exp(-($i - $turn) * $dt / $tau_tail)}]
+        }
+    }
+    return [list $times $values [expr {$turn * $dt}]]
+}
+
 proc log_sweep {start stop per_decade} {
     set freqs {}
     set count [expr {round(log10($stop / $start) * $per_decade)}]

@@ -136,6 +136,204 @@ test tau-8 {unequal lengths fail} -body {
     measure::adapt_tau {0 1 2 3} {0 1 2} 0.5
 } -returnCodes error -match glob -result {*4 abscissae against 3 values}
 
+# The 63 % point falls tau after the release, so a time constant of 10.5
+# samples leaves ten samples strictly between the two and 9.5 leaves nine.
+test tau-9 {coarsely sampled exponential fails} -body {
+    lassign [recovery 0.40 0.75 0.50 9.5e-3 10 18 200 1e-3] times values
+    measure::adapt_tau $times $values 0.01005
+} -returnCodes error -match glob -result {*adapt_tau: 9 samples between the start of the recovery at 0.018* s and its 63 % point*at least 10*}
+
+test tau-10 {ten samples before the 63 % point pass} -body {
+    lassign [recovery 0.40 0.75 0.50 10.5e-3 10 18 200 1e-3] times values
+    near_relative [dict get [measure::adapt_tau $times $values 0.01005] tau] 10.5e-3 0.02
+} -result ok
+
+# Recovery figures
+
+# 1 us samples, step at 0.1 ms, release at 0.2 ms, 5 ms record
+proc plain_record {pre clip final tau} {
+    return [recovery $pre $clip $final $tau 100 200 5001 1e-6]
+}
+
+proc overshoot_record {pre clip final overshoot} {
+    return [overshoot_recovery $pre $clip $final $overshoot 5e-6 200e-6 100 200 5001 1e-6]
+}
+
+test blind-1 {exponential approach from above} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    set expected [expr {0.2e-3 + 100e-6 * log(0.25 / 3e-3) - 0.1e-3}]
+    near [measure::blind_time $times $values 0.1e-3 [lindex $values end] 3e-3] $expected 1e-8
+} -result ok
+
+test blind-2 {exponential approach from below} -body {
+    lassign [plain_record 0.60 0.20 0.50 100e-6] times values
+    set expected [expr {0.2e-3 + 100e-6 * log(0.30 / 3e-3) - 0.1e-3}]
+    near [measure::blind_time $times $values 0.1e-3 [lindex $values end] 3e-3] $expected 1e-8
+} -result ok
+
+test blind-3 {an overshoot keeps the pixel blind until its own return} -body {
+    lassign [overshoot_record 0.40 0.75 0.50 0.053] times values turn
+    set expected [expr {$turn + 200e-6 * log(0.053 / 3e-3) - 0.1e-3}]
+    near [measure::blind_time $times $values 0.1e-3 [lindex $values end] 3e-3] $expected 1e-8
+} -result ok
+
+test blind-4 {values that never leave the band give zero} -body {
+    lassign [plain_record 0.500 0.502 0.5005 100e-6] times values
+    measure::blind_time $times $values 0.1e-3 [lindex $values end] 3e-3
+} -result 0.0
+
+test blind-5 {a record cut while still settling fails} -body {
+    lassign [recovery 0.40 0.75 0.50 1e-3 100 200 1001 1e-6] times values
+    measure::blind_time $times $values 0.1e-3 [lindex $values end] 3e-3
+} -returnCodes error -match glob -result {*still move by*last quarter*}
+
+test blind-6 {a final value the record never reaches fails} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    measure::blind_time $times $values 0.1e-3 0.51 3e-3
+} -returnCodes error -match glob -result {*last sample 0.5 is outside 0.51 +- 3e-3}
+
+test blind-7 {step outside the record and a band of zero fail} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    list [catch {measure::blind_time $times $values 0.01 0.5 3e-3} message] $message \
+        [catch {measure::blind_time $times $values 0.1e-3 0.5 0} message] $message
+} -match glob -result {1 {*step at 0.01 lies outside the record*} 1 {*band 0 is not positive}}
+
+test tail-1 {time constant of a plain exponential, from 50 mV on} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    set result [measure::tail_tau $times $values 0.2e-3 [lindex $values end] 50e-3 1e-3]
+    set t_fifty [expr {0.2e-3 + 100e-6 * log(0.25 / 50e-3)}]
+    list [near_relative [dict get $result tau] 100e-6 1e-3] \
+        [expr {[dict get $result t_start] >= $t_fifty && [dict get $result t_start] < $t_fifty + 1e-6}] \
+        [expr {abs([dict get $result start_deviation]) <= 50e-3}]
+} -result {ok 1 1}
+
+test tail-2 {the same approached from below} -body {
+    lassign [plain_record 0.60 0.20 0.50 100e-6] times values
+    near_relative [dict get [measure::tail_tau $times $values 0.2e-3 [lindex $values end] 50e-3 1e-3] tau] 100e-6 1e-3
+} -result ok
+
+test tail-3 {after an overshoot the return is fitted, not the fall} -body {
+    lassign [overshoot_record 0.40 0.75 0.50 0.030] times values turn
+    set result [measure::tail_tau $times $values 0.2e-3 [lindex $values end] 50e-3 1e-3]
+    list [near_relative [dict get $result tau] 200e-6 1e-3] [near [dict get $result t_start] $turn 1.5e-6] \
+        [near [dict get $result start_deviation] -0.030 1e-6]
+} -result {ok ok ok}
+
+test tail-4 {the return from a downward swing's overshoot} -body {
+    lassign [overshoot_record 0.60 0.20 0.50 -0.020] times values turn
+    set result [measure::tail_tau $times $values 0.2e-3 [lindex $values end] 50e-3 1e-3]
+    list [near_relative [dict get $result tau] 200e-6 1e-3] [near [dict get $result start_deviation] 0.020 1e-6]
+} -result {ok ok}
+
+test tail-9 {a crossing through an exact zero still counts} -body {
+    # a fast swing to 30 mV below final through one sample on it, then an
+    # exponential return from that far side
+    lassign [overshoot_record 0.40 0.75 0.50 0.030] times values turn
+    set final [lindex $values end]
+    set index [expr {round(0.2e-3 / 1e-6) + 1}]
+    while {[lindex $values $index] > $final} {
+        incr index
+    }
+    lset values [expr {$index - 1}] $final
+    set result [measure::tail_tau $times $values 0.2e-3 $final 50e-3 1e-3]
+    list [near_relative [dict get $result tau] 200e-6 1e-3] [near [dict get $result t_start] $turn 1.5e-6]
+} -result {ok ok}
+
+test tail-5 {a coarse tail fails} -body {
+    lassign [recovery 0.40 0.75 0.50 100e-6 1 3 200 40e-6] times values
+    measure::tail_tau $times $values 120e-6 [lindex $values end] 50e-3 1e-3
+} -returnCodes error -match glob -result {*tail_tau: 9 samples between 50e-3 and 1e-3 from 0.5*at least 10*}
+
+test tail-6 {a record that ends outside the inner band fails} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    measure::tail_tau $times $values 0.2e-3 0.505 50e-3 1e-3
+} -returnCodes error -match glob -result {*record ends*outside the inner band 1e-3}
+
+test tail-7 {a record shorter than five time constants after the tail starts fails} -body {
+    lassign [recovery 0.40 0.75 0.50 100e-6 100 200 650 1e-6] times values
+    measure::tail_tau $times $values 0.2e-3 [lindex $values end] 50e-3 1e-3
+} -returnCodes error -match glob -result {*less than five time constants*}
+
+test tail-8 {bands in the wrong order fail} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    measure::tail_tau $times $values 0.2e-3 0.50 1e-3 50e-3
+} -returnCodes error -match glob -result {*0 < inner < outer*}
+
+test overshoot-1 {up swing that falls 53 mV past final} -body {
+    lassign [overshoot_record 0.40 0.75 0.50 0.053] times values
+    near [measure::overshoot $times $values 0.101e-3 [lindex $values end] up] 0.053 1e-6
+} -result ok
+
+test overshoot-2 {down swing that rises 30 mV past final} -body {
+    lassign [overshoot_record 0.60 0.20 0.50 -0.030] times values
+    near [measure::overshoot $times $values 0.101e-3 [lindex $values end] down] 0.030 1e-6
+} -result ok
+
+test overshoot-3 {recoveries that never pass final give zero} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times up
+    lassign [plain_record 0.60 0.20 0.50 100e-6] times down
+    list [measure::overshoot $times $up 0.101e-3 [lindex $up end] up] \
+        [measure::overshoot $times $down 0.101e-3 [lindex $down end] down]
+} -result {0.0 0.0}
+
+test overshoot-4 {the level before the extreme does not count} -body {
+    # before the step V1 sits 100 mV under the final value
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    list [measure::overshoot $times $values 0.101e-3 [lindex $values end] up] \
+        [near [measure::overshoot $times $values 0 [lindex $values end] up] 0.1 1e-9]
+} -result {0.0 ok}
+
+test overshoot-5 {the swing sets the side that counts} -body {
+    # read as a down swing, the up record's clip counts as going past final
+    lassign [overshoot_record 0.40 0.75 0.50 0.053] times values
+    near [measure::overshoot $times $values 0.101e-3 [lindex $values end] down] 0.25 1e-9
+} -result ok
+
+test overshoot-6 {an unknown swing and an extreme outside the record fail} -body {
+    lassign [plain_record 0.40 0.75 0.50 100e-6] times values
+    list [catch {measure::overshoot $times $values 0.101e-3 0.5 sideways} message] $message \
+        [catch {measure::overshoot $times $values 1.0 0.5 up} message] $message
+} -match glob -result {1 {*swing must be up or down, got 'sideways'} 1 {*extreme at 1.0 lies outside the record*}}
+
+test recovery-garbled {garbled or missing samples fail in every recovery figure} -body {
+    set times {0 1e-3 2e-3 3e-3 4e-3}
+    set garbled {0.5 0.6 nan 0.5 0.5}
+    list [catch {measure::blind_time $times $garbled 1e-3 0.5 3e-3} message] $message \
+        [catch {measure::tail_tau $times [lrange $garbled 0 3] 1e-3 0.5 50e-3 1e-3} message] $message \
+        [catch {measure::overshoot $times $garbled 1e-3 0.5 up} message] $message \
+        [catch {measure::max_step {0 1 x 3} 0 3} message] $message
+} -match glob -result {1 {*blind_time: non-finite sample (2e-3, nan)} 1 {*tail_tau: 5 abscissae against 4 values} 1 {*overshoot: non-finite sample (2e-3, nan)} 1 {*max_step: non-numeric sample (x, x)}}
+
+# Record coverage
+
+test step-1 {widest spacing inside a span} -body {
+    set times {0 1 2 3 6 7 8 12 13}
+    list [measure::max_step $times 1.5 7] [measure::max_step $times 6 8] [measure::max_step $times 7.5 8.5] \
+        [measure::max_step $times 0 13]
+} -result {3 1 4 4}
+
+test step-2 {a span outside the record fails} -body {
+    list [catch {measure::max_step {0 1 2 3} 1 4} message] $message \
+        [catch {measure::max_step {0 1 2 3} 2 2} message] $message
+} -match glob -result {1 {*record from 0 to 3 does not cover 1 to 4} 1 {*span from 2 to 2 is empty}}
+
+test step-3 {falling time fails} -body {
+    measure::max_step {0 1 3 2 4} 0 4
+} -returnCodes error -match glob -result {*time falls from 3 to 2}
+
+test stop-1 {a record that reaches its stop time passes} -body {
+    measure::check_stop {0 1e-3 0.1 0.2 0.3} 0.3
+} -result {}
+
+test stop-2 {a record cut short fails} -body {
+    measure::check_stop {0 1e-3 0.1 0.2} 0.3
+} -returnCodes error -match glob -result {*record ends at 0.2 s, not at the analysis stop time of 0.3 s}
+
+test stop-3 {a garbled or missing stop time fails} -body {
+    list [catch {measure::check_stop {0 1 2} 2ms} message] $message \
+        [catch {measure::check_stop {0 1 2} 0} message] $message
+} -match glob -result {1 {*stop time must be a number, got '2ms'} 1 {*stop time 0 is not positive}}
+
 # High-pass corner
 
 test hipass-1 {first-order high-pass at 20 points per decade} -body {
@@ -190,6 +388,42 @@ test hipass-4 {sweep that starts above the corner fails} -body {
 test hipass-5 {falling response fails} -body {
     measure::highpass {1 10 100 1000} {0 -1 -5 -20}
 } -returnCodes error -match glob -result {*never rises*}
+
+test band-1 {band-pass from its floor past its roll-off passes} -body {
+    set freqs [log_sweep 0.01 1e6 20]
+    set result [measure::band_coverage $freqs [bandpass_db $freqs 20.0 12.0 5e4 0.9]]
+    near [dict get $result plateau_db] [expr {20.0 * log10(12.0)}] 0.1
+} -result ok
+
+test band-2 {a sweep stopped before the roll-off fails} -body {
+    set freqs [log_sweep 0.01 2e4 20]
+    measure::band_coverage $freqs [bandpass_db $freqs 20.0 12.0 5e4 0.9]
+} -returnCodes error -match glob -result {*ends at 1995*Hz without falling 3 dB under its plateau*again}
+
+test band-3 {a sweep that starts above the corner fails} -body {
+    set freqs [log_sweep 100.0 1e6 20]
+    measure::band_coverage $freqs [bandpass_db $freqs 20.0 12.0 5e4 0.9]
+} -returnCodes error -match glob -result {*starts at 100.0 Hz without falling 3 dB under its plateau*}
+
+test band-4 {a sweep that starts above the floor fails} -body {
+    set freqs [log_sweep 2.0 1e6 20]
+    measure::band_coverage $freqs [bandpass_db $freqs 20.0 12.0 5e4 0.9]
+} -returnCodes error -match glob -result {*moves by * dB over the lowest decade from 2.0 Hz*}
+
+# The 1 nA middle-setting record of the hipass bench at tt, whole and cut
+# after 119 frequencies, where it ends at 794 Hz below the plateau.
+test band-5 {the bench's whole record passes and its corner reads 712 Hz} -body {
+    set table [measure::read_table [file join $cases records hipass_mid_1n.txt]]
+    set freqs [measure::column $table frequency]
+    set mags [measure::column $table mag_db]
+    measure::band_coverage $freqs $mags
+    near [dict get [measure::highpass $freqs $mags] fhp_hz] 712.21 0.01
+} -result ok
+
+test band-6 {the bench's record cut at 794 Hz fails} -body {
+    set table [measure::read_table [file join $cases records hipass_mid_1n_cut.txt]]
+    measure::band_coverage [measure::column $table frequency] [measure::column $table mag_db]
+} -returnCodes error -match glob -result {*ends at 794.3* Hz without falling 3 dB*}
 
 # Loop margins
 
@@ -337,28 +571,35 @@ test ratio-3 {negative fails} -body {
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ardlam_measure_[pid]]
 
-proc adapt_folder {folder up_clip down_clip {meta "t_up 0.01005\nt_down 0.02005\n"}} {
+# Both records run to 0.1499 s in 0.1 ms steps, so fine_step is 0.1 ms here
+set adapt_meta "t_up 0.01005\nt_down 0.02005\nt_stop 0.1499\nfine_step 1e-4\nfine_span 0.02\n"
+
+proc adapt_folder {folder up_clip down_clip {meta ""}} {
+    if {$meta eq ""} {
+        set meta $::adapt_meta
+    }
     file delete -force $folder
     file mkdir $folder
-    lassign [recovery 0.40 $up_clip 0.50 5e-3 100 180 700 1e-4] times v1
-    set vb {}
-    foreach v $v1 {
-        lappend vb [expr {0.3 + 0.5 * ($v - 0.4)}]
-    }
+    lassign [recovery 0.40 $up_clip 0.50 5e-3 100 180 1500 1e-4] times v1
     foreach setting {slow mid fast} {
-        write_table [file join $folder adapt_${setting}_up.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+        write_adapt [file join $folder adapt_${setting}_up.txt] $times $v1 0.5
     }
     lassign [recovery 0.50 $down_clip 0.40 12e-3 200 280 1500 1e-4] times v1
-    set vb {}
-    foreach v $v1 {
-        lappend vb [expr {0.1 + 0.25 * $v}]
-    }
     foreach setting {slow mid fast} {
-        write_table [file join $folder adapt_${setting}_down.txt] {time v1 vb out} [list $times $v1 $vb $v1]
+        write_adapt [file join $folder adapt_${setting}_down.txt] $times $v1 0.25
     }
     set channel [open [file join $folder adapt_meta.txt] w]
     puts -nonewline $channel $meta
     close $channel
+}
+
+# VB as a straight line in V1
+proc write_adapt {path times v1 slope} {
+    set vb {}
+    foreach v $v1 {
+        lappend vb [expr {0.1 + $slope * $v}]
+    }
+    write_table $path {time v1 vb out} [list $times $v1 $vb $v1]
 }
 
 proc run_post {folder} {
@@ -378,15 +619,87 @@ test post-1 {adapt figures from a synthetic folder} -setup {
     adapt_folder $scratch 0.75 0.20
 } -body {
     set figures [run_post $scratch]
+    set blind_up [expr {1e3 * (0.018 + 5e-3 * log(0.25 / 3e-3) - 0.01005)}]
+    # the down record ends 7.8 uV short of 0.40, and its band is about the last sample
+    set short [expr {0.20 * exp(-(0.1499 - 0.028) / 12e-3)}]
+    set blind_down [expr {1e3 * (0.028 + 12e-3 * log(0.20 / (3e-3 + $short)) - 0.02005)}]
     list [llength [dict keys $figures]] \
         [near_relative [dict get $figures tau_up_mid_ms] 5.0 0.02] \
         [near_relative [dict get $figures tau_down_fast_ms] 12.0 0.02] \
         [near_relative [dict get $figures tau_ratio] 2.4 0.02] \
         [dict get $figures v1_clip_high_slow_v] [dict get $figures v1_clip_low_slow_v] \
-        [dict get $figures vb_high_mid_v] [dict get $figures vb_low_fast_v]
+        [dict get $figures vb_high_mid_v] [dict get $figures vb_low_fast_v] \
+        [near [dict get $figures blind_up_slow_ms] $blind_up 0.01] \
+        [near [dict get $figures blind_down_mid_ms] $blind_down 0.01] \
+        [near_relative [dict get $figures tail_up_fast_ms] 5.0 0.005] \
+        [near_relative [dict get $figures tail_down_slow_ms] 12.0 0.005] \
+        [dict get $figures overshoot_up_mid_mv] [dict get $figures overshoot_down_fast_mv]
 } -cleanup {
     file delete -force $scratch
-} -result {19 ok ok ok 0.75 0.2 0.475 0.15}
+} -result {37 ok ok ok 0.75 0.2 0.475 0.15 ok ok ok ok 0 0}
+
+test post-7 {an up record that falls 53 mV past final at one setting} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [overshoot_recovery 0.40 0.75 0.50 0.053 2e-3 4e-3 100 180 1500 1e-4] times v1 turn
+    write_adapt [file join $scratch adapt_mid_up.txt] $times $v1 0.5
+} -body {
+    set figures [run_post $scratch]
+    list [near [dict get $figures overshoot_up_mid_mv] 53.0 0.01] \
+        [near_relative [dict get $figures tail_up_mid_ms] 4.0 0.005] \
+        [near [dict get $figures blind_up_mid_ms] [expr {1e3 * ($turn + 4e-3 * log(0.053 / 3e-3) - 0.01005)}] 0.01] \
+        [dict get $figures overshoot_up_slow_mv] [dict get $figures overshoot_down_mid_mv]
+} -cleanup {
+    file delete -force $scratch
+} -result {ok ok ok 0 0}
+
+test post-8 {a down record that rises 30 mV past final at one setting} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [overshoot_recovery 0.50 0.20 0.40 -0.030 2e-3 4e-3 200 280 1500 1e-4] times v1
+    write_adapt [file join $scratch adapt_fast_down.txt] $times $v1 0.25
+} -body {
+    set figures [run_post $scratch]
+    list [near [dict get $figures overshoot_down_fast_mv] 30.0 0.01] \
+        [near_relative [dict get $figures tail_down_fast_ms] 4.0 0.005] \
+        [dict get $figures overshoot_up_fast_mv] [dict get $figures overshoot_down_slow_mv]
+} -cleanup {
+    file delete -force $scratch
+} -result {ok ok 0 0}
+
+test post-9 {a record cut before the stop time fails} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [recovery 0.50 0.20 0.40 12e-3 200 280 1200 1e-4] times v1
+    write_adapt [file join $scratch adapt_fast_down.txt] $times $v1 0.25
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_fast_down.txt: measure: check_stop: the record ends at 0.1199 s, not at the analysis stop time of 0.1499 s}
+
+test post-10 {samples wider than the fine step after the step fail} -setup {
+    adapt_folder $scratch 0.75 0.20 [string map {"fine_step 1e-4" "fine_step 5e-5"} $adapt_meta]
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_slow_up.txt: samples up to 0.0001* s apart within 0.02 s of the step, more than 5e-5 s}
+
+test post-11 {a coarse recovery fails} -setup {
+    adapt_folder $scratch 0.75 0.20 [string map {"fine_span 0.02" "fine_span 0.001"} $adapt_meta]
+    lassign [recovery 0.50 0.20 0.40 0.5e-3 200 280 1500 1e-4] times v1
+    write_adapt [file join $scratch adapt_slow_down.txt] $times $v1 0.25
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_slow_down.txt: measure: adapt_tau: 4 samples between*}
+
+test post-12 {missing stop time fails} -setup {
+    adapt_folder $scratch 0.75 0.20 [string map {"t_stop 0.1499\n" ""} $adapt_meta]
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_meta.txt has no value for t_stop*}
 
 test post-2 {both records swinging the same way fail} -setup {
     adapt_folder $scratch 0.75 0.80
@@ -397,7 +710,7 @@ test post-2 {both records swinging the same way fail} -setup {
 } -returnCodes error -match glob -result {*V1 swings up after both steps at the slow setting*}
 
 test post-3 {missing step time fails} -setup {
-    adapt_folder $scratch 0.75 0.20 "t_up 0.01005\n"
+    adapt_folder $scratch 0.75 0.20 [string map {"t_down 0.02005\n" ""} $adapt_meta]
 } -body {
     run_post $scratch
 } -cleanup {

@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 set scripts [file join [file dirname $here] scripts]
 source [file join $scripts measure.tcl]
 source [file join $here helpers.tcl]
@@ -93,10 +94,42 @@ test hipass-4 {a missing background fails} -setup {
     file delete -force $scratch
 } -returnCodes error -match glob -result {*hipass_slow_10n.txt*}
 
+test hipass-5 {a sweep stopped before the roll-off fails} -setup {
+    hipass_folder $scratch {5.0 20.0 80.0}
+    set freqs [log_sweep 1e-3 1e4 20]
+    write_table [file join $scratch hipass_slow_1n.txt] {frequency mag_db} \
+        [list $freqs [bandpass_db $freqs 20.0 10.0 3e4 0.9]]
+} -body {
+    run_script post_hipass.tcl $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*hipass_slow_1n.txt: measure: band_coverage: the record ends at 10000.0 Hz*}
+
+# The bench's own 1 nA middle-setting record at tt in place of the synthetic
+# one reads its corner as 712.2 Hz. Cut after 119 frequencies, at 794 Hz,
+# it once passed with 404.5 Hz and must now fail.
+test hipass-6 {the bench's whole 1 nA record passes} -setup {
+    hipass_folder $scratch {5.0 20.0 80.0}
+    file copy -force [file join $cases records hipass_mid_1n.txt] [file join $scratch hipass_mid_1n.txt]
+} -body {
+    near [dict get [run_script post_hipass.tcl $scratch] fhp_1n_hz] 712.21 0.01
+} -cleanup {
+    file delete -force $scratch
+} -result ok
+
+test hipass-7 {the bench's 1 nA record cut at 794 Hz fails} -setup {
+    hipass_folder $scratch {5.0 20.0 80.0}
+    file copy -force [file join $cases records hipass_mid_1n_cut.txt] [file join $scratch hipass_mid_1n.txt]
+} -body {
+    run_script post_hipass.tcl $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*hipass_mid_1n.txt: measure: band_coverage: the record ends at 794.3* Hz without falling 3 dB*}
+
 # A 0.4 V swing puts the last sample within 2 mV of the extreme 0.5 % of tau after
 # the release, so tau reads within 2 %
 
-proc tuning_folder {folder tau_slow tau_fast {meta "t_step 1e-3\n"}} {
+proc tuning_folder {folder tau_slow tau_fast {meta "t_step 1e-3\nt_stop 0.19995\n"}} {
     file delete -force $folder
     file mkdir $folder
     foreach setting {slow fast} tau [list $tau_slow $tau_fast] {
@@ -128,11 +161,37 @@ test tuning-2 {a range that runs the wrong way stays below one} -setup {
 } -result ok
 
 test tuning-3 {a garbled step time fails} -setup {
-    tuning_folder $scratch 20e-3 1e-3 "t_step 1ms\n"
+    tuning_folder $scratch 20e-3 1e-3 "t_step 1ms\nt_stop 0.19995\n"
 } -body {
     run_script post_tuning.tcl $scratch
 } -cleanup {
     file delete -force $scratch
 } -returnCodes error -match glob -result {*expected a name and a number*}
+
+test tuning-4 {a record cut before the stop time fails} -setup {
+    tuning_folder $scratch 20e-3 1e-3
+    lassign [recovery 0.60 1.0 0.605 20e-3 100 102 3000 5e-5] times v1
+    write_table [file join $scratch tuning_slow.txt] {time v1 out} [list $times $v1 $v1]
+} -body {
+    run_script post_tuning.tcl $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*tuning_slow.txt: measure: check_stop: the record ends at 0.14995 s*}
+
+test tuning-5 {a fast recovery sampled five times fails} -setup {
+    tuning_folder $scratch 20e-3 0.27e-3
+} -body {
+    run_script post_tuning.tcl $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*tuning_fast.txt: measure: adapt_tau: 5 samples between*}
+
+test tuning-6 {a missing stop time fails} -setup {
+    tuning_folder $scratch 20e-3 1e-3 "t_step 1e-3\n"
+} -body {
+    run_script post_tuning.tcl $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*tuning_meta.txt has no value for t_stop*}
 
 cleanupTests

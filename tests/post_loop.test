@@ -368,6 +368,45 @@ test loop-deck-1 {loop_pixel is ardlam_pixel apart from the break} -body {
     expr {[lsort $loop] eq [lsort $pixel] ? "same" : "pixel: $pixel\nloop: $loop"}
 } -result same
 
+# Keep only the rows of both runs of one background between low and high Hz
+proc trim_background {folder label low high} {
+    foreach run {voltage current} {
+        set path [file join $folder loop_${label}_$run.txt]
+        set channel [open $path r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        set kept [list [lindex $lines 0]]
+        foreach line [lrange $lines 1 end] {
+            set f [lindex $line 0]
+            if {$f >= $low && $f <= $high} {
+                lappend kept $line
+            }
+        }
+        set channel [open $path w]
+        puts $channel [join $kept \n]
+        close $channel
+    }
+}
+
+test loop-post-13 {a sweep that ends within a decade of the crossover fails} -setup {
+    loop_folder $scratch $worst_first
+    lassign [expected_margin {2e4 3e5}] fc
+    trim_background $scratch 1n 0.0 [expr {5.0 * $fc}]
+} -body {
+    loop_run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*at 1n: the sweep ends at * Hz, less than a decade above the crossover at * Hz}
+
+test loop-post-14 {a sweep that starts above 10 Hz fails} -setup {
+    loop_folder $scratch $worst_first
+    trim_background $scratch 10n 20.0 1e9
+} -body {
+    loop_run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*at 10n: the sweep starts at 22.3* Hz, above the 10 Hz where the amplifier gain is read}
+
 test loop-post-12 {unset SIGNOFF_DIR fails} -body {
     exec env -u SIGNOFF_DIR [info nameofexecutable] [file join $scripts post_loop.tcl]
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}

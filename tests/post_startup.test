@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 set scripts [file join [file dirname $here] scripts]
 source [file join $here helpers.tcl]
 
@@ -30,6 +31,7 @@ proc startup_folder {folder args} {
     array set option $args
     file delete -force $folder
     file mkdir $folder
+    write_meta $folder "t_stop 2\n"
     set channel [open [file join $folder startup.txt] w]
     puts $channel "time  vdd  pd  v1  vpl  out"
     foreach t [startup_times] {
@@ -46,6 +48,12 @@ proc startup_folder {folder args} {
         set out [expr {0.3 + 0.3 * exp(-$t / $option(out_tau)) + $option(out_drift) * $t}]
         puts $channel [format "%.12e  %.12e  %.12e  %.12e  %.12e  %.12e" $t $vdd $pd $v1 $vpl $out]
     }
+    close $channel
+}
+
+proc write_meta {folder text} {
+    set channel [open [file join $folder startup_meta.txt] w]
+    puts -nonewline $channel $text
     close $channel
 }
 
@@ -128,6 +136,7 @@ test startup-post-4b {V1 held at the low rail fails} -setup {
 test startup-post-6 {missing column fails} -setup {
     file delete -force $scratch
     file mkdir $scratch
+    write_meta $scratch "t_stop 3e-3\n"
     set channel [open [file join $scratch startup.txt] w]
     puts $channel "time  vdd  pd  v1  vpl"
     foreach t {0 1e-3 2e-3 3e-3} {
@@ -155,6 +164,49 @@ test startup-post-7 {garbled sample fails} -setup {
 } -cleanup {
     file delete -force $scratch
 } -returnCodes error -match glob -result {*startup.txt line 4: -nan in column pd*}
+
+test startup-post-9 {a record cut before the stop time fails} -setup {
+    startup_folder $scratch
+    write_meta $scratch "t_stop 2.5\n"
+} -body {
+    startup_run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*startup.txt: measure: check_stop: the record ends at 2.0 s, not at the analysis stop time of 2.5 s}
+
+test startup-post-10 {a missing stop time fails} -setup {
+    startup_folder $scratch
+    write_meta $scratch "t_end 2\n"
+} -body {
+    startup_run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*startup_meta.txt has no value for t_stop*}
+
+# The start-up bench's own record at tt, whole and cut after 99 samples at
+# 56 us, where it once passed with settle_ms = 0.0316
+test startup-post-11 {the bench's whole record passes} -setup {
+    file delete -force $scratch
+    file mkdir $scratch
+    file copy [file join $cases records startup.txt] [file join $scratch startup.txt]
+    write_meta $scratch "t_stop 2\n"
+} -body {
+    set figures [startup_run_post $scratch]
+    list [near [dict get $figures settle_ms] 0.0562 1e-6] [near [dict get $figures record_ms] 2000.0 1e-6]
+} -cleanup {
+    file delete -force $scratch
+} -result {ok ok}
+
+test startup-post-12 {the bench's record cut at 56 us fails} -setup {
+    file delete -force $scratch
+    file mkdir $scratch
+    file copy [file join $cases records startup_cut.txt] [file join $scratch startup.txt]
+    write_meta $scratch "t_stop 2\n"
+} -body {
+    startup_run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*startup.txt: measure: check_stop: the record ends at 5.62e-5 s, not at the analysis stop time of 2 s}
 
 test startup-post-8 {unset SIGNOFF_DIR fails} -body {
     exec env -u SIGNOFF_DIR [info nameofexecutable] [file join $scripts post_startup.tcl]

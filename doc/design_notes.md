@@ -419,3 +419,87 @@ fhp_error_pct does not catch the fault, as expected. The corner rises by 1.6 tim
 The corner at 1 nA is 75, 731 and 976 Hz at tt at the slow, middle and fast settings (44, 591 and 849 Hz at ss_cold, 157, 1131 and 1459 Hz at ff_hot), and the adaptation time constant for a contrast step at 1 nA is 1.57 ms at the slow setting and 0.116 ms at the fast one at tt. signoff/ardlam_tile.toml signs off the drawn tile with SIGNOFF PASS (zero DRC errors, LVS match, function_tile 39.8 mV at ss_cold, and the planted layout fault caught by lvs).
 
 The first cut's figures (schematic, 2 um Q3, no CC, 4 um units) are kept in git history; its symmetry ran to 72.5, its tuning range was 3.8 to 6.1, and its mismatch yield read 0.50 and 0.34 from unsettled starting points.
+
+## Bench resolution and record coverage (new)
+
+### The adapt bench's time step
+
+The adapt bench ran `tran 20u 300m`, and ngspice's truncation-error control then took steps of 3.5 to 6 us through the recovery after each decade step, whose time constant is about 10 us. The 63 % point fell between two or three samples, and the waveform itself was wrong: at tt, the middle setting and the step up, V1 40 us after the step read 0.538 V against 0.580 V with the step held to 0.1 us, and the time constant read 11.1 us against 10.2 us. The deck now holds the step to 0.2 us for 2 ms after each step with a PULSE source on a node of its own (vpace), whose corners are breakpoints 0.2 us apart, and keeps the 20 us step for the rest of the 300 ms record. measure::adapt_tau now fails when fewer than ten samples lie strictly between the start of the recovery and its 63 % point, and post_adapt fails when the record does not reach its stop time or when two samples within 2 ms after the step are more than 0.2 us apart. The deck writes the stop time, the fine step and its span into adapt_meta.txt.
+
+We compared ways of pacing the solver on one case (tt, middle setting, step up), in exploration decks made from the run.sp of `signoff sim signoff/ardlam.toml adapt --corner tt --samples 0`, on the extracted tile. The reference is the same case with tmax at 0.1 us up to 4 ms.
+
+| Pace | Solver iterations | Widest step in the 2 ms | tau (us) | Worst V1 error |
+|---|---|---|---|---|
+| None (20 us print step) | 30068 | 6 us | 11.10 | 44 mV |
+| PULSE breakpoints every 0.2 us (kept) | 117846 | 0.2 us | 10.21 | 0.5 mV |
+| XSPICE square oscillator with 0.2 us ramps (temporary breakpoints) | 50278 | 0.2 us | 10.68 | 15 mV |
+| 1.25 MHz sine on an isolated 1 pF (truncation error) | 89860 | 0.18 us | 10.20 | 0.5 mV |
+
+Permanent breakpoints cost about four solver steps each, because ngspice cuts the step to a tenth after every breakpoint and then lets it double. XSPICE's temporary breakpoints avoid that cut, but every step that lands on one restarts at backward Euler, which at 0.2 us puts V1 15 mV off and the time constant 4.6 % long. A sine on a capacitor keeps the trapezoidal rule and saves a quarter of the iterations, but it bounds the step only through the truncation-error estimate (a 500 kHz sine that started on the step's breakpoint was sampled at whole periods and let 1 to 4 us steps through), so we kept the breakpoints, which bound the step by construction.
+
+The adapt bench takes 277 s of ngspice at tt against about 100 s before, and 329 s and 320 s at ss_cold and ff_hot against 79 s and 76 s (run folder times, with other jobs on the machine). Over the three corners of a CI run that is about 11 more CPU minutes.
+
+With the resolved step the time constants change as follows (extracted tile, `signoff sim signoff/ardlam.toml adapt --corner CORNER --samples 0`, before with the 20 us deck of the same design).
+
+| Corner | tau_up, slow / middle / fast (us), before | after | tau_down (us), before | after | tau_ratio, before | after |
+|---|---|---|---|---|---|---|
+| tt | 16.4, 11.1, 10.8 | 14.4, 10.2, 9.78 | 14.0, 11.4, 11.1 | 12.4, 10.5, 10.4 | 1.18, 1.02, 1.03 | 1.16, 1.03, 1.07 |
+| ss_cold | 566, 12.1, 11.1 | 574, 11.5, 10.4 | 11.6, 11.9, 11.8 | 11.2, 9.38, 9.30 | 49.0, 1.01, 1.07 | 51.1, 1.22, 1.12 |
+| ff_hot | 13.8, 12.5, 12.1 | 13.6, 10.4, 10.1 | 250, 24.7, 22.8 | 287, 24.7, 21.8 | 18.0, 1.97, 1.89 | 21.0, 2.36, 2.16 |
+
+The symmetry row stays unmet, and ff_hot now misses it at the middle and fast settings as well (2.36 and 2.16).
+
+### Recovery figures
+
+Beside tau_ratio, post_adapt prints for each direction (up, down) and setting (slow, mid, fast) three datasheet figures, which no row judges.
+
+| Figure | Definition |
+|---|---|
+| blind_EDGE_SETTING_ms | Time from the step (1 ms, the start of its 10 us edge) until V1 stays within 3 mV of its final value, with the entry into the band interpolated |
+| tail_EDGE_SETTING_ms | Time constant of a straight-line fit of ln\|V1 - final\| after the extreme. The fit starts where V1 is within 50 mV of its final value and no longer crosses it, at its largest distance from it there, and stops at the last sample at least 1 mV away. The 1 mV lower bound keeps the fit above the error of taking the last sample as the final value. |
+| overshoot_EDGE_SETTING_mv | How far V1 goes past its final value after the extreme, on the side opposite to the first swing, and zero when it never does |
+
+The final value is the last sample of the 300 ms record. measure::blind_time fails when V1 still moves by more than a fifth of its band over the last quarter of the record, and measure::tail_tau fails with fewer than ten samples in its span or a record shorter than five of its time constants after the span starts. Every fit on the bench's records below had between 625 and 31592 samples.
+
+| Corner | Setting | Edge | tau (us) | blind (ms) | tail (ms) | overshoot (mV) |
+|---|---|---|---|---|---|---|
+| tt | slow | up | 14.4 | 6.73 | 1.92 | 0.0 |
+| | | down | 12.4 | 6.95 | 2.07 | 0.0 |
+| | mid | up | 10.2 | 0.061 | 0.200 | 16.0 |
+| | | down | 10.5 | 0.540 | 0.231 | 0.0 |
+| | fast | up | 9.78 | 0.278 | 0.164 | 31.2 |
+| | | down | 10.4 | 0.382 | 0.175 | 0.0 |
+| ss_cold | slow | up | 574 | 11.6 | 3.27 | 0.0 |
+| | | down | 11.2 | 10.8 | 3.41 | 0.0 |
+| | mid | up | 11.5 | 0.655 | 0.270 | 0.0 |
+| | | down | 9.38 | 0.374 | 0.251 | 2.4 |
+| | fast | up | 10.4 | 0.303 | 0.196 | 1.9 |
+| | | down | 9.30 | 0.201 | 0.181 | 6.5 |
+| ff_hot | slow | up | 13.6 | 3.27 | 0.948 | 0.0 |
+| | | down | 287 | 3.96 | 0.996 | 0.0 |
+| | mid | up | 10.4 | 0.352 | 0.136 | 46.4 |
+| | | down | 24.7 | 0.572 | 0.141 | 0.1 |
+| | fast | up | 10.1 | 0.329 | 0.107 | 60.4 |
+| | | down | 21.8 | 0.444 | 0.110 | 0.1 |
+
+Overshoots printed below 0.01 mV are shown as 0.0. The tails agree with the small-signal corners at 1 nA, for example 0.20 to 0.23 ms at tt and the middle setting against 1/(2 pi 712 Hz) = 0.22 ms. The undershoot after the step up at tt and the middle setting is 16.0 mV, against 55.9 mV in the 20 us record of the same design (53 mV in design review R33), so most of that figure was the coarse step. It is largest at ff_hot after the step up, 46 and 60 mV at the middle and fast settings, more than a 0.15 contrast step gives at OUT.
+
+### Records that cover what they read
+
+Every post script now checks the span of its records and fails otherwise.
+
+| Script | Check |
+|---|---|
+| post_adapt | Each record ends at the deck's stop time, its samples lie at most 0.2 us apart for 2 ms after the step, and each time constant has ten samples before its 63 % point and each tail ten samples in its fit |
+| post_tuning | Each record ends at the deck's stop time, and each time constant has ten samples before its 63 % point |
+| post_startup | The record ends at the deck's stop time (startup_meta.txt) |
+| post_hipass | measure::band_coverage on each record: below the plateau the response falls 3 dB under it and the lowest decade is flat within 0.1 dB (midband_gain takes its floor from the first point), and above the plateau it falls 3 dB under it again |
+| post_loop | Each sweep starts at or below 10 Hz, where the amplifier gain is read, and ends at least a decade above its crossover |
+
+The two cut records of design review R34 are kept in tests/cases/records with their whole records (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` and `startup --corner tt --samples 0`, extracted tile). The 1 nA middle-setting AC record cut to 120 lines ends at 794 Hz and read 405.8 Hz against the whole record's 712.2 Hz with the previous scripts, and the start-up record cut to 100 lines ends at 56.2 us and read settle_ms = 0.0316. Both now fail, and both whole records pass. With the checks in place, hipass, startup, loop and tuning pass at tt, ss_cold and ff_hot (`signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0`). measure::highpass itself is unchanged, so the model bench, which calls it on its own records, does not make this check. The sample check shared by every measurement now also refuses nan and inf, which Tcl's string is double lets through (records read from files never held them, because measure::read_table refuses them already).
+
+### Tuning bench
+
+The ten-sample rule would have failed the tuning bench's fast setting at tt, where the 20 us step left six samples before the 63 % point of a 0.114 ms recovery. The tuning deck now holds the step to 2 us for 2 ms after its step in the same way, which gives 166 to 301 samples there, and costs about 3 s a corner (30.9 s against 27.9 s at tt). The figures move with the resolution: tau_slow, tau_fast and tau_range read 1.604 ms, 0.1143 ms and 14.04 at tt against 1.554 ms, 0.1142 ms and 13.61 before, 2.90 ms, 0.135 ms and 21.6 at ss_cold, and 0.790 ms, 0.0736 ms and 10.7 at ff_hot (`signoff sim signoff/ardlam.toml tuning --corner CORNER --samples 0`, extracted tile).
+
+The project's tests take about 3 s longer (tests/measure.test, post.test, post_loop.test and post_startup.test).
