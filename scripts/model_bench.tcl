@@ -423,6 +423,7 @@ if {[catch {
         set vm [dict get $result vm $setting]
         set fhp_model [model::highpass_corner $root $folder $params $vm $ibg $depth $setting 20]
         lassign [table_columns pixel_$setting.txt frequency mag_db] freqs mags
+        measure::band_coverage $freqs $mags
         set fhp_pixel [dict get [measure::highpass $freqs $mags] fhp_hz]
         set error_pct [expr {100.0 * abs($fhp_model - $fhp_pixel) / $fhp_pixel}]
         emit vm_${setting}_v $vm

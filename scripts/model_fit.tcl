@@ -751,10 +751,7 @@ proc model::step_figures {times v1s outs t_step t_stop edge tolerance} {
         error "model: step_figures: edge must be up or down, got '$edge'"
     }
     set previous -Inf
-    foreach t $times v1 $v1s out $outs {
-        if {![measure::IsNumber $t] || ![measure::IsNumber $v1] || ![measure::IsNumber $out]} {
-            error "model: step_figures: garbled sample ($t, $v1, $out)"
-        }
+    foreach t $times {
         if {$t <= $previous} {
             error "model: step_figures: the times do not rise at $t"
         }

@@ -454,7 +454,7 @@ test step-6 {a garbled sample fails} -body {
     lassign [step_record 0.515 0.885 0.593 100e-6 15e-6 20e-6 0.2e-6 2.2e-3] times v1s outs
     lset outs 900 nan
     model::step_figures $times $v1s $outs 100e-6 2.2e-3 up 0.01
-} -returnCodes error -match glob -result {*garbled sample*}
+} -returnCodes error -match glob -result {*non-finite sample*}
 
 test step-7 {a record without samples before the step fails} -body {
     lassign [step_record 0.515 0.885 0.593 100e-6 15e-6 20e-6 0.2e-6 2.2e-3] times v1s outs
