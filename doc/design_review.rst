@@ -4,7 +4,7 @@ Design review
 The plan was reviewed by reading before any design work, and the findings below were taken into the
 architecture. A second reading of the corrected plan added S1 and S2, and the review after the first
 cut added R14 to R23. The change to a wide Q3, the capacitor CC from V1 to VB and 7 um divider units
-was reviewed once more before it was kept, by simulation of the changed cells (R24 to R29). Each finding keeps its failing
+was reviewed once more before it was kept, by simulation of the changed cells (R24 to R29). The review of the drawn tile and the model, which ran the benches and the kit's decks, added R30 to R35 and R38 to R41 (R36, R37 and R42 onward concern the VM driver and the array). Each finding keeps its failing
 case, its severity, the fix and the run that shows it fixed. Runs are ``signoff sim
 signoff/ardlam.toml BENCH --corner CORNER`` unless a make target is named, and ``signoff run
 signoff/ardlam.toml`` runs every one of them at tt, ss_cold and ff_hot. Figures quoted for R1 to
@@ -258,3 +258,97 @@ the extracted tile of the current design unless the row names another run.
        every pixel at a low impedance.
      - supply at tt; hipass operating points at ff_hot
 
+   * - R30
+     - VPL breaks the kit's antenna rule in every pixel: Ant.b_TopMetal1 and Ant.b_TopMetal2 on
+       Q5's 4 um^2 gate, with about 1200 um^2 of metal on VPL (ratio 300 against 200). VPL's only
+       diffusion is under the 0.16 um^2 the deck takes as protection, and signoff runs no antenna
+       rules on a drawn analog block.
+     - serious
+     - Fixed. Q5 is 2.25u/3u (6.75 um^2, ratio about 178), whose gate-source drop matches the
+       old 2u/2u within 1 mV at every corner, so no diode adds leakage to VPL and the operating
+       points stay. ``make antenna`` runs the kit's deck on every drawn block in CI and fails on
+       any violation, a missing report or a deck that did not run, with a pending row whose
+       reason starts with 'tool:'. Loop and hipass at tt after the redraw: 92.2 degrees, and
+       75.6, 712 and 992 Hz at 1 nA.
+     - ``make antenna`` (0 violations); tests/antenna.test; loop and hipass at every corner
+   * - R31
+     - The adapt bench's 20 us print step let the solver take 3.5 to 6 us steps through a
+       recovery of about 10 us, so the 63 % point fell between two or three samples and V1 at
+       40 us was 42 mV off (ff_hot's middle setting read 1.97 against 2.36 resolved).
+     - serious
+     - Fixed. A PULSE on a node of its own puts breakpoints 0.2 us apart for 2 ms after each
+       step, and post_adapt fails when samples there lie further apart or the record ends
+       early. measure::adapt_tau fails with fewer than ten samples between the extreme and the
+       63 % point. The tuning bench holds 2 us after its step for the same rule.
+     - adapt and tuning at every corner; tests/measure.test (a coarse exponential fails)
+   * - R32
+     - The symmetry row is out of reach in this topology: a decade needs 0.9 to 1.1 V of V1
+       swing with 0.34 V of room to the rail at ss_cold and 0.39 V to ground at ff_hot, so the
+       slow setting's records end in Q1's small-signal tail.
+     - serious
+     - Held, printed as unmet (51.1 at ss_cold and 21.0 at ff_hot, slow setting; 2.36 and
+       2.16 at ff_hot's middle and fast settings). The lock lists the three attempts and the
+       analysis. The adapt bench prints the blind time, the tail's time constant and the
+       overshoot for each direction, corner and setting, and the datasheet tables them. The
+       blind time at the slow setting is 6.7 to 11.6 ms at tt and ss_cold, against the 5 ms
+       target.
+     - adapt at every corner and setting (``signoff run``)
+   * - R33
+     - A decade step seemed to overshoot by 53 mV after the step up at tt and the middle
+       setting, more than a contrast response.
+     - serious
+     - Measured. With the resolved step that undershoot is 16.0 mV, so most of it was the
+       coarse record. The real overshoots are 46 and 60 mV at ff_hot after the step up at the
+       middle and fast settings and 31 mV at tt's fast setting, against the target of half the
+       contrast response (about 20 mV at OUT). They are printed as overshoot_mv and stay a
+       datasheet figure with the target missed; the VM driver and CC are the levers.
+     - adapt (overshoot_EDGE_SETTING_mv) at every corner
+   * - R34
+     - post_hipass read 404.5 Hz from a 1 nA record cut at 794 Hz (true 730.5 Hz), and
+       post_startup read 0.0316 ms from a record cut at 56 us.
+     - serious
+     - Fixed. AC records must fall 3 dB under the plateau on both sides of it
+       (measure::band_coverage, also on the model bench's AC of the pixel), loop sweeps must
+       start at or below 10 Hz and end a decade above the crossover, and every transient must
+       reach its deck's stop time. Both cut records are kept and now fail.
+     - tests/post.test, tests/post_startup.test (tests/cases/records), tests/post_loop.test
+   * - R35
+     - The model peaked at 1.026 V against the transistors' 0.884 V after a decade step up at
+       tt and the middle setting, rang to its clamp and settled in 561 us against 45 us.
+     - serious
+     - Fixed. The model writes PD, V1, VPL and VB as charge balances with each device's law
+       (Q1's over +-0.6 V, VB a state with CC) and steps them by BDF2. The model bench runs the
+       decade steps on the extracted tile and the model and prints the errors: worst peak
+       error 2.03 % and settle ratio 1.21, judged by the project rows model_step_peak and
+       model_step_settle at tt. model_highpass improves to 2.26 %.
+     - model at tt (``signoff run``); tests/model.test (step-model-1, step-model-2)
+   * - R38
+     - abstol is ngspice's 1 pA, as large as Q1's current at the slow setting and 100 pA, and
+       no run showed the slow-setting figures independent of it.
+     - serious
+     - Shown. hipass and adapt at tt and ss_cold with abstol and chgtol ten times tighter
+       (1e-13 A, 1e-15 C) give the same figures within 0.1 % (design notes, simulator
+       tolerances), so the configuration keeps ngspice's defaults with gmin at 1e-15 S.
+     - ``make tolerance``
+   * - R39
+     - The model advanced by DT on each clock edge whatever the clock, clamped a photocurrent
+       of zero or less without a word, and had its ss_cold and ff_hot parameters only under
+       build/.
+     - minor
+     - Fixed. Time comes from $realtime, a photocurrent outside 10 pA to 100 nA is reported
+       once and held at the edge, and ``make model-params`` commits a parameter file a corner,
+       each marked as generated by scripts/model_bench.tcl. The vm port is still the VM
+       voltage, which the VM driver changes to the setting current.
+     - tests/model.test (clock-1, clock-2, range-1 to range-3, corners-1 to corners-3)
+   * - R40
+     - Doubling the rule script's 1 um parallel-run threshold of the 0.22 and 0.24 um tiers left
+       every spacing test passing.
+     - minor
+     - Fixed. Cases with a 1.5 um run on Metal1 and Metal2 fail under a 2 um threshold.
+     - tests/tile_rules.test (space-run-mid, space-run-mid-metal2)
+   * - R41
+     - The pixel is 54.4 um square and 18 % empty, because the band above the capacitor array
+       for CC sets the pitch.
+     - minor
+     - Open for the array layout, whose target is 45 um or less.
+     - the array layout

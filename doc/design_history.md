@@ -119,3 +119,55 @@ The 7 uA and 5 uA lines come from runs with the include's im_slow edited in a co
 **Mismatch at the slow setting.** The mismatch yield of the step bench (`signoff run`, ss_cold, 100 samples at 0 C and at 70 C) is 0.50 and 0.34 against 0.98. Every failing sample fails at 100 pA and the slow setting, where the loop rails, and gives 30 to 48 mV at the middle and fast settings. Q1 has 0.03 um^2 of gate, so its threshold spread (2.2 mV um over the root of its area, about 13 mV) moves its current by a factor of about 1.7 for one sigma, and the weakest samples lose the loop as the 9 uA setting did at typical. The same samples make the hipass post script fail at the slow setting, so the stretch row on the corner's spread is not measured in that run. A larger Q1 at the same current needs a lower VB and so a stronger pair, and was not tried.
 
 **Start-up at ss_cold.** With the slow setting at 5 uA, the start-up post script refuses the ss_cold record, because OUT still moves by 2.2 mV over the last 0.5 s of the 2 s record. The pixel is adapting there with Q1's small-signal tail at 100 pA, which is seconds long. At tt and ff_hot settle_ms is 0.447 ms and 0.543 ms.
+
+## The first real-number model (one charge state behind a receptor)
+
+This model was replaced by the charge balance of PD, V1, VPL and VB in doc/design_notes.md, because it could not follow a decade step (design review R35). Its figures are from the tile before Q5 was resized.
+
+model/ardlam_pixel.sv models one pixel on a fixed clock of DT seconds. We write the front end as a constraint that its loop holds, VPL + BETA V1 = Lambda(I_ph), with Lambda = (1 + BETA)(VPL_1N + S_DEC log10(I_ph / 1 nA)). S_DEC and VPL_1N are the adapted law (V1 tied to VPL), and BETA is 1 over the amplifier's open-loop gain dV1/dVPL at 1 nA, so BETA = 1/(A kappa_5). The charge Q = CT VPL - C1 V1 on VPL is the slow state, and Q1's current moves it:
+
+    I_Q1 = G (exp(d / V_UP) - exp(-d / V_DOWN)) / (1 / V_UP + 1 / V_DOWN) + I_LEAK,   d = V1 - VPL
+    G = G_REF exp((K_VPL + K_VPL_VM s) (VPL - VPL_1N) + K_VM s + K_VM2 s^2),   s = VM - VM_REF
+
+G is Q1's conductance at VPL, which alone sets the small-signal corner. G_REF, K_VM and K_VM2 pass exactly through the three settings at 1 nA, and K_VPL and K_VPL_VM are a straight line through the slopes in VPL that each setting shows over the three backgrounds. V1 is the output of a second-order receptor (natural frequency FN and damping ZETA, interpolated in log photocurrent between 100 pA, 1 nA and 10 nA) driven by (CT Lambda - Q) / (C1 + BETA CT), the V1 that the front end would hold for the present photocurrent and charge, and clamped to the amplifier's swing. VPL then follows from the charge. The follower is OUT = A_BUF (V1 - V_BUF) with one pole F_BUF. Q is stepped by a linearly implicit Euler step and the receptor by backward Euler, so the model stays stable at any DT. In the small-signal limit the corner is G (1 + BETA) / (2 pi (C1 + BETA CT)). The finite loop gain lowers it by about 20 % from G / (2 pi C1), and it lowers the midband gain from CT/C1 = 12.5 to about 10.
+
+**Where the parameters come from.** The model bench (`tclsh scripts/model_bench.tcl`, run by signoff with the leaf cells and the tile) characterises each leaf cell at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (decks in benches/model/), then runs the model in Icarus and the extracted tile's AC at 1 nA.
+
+| Parameters | Deck | Leaf cells |
+|---|---|---|
+| C1, CT | divider.sp, AC current into VPL | divider, plus pixel 0's wiring from the extracted tile |
+| VPL_1N, S_DEC | front.sp, operating points from 10 pA to 100 nA with V1 tied to VPL | front |
+| BETA, V1_MIN, V1_MAX | front.sp, V1 against a forced VPL at 1 nA | front |
+| FN, ZETA at 100 pA, 1 nA, 10 nA | front.sp, AC from I_ph to V1 with the divider, V1's loads (the adaptive element with its VPL pin held, the follower and bias) and pixel 0's wiring | front, divider, adapt, buffer, bias |
+| VM at each setting | adapt.sp, the bench's VM generator loaded by four adaptive elements | adapt |
+| G_REF, K_VM, K_VM2, K_VPL, K_VPL_VM, V_UP, V_DOWN, I_LEAK | adapt.sp, DC sweeps of V1 over VPL +- 0.2 V at each setting and at the adapted VPL of each background | adapt |
+| A_BUF, V_BUF, F_BUF | buffer.sp, DC sweep and AC into 500 fF | buffer, bias |
+
+The wiring capacitances come from the extracted tile, not from a leaf cell. They are read from $SIGNOFF_NETLIST: every capacitor between pixel 0's V1 and VPL adds to C1 and CT, every other capacitor on VPL adds to CT, and those on V1 and PD0 load the receptor deck. A schematic tile has no wiring, and the bench prints tile_wiring_flat = 0 then. The corner is measured on the model as on the transistors: a 1 % sinusoid of the photocurrent at 20 points a decade, OUT's amplitude by lock-in over two whole periods after the start-up transient has decayed, and measure::highpass on the result. The time step is a 64th of the period, and at most tau/200. At tt the bench takes about 2.5 minutes, most of it in Icarus.
+
+**Result.** `signoff sim signoff/ardlam.toml model --corner tt` (model against the extracted tile):
+
+| Setting | Model (Hz) | Transistors (Hz) | Error |
+|---|---|---|---|
+| slow | 74.8 | 75.0 | 0.14 % |
+| middle | 702.3 | 730.5 | 3.87 % |
+| fast | 940.2 | 975.8 | 3.65 % |
+
+The worst, 3.87 %, meets the limit of 15 % and the design target of 5 %.
+
+Away from 1 nA the corner depends on how G changes with VPL. A single slope K_VPL fitted at the middle setting left the slow setting's corner about 10 % off at 100 pA and 10 nA (16.1 and 346 Hz against the transistors' 18.0 and 314 Hz, `make model-rows` against `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0`). The slope falls from 20.2 to 18.3 per volt from the fast to the slow setting, and with K_VPL_VM every background and setting lies within 5 % (datasheet, results of the model).
+
+**Attempts.** The first three runs missed the 5 % target. They were made in the same way as the result above, on the same extracted tile at tt.
+
+| Attempt | Change | Slow, middle, fast error |
+|---|---|---|
+| 1 | Q1's law scaled by its forward current I0 fitted at each setting, receptor without V1's loads, lag on Lambda only | 7.29, 5.50, 6.52 % |
+| 2 | Law scaled by its conductance at VPL, so the small-signal corner is exact at every setting | 0.75, 5.50, 5.75 % |
+| 3 | Receptor characterised with V1's real loads (CC into VB, the follower) | 0.82, 6.25, 6.86 % |
+| 4 | Receptor filters the charge path as well as Lambda, as the front end's loop does for charge moved onto VPL | 0.14, 3.87, 3.65 % |
+
+In attempt 1 the three settings shared V_UP and V_DOWN, so a setting whose own growth slopes differed had its conductance at VPL off by up to 7 %. The error at the middle and fast settings in attempts 2 and 3 came from the plateau, not from the corner itself. Below 2 kHz the model's magnitude in attempt 1 lay within 0.07 dB of the transistors'. The transistors' response then rises another 0.26 dB to its flattest point at 15.8 kHz, where the receptor starts to peak. measure::highpass takes the -3 dB point from the flattest point, so 0.26 dB moves the corner by 5 %. Removing pixel 0's wiring at PD0 from the extracted tile moves the transistors' corner from 730.5 to 703.6 Hz, which shows how sensitive this definition is to the receptor's shape. With the receptor filtering the charge path too, the model's plateau rises nearer to the transistors'. The remaining 3.9 % is the same plateau effect.
+
+**What the model leaves out.** VB is not a state. Q1's gate follows V1 through the pair at DC, and the coupling through CC is not modelled, so the speed-up that CC gives to a large fall of the light is missing from the model. The model's adaptation after decade steps has not been compared with the adapt bench. The receptor figures come from a deck at the middle setting. The law's growth slopes V_UP and V_DOWN come from the middle setting at 1 nA. Mismatch is not modelled.
+
+**Bench failures on the way.** The first front deck wrote its receptor tables as receptor_1E-10.txt, because ngspice's `set tag = 100p` stores a number, so the bench found no receptor_100p.txt and stopped. The tags are quoted strings now. The first `make schematic-rows` stopped at the adapt bench at ss_cold, because `signoff sim` exits non-zero on a missed row as well as on a failed run. The target now fails only when a run does not end with signoff's summary line, and keeps the missed rows in its table.

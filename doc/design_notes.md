@@ -35,7 +35,7 @@ benches/startup.sp ramps VDD from zero in 10 us with every node at zero (`uic`),
 
 scripts/post_startup.tcl gives settle_ms as the later of two times: the time PD enters a 10 mV band about its settled value for good, and the time after which V1 stays at least 0.1 V from both rails. PD's settled value is the record's last sample, and it counts only if PD moved less than 2 mV (a fifth of the band) over the last quarter of the record. A record that ends with PD still moving, or with V1 within 0.1 V of either rail, fails, so a pixel stuck with its amplifier on the low rail cannot pass.
 
-The first version judged V1 against VDD alone, so a pixel stuck at the low rail would have passed, and it also asked OUT and VPL to be still at the end. At ss_cold and the slow setting OUT follows Q1's seconds-long tail at 100 pA, while PD and V1 have long settled, so that record was refused. A second version took PD's target from an operating point of the same circuit before the ramp. At ss, 0 C and 1.32 V that operating point fell to a state with V1 at 0 V and PD at -0.29 V, which passes the 30 mV check on V1 - VPL, while the ramp itself ends with PD at 0.194 V, so the target now comes from the record. The extracted tile gives 0.552 ms at tt, 0.166 ms at ss_cold and 0.699 ms at ff_hot (`signoff sim signoff/ardlam.toml startup --corner CORNER --samples 0`).
+The first version judged V1 against VDD alone, so a pixel stuck at the low rail would have passed, and it also asked OUT and VPL to be still at the end. At ss_cold and the slow setting OUT follows Q1's seconds-long tail at 100 pA, while PD and V1 have long settled, so that record was refused. A second version took PD's target from an operating point of the same circuit before the ramp. At ss, 0 C and 1.32 V that operating point fell to a state with V1 at 0 V and PD at -0.29 V, which passes the 30 mV check on V1 - VPL, while the ramp itself ends with PD at 0.194 V, so the target now comes from the record. The extracted tile gives 0.056 ms at tt, 0.479 ms at ss_cold and 0.512 ms at ff_hot (`signoff run signoff/ardlam.toml`, startup).
 
 ### Headroom at ss_cold
 
@@ -231,93 +231,6 @@ With the first cut (2 um Q3, no CC, 4 um units, 5 uA slow setting) every row hel
 
 ## Real-number model
 
-model/ardlam_pixel.sv models one pixel on a fixed clock of DT seconds. We write the front end as a constraint that its loop holds, VPL + BETA V1 = Lambda(I_ph), with Lambda = (1 + BETA)(VPL_1N + S_DEC log10(I_ph / 1 nA)). S_DEC and VPL_1N are the adapted law (V1 tied to VPL), and BETA is 1 over the amplifier's open-loop gain dV1/dVPL at 1 nA, so BETA = 1/(A kappa_5). The charge Q = CT VPL - C1 V1 on VPL is the slow state, and Q1's current moves it:
-
-    I_Q1 = G (exp(d / V_UP) - exp(-d / V_DOWN)) / (1 / V_UP + 1 / V_DOWN) + I_LEAK,   d = V1 - VPL
-    G = G_REF exp((K_VPL + K_VPL_VM s) (VPL - VPL_1N) + K_VM s + K_VM2 s^2),   s = VM - VM_REF
-
-G is Q1's conductance at VPL, which alone sets the small-signal corner. G_REF, K_VM and K_VM2 pass exactly through the three settings at 1 nA, and K_VPL and K_VPL_VM are a straight line through the slopes in VPL that each setting shows over the three backgrounds. V1 is the output of a second-order receptor (natural frequency FN and damping ZETA, interpolated in log photocurrent between 100 pA, 1 nA and 10 nA) driven by (CT Lambda - Q) / (C1 + BETA CT), the V1 that the front end would hold for the present photocurrent and charge, and clamped to the amplifier's swing. VPL then follows from the charge. The follower is OUT = A_BUF (V1 - V_BUF) with one pole F_BUF. Q is stepped by a linearly implicit Euler step and the receptor by backward Euler, so the model stays stable at any DT. In the small-signal limit the corner is G (1 + BETA) / (2 pi (C1 + BETA CT)). The finite loop gain lowers it by about 20 % from G / (2 pi C1), and it lowers the midband gain from CT/C1 = 12.5 to about 10.
-
-**Where the parameters come from.** The model bench (`tclsh scripts/model_bench.tcl`, run by signoff with the leaf cells and the tile) characterises each leaf cell at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (decks in benches/model/), then runs the model in Icarus and the extracted tile's AC at 1 nA.
-
-| Parameters | Deck | Leaf cells |
-|---|---|---|
-| C1, CT | divider.sp, AC current into VPL | divider, plus pixel 0's wiring from the extracted tile |
-| VPL_1N, S_DEC | front.sp, operating points from 10 pA to 100 nA with V1 tied to VPL | front |
-| BETA, V1_MIN, V1_MAX | front.sp, V1 against a forced VPL at 1 nA | front |
-| FN, ZETA at 100 pA, 1 nA, 10 nA | front.sp, AC from I_ph to V1 with the divider, V1's loads (the adaptive element with its VPL pin held, the follower and bias) and pixel 0's wiring | front, divider, adapt, buffer, bias |
-| VM at each setting | adapt.sp, the bench's VM generator loaded by four adaptive elements | adapt |
-| G_REF, K_VM, K_VM2, K_VPL, K_VPL_VM, V_UP, V_DOWN, I_LEAK | adapt.sp, DC sweeps of V1 over VPL +- 0.2 V at each setting and at the adapted VPL of each background | adapt |
-| A_BUF, V_BUF, F_BUF | buffer.sp, DC sweep and AC into 500 fF | buffer, bias |
-
-The wiring capacitances come from the extracted tile, not from a leaf cell. They are read from $SIGNOFF_NETLIST: every capacitor between pixel 0's V1 and VPL adds to C1 and CT, every other capacitor on VPL adds to CT, and those on V1 and PD0 load the receptor deck. A schematic tile has no wiring, and the bench prints tile_wiring_flat = 0 then. The corner is measured on the model as on the transistors: a 1 % sinusoid of the photocurrent at 20 points a decade, OUT's amplitude by lock-in over two whole periods after the start-up transient has decayed, and measure::highpass on the result. The time step is a 64th of the period, and at most tau/200. At tt the bench takes about 2.5 minutes, most of it in Icarus.
-
-**Result.** `signoff sim signoff/ardlam.toml model --corner tt` (model against the extracted tile):
-
-| Setting | Model (Hz) | Transistors (Hz) | Error |
-|---|---|---|---|
-| slow | 74.8 | 75.0 | 0.14 % |
-| middle | 702.3 | 730.5 | 3.87 % |
-| fast | 940.2 | 975.8 | 3.65 % |
-
-The worst, 3.87 %, meets the limit of 15 % and the design target of 5 %.
-
-Away from 1 nA the corner depends on how G changes with VPL. A single slope K_VPL fitted at the middle setting left the slow setting's corner about 10 % off at 100 pA and 10 nA (16.1 and 346 Hz against the transistors' 18.0 and 314 Hz, `make model-rows` against `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0`). The slope falls from 20.2 to 18.3 per volt from the fast to the slow setting, and with K_VPL_VM every background and setting lies within 5 % (datasheet, results of the model).
-
-**Attempts.** The first three runs missed the 5 % target. They were made in the same way as the result above, on the same extracted tile at tt.
-
-| Attempt | Change | Slow, middle, fast error |
-|---|---|---|
-| 1 | Q1's law scaled by its forward current I0 fitted at each setting, receptor without V1's loads, lag on Lambda only | 7.29, 5.50, 6.52 % |
-| 2 | Law scaled by its conductance at VPL, so the small-signal corner is exact at every setting | 0.75, 5.50, 5.75 % |
-| 3 | Receptor characterised with V1's real loads (CC into VB, the follower) | 0.82, 6.25, 6.86 % |
-| 4 | Receptor filters the charge path as well as Lambda, as the front end's loop does for charge moved onto VPL | 0.14, 3.87, 3.65 % |
-
-In attempt 1 the three settings shared V_UP and V_DOWN, so a setting whose own growth slopes differed had its conductance at VPL off by up to 7 %. The error at the middle and fast settings in attempts 2 and 3 came from the plateau, not from the corner itself. Below 2 kHz the model's magnitude in attempt 1 lay within 0.07 dB of the transistors'. The transistors' response then rises another 0.26 dB to its flattest point at 15.8 kHz, where the receptor starts to peak. measure::highpass takes the -3 dB point from the flattest point, so 0.26 dB moves the corner by 5 %. Removing pixel 0's wiring at PD0 from the extracted tile moves the transistors' corner from 730.5 to 703.6 Hz, which shows how sensitive this definition is to the receptor's shape. With the receptor filtering the charge path too, the model's plateau rises nearer to the transistors'. The remaining 3.9 % is the same plateau effect.
-
-**The planted circuit fault.** tests/cases/faults/c1_plate_on_vss.patch wires the second C1 unit's bottom plate to VSS in the divider and in the layout, so C1 is one unit and Cd is 24. The [[fault]] entry rebuilds everything (make all) and the midband_gain row catches it. The model follows the fault because its C1 comes from the faulty divider. The runs below are `signoff sim signoff/ardlam.toml model --corner tt` and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` in a patched copy after `make all`, so the transistors' figures are on the faulty tile's extraction. In `signoff run` the fault gives a midband gain of 17.89 at ss_cold.
-
-| | C1 (model) | Corner, slow / middle / fast (model) | Corner (transistors) | Error | Midband gain (transistors) |
-|---|---|---|---|---|---|
-| As designed | 151.4 fF | 74.8 / 702.3 / 940.2 Hz | 75.0 / 730.5 / 975.8 Hz | 3.87 % | 10.02 to 10.71 |
-| C1 plate on VSS | 76.0 fF | 125.7 / 1151.5 / 1523.7 Hz | 125.3 / 1145.2 / 1514.1 Hz | 0.64 % | 16.28 to 17.54 |
-
-fhp_error_pct does not catch the fault, as expected. The corner rises by 1.6 times, not 2, because BETA CT is a fixed part of the denominator C1 + BETA CT.
-
-**What the model leaves out.** VB is not a state. Q1's gate follows V1 through the pair at DC, and the coupling through CC is not modelled, so the speed-up that CC gives to a large fall of the light is missing from the model. The model's adaptation after decade steps has not been compared with the adapt bench. The receptor figures come from a deck at the middle setting. The law's growth slopes V_UP and V_DOWN come from the middle setting at 1 nA. Mismatch is not modelled.
-
-**Bench failures on the way.** The first front deck wrote its receptor tables as receptor_1E-10.txt, because ngspice's `set tag = 100p` stores a number, so the bench found no receptor_100p.txt and stopped. The tags are quoted strings now. The first `make schematic-rows` stopped at the adapt bench at ss_cold, because `signoff sim` exits non-zero on a missed row as well as on a failed run. The target now fails only when a run does not end with signoff's summary line, and keeps the missed rows in its table.
-
-**Outside CI.** `make model-plots` runs the model bench at tt, then two seconds of a bar 1.5 times the 1 nA background drifting across the pixel at each setting (model/ardlam_scene_tb.sv, 6 s of Icarus each), and the corner against VM at the three backgrounds. `make model-rows` puts the locked rows' stimuli on the model for the datasheet.
-
-## Whole pixel
-
-`signoff run signoff/ardlam.toml` on the extracted tile (buffer_current on its leaf cells), at tt, ss_cold and ff_hot, with the settings 7.5 uA, 0.87 uA and 0.1 uA. Rows with a value at each VM setting give the worst over the three.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| contrast_step_100p (mV) | at least 25 | 38.5 | 36.6 | 39.4 | met |
-| contrast_step_10n (mV) | at least 25 | 34.1 | 31.7 | 34.5 | met |
-| mismatch_yield | at least 0.98 | | 0.98 (0 C), 1.00 (70 C) | | met |
-| function_typical, function_corners (mV) | at least 25 | 43.0 | 39.5 | 45.9 | met |
-| highpass_rise | at least 10 | 17.4 | 19.0 | 17.9 | met |
-| midband_gain | 8 to 14 | 10.02 to 10.71 | 10.09 to 10.82 | 8.81 to 10.16 | met |
-| adapt_symmetry | at most 2 | 1.03 to 1.17 | 1.00 to 48.1 | 1.92 to 18.4 | unmet |
-| vm_tuning | at least 10 | 13.6 | 19.9 | 10.3 | met |
-| loop_phase_margin at 10 nA (deg) | at least 45 | 92.4 | 93.6 | 92.5 | met |
-| least margin over the backgrounds (deg) | | 75.4 | 74.6 | 80.5 | |
-| supply_current (uA) | at most 0.5 | 0.155 | | | met |
-| startup (ms) | at most 1000 | 0.055 | 0.479 | 0.528 | met |
-| buffer_current (nA), leaf cells | 35 to 65 | 55.7 | 51.0 | 61.0 | met |
-| highpass_sigma (stretch) | at most 0.25 | 0.424 | | | missed, gates nothing |
-| model_highpass | at most 15 % | 3.87 % | | | met (tt only) |
-
-The corner at 1 nA is 75, 731 and 976 Hz at tt at the slow, middle and fast settings (44, 591 and 849 Hz at ss_cold, 157, 1131 and 1459 Hz at ff_hot), and the adaptation time constant for a contrast step at 1 nA is 1.57 ms at the slow setting and 0.116 ms at the fast one at tt. signoff/ardlam_tile.toml signs off the drawn tile with SIGNOFF PASS (zero DRC errors, LVS match, function_tile 39.8 mV at ss_cold, and the planted layout fault caught by lvs).
-
-The first cut's figures (schematic, 2 um Q3, no CC, 4 um units) are kept in git history; its symmetry ran to 72.5, its tuning range was 3.8 to 6.1, and its mismatch yield read 0.50 and 0.34 from unsettled starting points.
-
-## Model: large signals (new)
-
 The real-number model now writes each inner node of the pixel as its charge balance. PD, V1, VPL and VB are its states, and the capacitances between them times their rates equal the currents of Q5, Q6, Q2, Q1, Q4 and Q3, each device with a law measured on its leaf cell at the bench's corner. The old model held V1 on a second-order receptor response and took VB as V1's DC image through the pair, which served the small-signal corner but not a decade step (design review R35): at tt and the middle setting it peaked at 1.026 V against the transistors' 0.884 V and settled in 561 us against 45 us.
 
 ### Equations
@@ -414,7 +327,7 @@ In attempt 1 V1 fell from its peak as soon as Q1 moved charge, while in the tran
 
 **Control vectors do not survive a reset.** The first +-0.6 V sweep in adapt.sp set its end with `let stop = v(vdd)` after `reset`. The vector belonged to the previous plot, and all nine sweeps silently kept the first background's VPL of 0.516 V. Numbers that cross a reset now go through `.csparam` (the supply) or a shell variable (`set pd_1n = "$&pd_now"`), and the bench checks each sweep's VPL.
 
-**A pulse's corners are breakpoints only in its first period.** A 0.2 us PULSE with a pulse count in ngspice-45 left the solver at its coarse step after the first period, so the grid is a piecewise-linear source of 10001 points written by the bench. Each breakpoint cuts the next step to a tenth of the interval, so the grid costs about four solver points every 0.2 us (44 s for 2 ms of the tile against 12 s with a 0.2 us maximum step), and only the slow setting, whose record is ten times longer, uses it. A coarse run at a 20 us step cannot stand in for the record's tail, because at the slow setting it differed from the fine one by 24 mV 50 us after the step and still by 3.3 mV at 2 ms.
+**A breakpoint grid for the slow setting.** The first steps deck paced the solver with a 0.2 us PULSE with a pulse count, and its record showed the coarse step again after the first period, so this deck writes its grid as a piecewise-linear source of 10001 points. The adapt bench's PULSE, with four corners 0.2 us apart in each period, does hold the step, which post_adapt checks on every record. Each breakpoint cuts the next step to a tenth of the interval, so the grid costs about four solver points every 0.2 us (44 s for 2 ms of the tile against 12 s with a 0.2 us maximum step), and only the slow setting, whose record is ten times longer, uses it. A coarse run at a 20 us step cannot stand in for the record's tail, because at the slow setting it differed from the fine one by 24 mV 50 us after the step and still by 3.3 mV at 2 ms.
 
 **Icarus and Verilator.** Icarus 13 has no unpacked-array ports on tasks and no output arguments on functions, and it warns about reals in `always_ff`, while Verilator has no `$abs`. The model passes scalars to tasks, keeps its state in a plain `always` block and has its own `magnitude` function.
 
@@ -422,7 +335,7 @@ In attempt 1 V1 fell from its peak as soon as Q1 moved charge, while in the tran
 
 **The corner measurement's clock rule.** The corner's runs put the clock at a 64th of the period and at most tau/200, and waited at least 3 tau, which the old model's backward Euler needed. With BDF2 a 64th of the period is enough. Above the corner the start-up transient leaks into the lock-in by (f_corner/f)^2 only, so the wait is tau ln(1e4 min(1, (f_corner/f)^2)) plus 50 us and four periods for the receptor. At the middle setting this gives 726.04 Hz in 15 s of Icarus against 728.30 Hz in 164 s with the old rule, and the three settings' corners take about 40 s at tt instead of about 6 minutes.
 
-**A NaN passed the sample check.** `string is double` accepts `nan`, so model::step_figures tests every sample with measure::IsNumber (tests/model.test, step-6).
+**A NaN passed the sample check.** `string is double` accepts `nan`, so the first model::step_figures tested every sample itself. The shared sample check, measure::CheckSeries, now refuses nan and inf for every measurement (tests/model.test, step-6).
 
 ### Parameters for a chip simulation
 
@@ -447,7 +360,7 @@ with model/params on the include path. The model's defaults are the tt file's fi
 
 At tt the model bench took 3 min 27 s in its last run (`time signoff sim signoff/ardlam.toml model --corner tt`, beside two other simulations on the machine, and 3 min 8 s in a quieter run), of which about 110 s is the steps deck on the extracted tile, 16 s the model's steps in Icarus and 40 s the corners in Icarus. Before this change it took 6 min 8 s on the same machine, almost all of it in Icarus. At ss_cold and ff_hot, where the steps do not run, it took 57 s and 46 s (`make model-params`). tests/model.test takes 27 s, against 3.5 s before.
 
-## Bench resolution and record coverage (new)
+## Bench resolution and record coverage
 
 ### The adapt bench's time step
 
@@ -509,7 +422,7 @@ The final value is the last sample of the 300 ms record. measure::blind_time fai
 | | fast | up | 10.1 | 0.329 | 0.107 | 60.4 |
 | | | down | 21.8 | 0.444 | 0.110 | 0.1 |
 
-Overshoots printed below 0.01 mV are shown as 0.0. The tails agree with the small-signal corners at 1 nA, for example 0.20 to 0.23 ms at tt and the middle setting against 1/(2 pi 712 Hz) = 0.22 ms. The undershoot after the step up at tt and the middle setting is 16.0 mV, against 55.9 mV in the 20 us record of the same design (53 mV in design review R33), so most of that figure was the coarse step. It is largest at ff_hot after the step up, 46 and 60 mV at the middle and fast settings, more than a 0.15 contrast step gives at OUT.
+Overshoots printed below 0.01 mV are shown as 0.0. The tails agree with the small-signal corners at 1 nA, for example 0.20 to 0.23 ms at tt and the middle setting against 1/(2 pi 712 Hz) = 0.22 ms. The undershoot after the step up at tt and the middle setting is 16.0 mV, against 55.9 mV in the 20 us record of the same design (53 mV in design review R33), so most of that figure was the coarse step. It is largest at ff_hot after the step up, 46 and 60 mV at the middle and fast settings, more than a 0.15 contrast step gives at OUT. The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting misses the first at tt (6.7 and 7.0 ms) and ss_cold (11.6 and 10.8 ms) and meets it at ff_hot (3.3 and 4.0 ms), and the overshoot misses the second after the step up at tt's fast setting (31 mV) and at ff_hot's middle and fast settings. Both come from Q1's strength at a fixed VM, which the VM driver is to make follow a bias current. The figures of the whole run are the same as these (`signoff run signoff/ardlam.toml`).
 
 ### Records that cover what they read
 
@@ -523,10 +436,56 @@ Every post script now checks the span of its records and fails otherwise.
 | post_hipass | measure::band_coverage on each record: below the plateau the response falls 3 dB under it and the lowest decade is flat within 0.1 dB (midband_gain takes its floor from the first point), and above the plateau it falls 3 dB under it again |
 | post_loop | Each sweep starts at or below 10 Hz, where the amplifier gain is read, and ends at least a decade above its crossover |
 
-The two cut records of design review R34 are kept in tests/cases/records with their whole records (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` and `startup --corner tt --samples 0`, extracted tile). The 1 nA middle-setting AC record cut to 120 lines ends at 794 Hz and read 405.8 Hz against the whole record's 712.2 Hz with the previous scripts, and the start-up record cut to 100 lines ends at 56.2 us and read settle_ms = 0.0316. Both now fail, and both whole records pass. With the checks in place, hipass, startup, loop and tuning pass at tt, ss_cold and ff_hot (`signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0`). measure::highpass itself is unchanged, so the model bench, which calls it on its own records, does not make this check. The sample check shared by every measurement now also refuses nan and inf, which Tcl's string is double lets through (records read from files never held them, because measure::read_table refuses them already).
+The two cut records of design review R34 are kept in tests/cases/records with their whole records (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` and `startup --corner tt --samples 0`, extracted tile). The 1 nA middle-setting AC record cut to 120 lines ends at 794 Hz and read 405.8 Hz against the whole record's 712.2 Hz with the previous scripts, and the start-up record cut to 100 lines ends at 56.2 us and read settle_ms = 0.0316. Both now fail, and both whole records pass. With the checks in place, hipass, startup, loop and tuning pass at tt, ss_cold and ff_hot (`signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0`). measure::highpass itself is unchanged, and the model bench makes the same check on its AC records of the pixel. The sample check shared by every measurement now also refuses nan and inf, which Tcl's string is double lets through (records read from files never held them, because measure::read_table refuses them already).
 
 ### Tuning bench
 
 The ten-sample rule would have failed the tuning bench's fast setting at tt, where the 20 us step left six samples before the 63 % point of a 0.114 ms recovery. The tuning deck now holds the step to 2 us for 2 ms after its step in the same way, which gives 166 to 301 samples there, and costs about 3 s a corner (30.9 s against 27.9 s at tt). The figures move with the resolution: tau_slow, tau_fast and tau_range read 1.604 ms, 0.1143 ms and 14.04 at tt against 1.554 ms, 0.1142 ms and 13.61 before, 2.90 ms, 0.135 ms and 21.6 at ss_cold, and 0.790 ms, 0.0736 ms and 10.7 at ff_hot (`signoff sim signoff/ardlam.toml tuning --corner CORNER --samples 0`, extracted tile).
 
 The project's tests take about 3 s longer (tests/measure.test, post.test, post_loop.test and post_startup.test).
+
+## Simulator tolerances
+
+ngspice's abstol of 1 pA is as large as Q1's whole current at the slow setting and 100 pA, so we ran hipass and adapt at tt and ss_cold once more with abstol and chgtol ten times tighter (1e-13 A and 1e-15 C, gmin unchanged at 1e-15 S). `make tolerance` makes both runs of each pair, the tight one from a copy of signoff/ardlam.toml with only its options line changed. The configured figures below come from `signoff run signoff/ardlam.toml`, the tight ones from `signoff sim build/tolerance/ardlam_tight.toml BENCH --corner CORNER --samples 0`, both on the extracted tile.
+
+| Figure | tt, configured | tt, tight | ss_cold, configured | ss_cold, tight |
+|---|---|---|---|---|
+| fhp_100p_slow_hz | 18.138 | 18.138 | 10.233 | 10.233 |
+| fhp_1n_slow_hz | 75.628 | 75.628 | 44.580 | 44.580 |
+| midband gain, least to greatest | 9.8916 to 10.749 | 9.8916 to 10.749 | 9.9556 to 10.883 | 9.9556 to 10.883 |
+| V1 - VPL at 100 pA, slow setting (mV) | | | 7.92 | 7.66 |
+| tau_up_slow_ms | 0.014398 | 0.014398 | 0.57394 | 0.57395 |
+| tau_down_slow_ms | 0.012400 | 0.012398 | 0.011225 | 0.011225 |
+| blind_up_slow_ms, blind_down_slow_ms | 6.729, 6.952 | 6.729, 6.947 | 11.572, 10.766 | 11.582, 10.766 |
+| tail_up_slow_ms, tail_down_slow_ms | 1.919, 2.072 | 1.919, 2.072 | 3.265, 3.410 | 3.269, 3.410 |
+| tau_ratio, worst of the settings | 1.161 | 1.161 | 51.129 | 51.129 |
+
+Every figure moves by less than 0.1 %, and the operating point at 100 pA and the slow setting at ss_cold by 0.26 mV of V1 - VPL, so the configuration keeps ngspice's default abstol and chgtol.
+
+## Whole pixel
+
+`signoff run signoff/ardlam.toml` on the extracted tile (buffer_current on its leaf cells), at tt, ss_cold and ff_hot, with the settings 7.5 uA, 0.87 uA and 0.1 uA, after Q5's resize and with the resolved adapt and tuning benches. Rows with a value at each VM setting give the worst over the three.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| contrast_step_100p (mV) | at least 25 | 38.7 | 36.8 | 39.6 | met |
+| contrast_step_10n (mV) | at least 25 | 34.7 | 32.4 | 34.9 | met |
+| mismatch_yield | at least 0.98 | | 1.00 (0 C), 0.99 (70 C) | | met |
+| function_typical, function_corners (mV) | at least 25 | 43.3 | 39.9 | 46.3 | met |
+| highpass_rise | at least 10 | 17.8 | 19.5 | 18.2 | met |
+| midband_gain | 8 to 14 | 9.89 to 10.75 | 9.96 to 10.88 | 8.81 to 10.22 | met |
+| adapt_symmetry | at most 2 | 1.03 to 1.16 | 1.12 to 51.1 | 2.16 to 21.0 | unmet, out of reach |
+| vm_tuning | at least 10 | 14.0 | 21.6 | 10.7 | met |
+| loop_phase_margin at 10 nA (deg) | at least 45 | 92.2 | 93.4 | 92.3 | met |
+| least margin over the backgrounds (deg) | | 74.8 | 74.1 | 80.0 | |
+| supply_current (uA) | at most 0.5 | 0.155 | | | met |
+| startup (ms) | at most 1000 | 0.056 | 0.479 | 0.512 | met |
+| buffer_current (nA), leaf cells | 35 to 65 | 55.7 | 51.0 | 61.0 | met |
+| highpass_sigma (stretch) | at most 0.25 | 0.366 | | | missed, gates nothing |
+| model_highpass | at most 15 % | 2.26 % | | | met (tt only) |
+| model_step_peak (project row) | at most 10 % | 2.03 % | | | met (tt only) |
+| model_step_settle (project row) | at most 2 | 1.21 | | | met (tt only) |
+
+The corner at 1 nA is 75.6, 712 and 992 Hz at tt at the slow, middle and fast settings (44.6, 622 and 868 Hz at ss_cold, 158, 1152 and 1491 Hz at ff_hot), and the adaptation time constant for a contrast step at 1 nA is 1.60 ms at the slow setting and 0.114 ms at the fast one at tt. signoff/ardlam_tile.toml signs off the drawn tile with SIGNOFF PASS (zero DRC errors, LVS match, function_tile 39.9 mV at ss_cold, and the planted layout fault caught by lvs), and `make antenna` finds no antenna violation on it.
+
+The first cut's figures (schematic, 2 um Q3, no CC, 4 um units) are kept in git history and in doc/design_history.md; its symmetry ran to 72.5, its tuning range was 3.8 to 6.1, and its mismatch yield read 0.50 and 0.34 from unsettled starting points.
