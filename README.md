@@ -33,36 +33,50 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 36.6 mV | ss_cold | met |
-| Contrast step at 10 nA | at least 25 mV | 31.7 mV | ss_cold | met |
-| Contrast step at 1 nA | at least 25 mV | 39.5 mV | ss_cold | met (43.0 mV at tt) |
-| Contrast step at 1 nA, tile's own run | at least 25 mV | 39.8 mV | ss_cold | met |
-| Mismatch yield of the contrast rows | at least 0.98 | 0.98 | ss_cold, 0 C | met (1.00 at 70 C) |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.4 | tt | met |
-| Midband gain | 8 to 14 | 8.81 to 10.82 | ff_hot, ss_cold | met |
-| VM tuning of tau at 1 nA | at least 10 | 10.3 | ff_hot | met |
-| Adaptation symmetry, decade up and down to 1 nA | at most 2 | 48.1 | ss_cold, slow setting | unmet |
-| Loop phase margin at 10 nA | at least 45 deg | 92.4 deg | tt | met |
+| Contrast step at 100 pA | at least 25 mV | 36.8 mV | ss_cold | met |
+| Contrast step at 10 nA | at least 25 mV | 32.4 mV | ss_cold | met |
+| Contrast step at 1 nA | at least 25 mV | 39.9 mV | ss_cold | met (43.3 mV at tt) |
+| Contrast step at 1 nA, tile's own run | at least 25 mV | 39.9 mV | ss_cold | met |
+| Mismatch yield of the contrast rows | at least 0.98 | 0.99 | ss_cold, 70 C | met (1.00 at 0 C) |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.8 | tt | met |
+| Midband gain | 8 to 14 | 8.81 to 10.88 | ff_hot, ss_cold | met |
+| VM tuning of tau at 1 nA | at least 10 | 10.7 | ff_hot | met |
+| Adaptation symmetry, decade up and down to 1 nA | at most 2 | 51.1 | ss_cold, slow setting | unmet, out of reach |
+| Loop phase margin at 10 nA | at least 45 deg | 92.2 deg | tt | met |
 | Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | met |
-| Start-up | at most 1000 ms | 0.53 ms | ff_hot | met |
+| Start-up | at most 1000 ms | 0.51 ms | ff_hot | met |
 | Column buffer current (project row, leaf-cell schematic) | 35 to 65 nA | 61.0 nA | ff_hot | met |
-| Model against transistors, corner at 1 nA (model bench) | at most 15 % | 3.87 % | tt, middle setting | met |
+| Model against transistors, corner at 1 nA (model bench) | at most 15 % | 2.26 % | tt, fast setting | met |
+| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt, fast setting, step down | met |
+| Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt, middle setting, step up | met |
 
-| Datasheet figure (extracted tile, same run) | tt | ss_cold | ff_hot |
+The symmetry row is out of reach in this topology. A decade step asks V1 for 0.9 to 1.1 V of
+swing, while V1 has 0.34 V of room to the 1.08 V rail at ss_cold and 0.39 V to ground at ff_hot,
+so at the slow setting those records end in Q1's small-signal tail (51.1 at ss_cold and 21.0 at
+ff_hot), and ff_hot misses it at the middle and fast settings too (2.36 and 2.16). It is met at
+tt (1.03 to 1.16). The three attempts and the analysis are in doc/design_notes.md and the
+limits file, and the row stays printed as unmet. Beside it the adapt bench prints the blind
+time, the tail's time constant and the overshoot after each decade step:
+
+| Decade step to 1 nA, up / down | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75, 731, 976 | 44, 591, 849 | 157, 1131, 1459 |
-| The same from the model (`signoff sim signoff/ardlam.toml model --corner tt`, Hz) | 74.8, 702.3, 940.2 | | |
-| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 |
-| Adaptation time constant after a decade step up and down to 1 nA, slow setting (us) | 16.6, 14.2 | 565, 11.8 | 13.9, 256 |
-| The same, middle setting (us) | 11.1, 11.5 | 12.1, 12.1 | 12.5, 25.7 |
-| The same, fast setting (us) | 10.8, 11.3 | 11.1, 12.0 | 12.1, 23.3 |
-| Tile area (layout) | 108.8 um x 108.8 um (54.4 um pixel pitch) | | |
+| Blind time, slow setting (ms) | 6.73 / 6.95 | 11.6 / 10.8 | 3.27 / 3.96 |
+| Blind time, middle setting (ms) | 0.061 / 0.540 | 0.655 / 0.374 | 0.352 / 0.572 |
+| Blind time, fast setting (ms) | 0.278 / 0.382 | 0.303 / 0.201 | 0.329 / 0.444 |
+| Tail time constant, slow setting (ms) | 1.92 / 2.07 | 3.27 / 3.41 | 0.948 / 0.996 |
+| Tail time constant, middle setting (ms) | 0.200 / 0.231 | 0.270 / 0.251 | 0.136 / 0.141 |
+| Tail time constant, fast setting (ms) | 0.164 / 0.175 | 0.196 / 0.181 | 0.107 / 0.110 |
+| Overshoot, slow setting (mV) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| Overshoot, middle setting (mV) | 16.0 / 0.0 | 0.0 / 2.4 | 46.4 / 0.1 |
+| Overshoot, fast setting (mV) | 31.2 / 0.0 | 1.9 / 6.5 | 60.4 / 0.1 |
 
-The VM settings are 7.5 uA, 0.87 uA and 0.1 uA of the bias generator's current into a kit rsil
-resistor (about 147, 17 and 2 mV at tt). The symmetry row is met at tt and at the middle and fast
-settings elsewhere but not at the slow setting at ss_cold and ff_hot, nor at ff_hot's middle
-setting (2.05), after three recorded attempts. Every open item, with its reason, is in
-signoff/pending, and the attempts and every figure's run are in doc/design_notes.md.
+The blind time is the time from the step until V1 stays within 3 mV of its final value, and the
+overshoot is measured on V1 past its final value. The design targets of 5 ms blind at the slow
+setting and an overshoot under half the contrast response are missed at tt and ss_cold (blind)
+and at ff_hot's middle and fast settings (overshoot). The VM settings are 7.5 uA, 0.87 uA and
+0.1 uA of the bias generator's current into a kit rsil resistor (about 147, 17 and 2 mV at tt).
+Every open item, with its reason, is in signoff/pending, and every figure's run is in
+doc/design_notes.md.
 
 ![The 2-by-2 tile](doc/ardlam_tile.png)
 

@@ -20,7 +20,7 @@ ardlam is an adaptive logarithmic photoreceptor pixel (retino-laminar circuit) f
 
 | Block | Devices | Function |
 |---|---|---|
-| ardlam_front | Q2 lv nMOS 4/12 um, Q6 lv pMOS 1/2 um, Q5 hv nMOS 2/2 um | Common-source amplifier with Q5 returning the photocurrent in subthreshold |
+| ardlam_front | Q2 lv nMOS 4/12 um, Q6 lv pMOS 1/2 um, Q5 hv nMOS 2.25/3 um | Common-source amplifier with Q5 returning the photocurrent in subthreshold |
 | ardlam_divider | 25 cap_cmim units of 7 um x 7 um, C1 = 2 units, Cd = 23 | Midband gain (C1 + Cd)/C1 |
 | ardlam_adapt | Q1 lv pMOS 0.15/0.2 um, Q4 lv nMOS 0.15/16 um, Q3 hv nMOS 20/1 um x 4, CC 8 um x 8 um MIM | Floating resistor between V1 and VPL, its gate set from V1 and VM |
 | ardlam_buffer | lv nMOS follower 1/0.5 um and sink 1/4 um | Drives the column line |
@@ -62,25 +62,27 @@ These figures come from `signoff run signoff/ardlam.toml`, which simulates the e
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 36.6 mV | ss_cold | 11.6 mV | met |
-| Contrast step at 10 nA | at least 25 mV | 31.7 mV | ss_cold | 6.7 mV | met |
-| Contrast step at 1 nA, typical | at least 25 mV | 43.0 mV | tt | 18.0 mV | met |
-| Contrast step at 1 nA, every corner | at least 25 mV | 39.5 mV | ss_cold | 14.5 mV | met |
-| Mismatch yield of the contrast step | at least 0.98 | 0.98 | ss, 0 C | 0 | met |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.4 | tt | 7.4 | met |
-| Midband gain | 8 to 14 | 8.81 to 10.82 | ff_hot, ss_cold | 0.81 | met |
-| Adaptation symmetry, decade up and down at 1 nA | at most 2 | 48.1 | ss_cold, slow setting | | unmet |
-| VM tuning of tau at 1 nA | at least 10 | 10.3 | ff_hot | 0.3 | met |
-| Loop phase margin at 10 nA | at least 45 deg | 92.4 deg | tt | 47.4 deg | met |
+| Contrast step at 100 pA | at least 25 mV | 36.8 mV | ss_cold | 11.8 mV | met |
+| Contrast step at 10 nA | at least 25 mV | 32.4 mV | ss_cold | 7.4 mV | met |
+| Contrast step at 1 nA, typical | at least 25 mV | 43.3 mV | tt | 18.3 mV | met |
+| Contrast step at 1 nA, every corner | at least 25 mV | 39.9 mV | ss_cold | 14.9 mV | met |
+| Mismatch yield of the contrast step | at least 0.98 | 0.99 | ss, 70 C | 0.01 | met (1.00 at 0 C) |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.8 | tt | 7.8 | met |
+| Midband gain | 8 to 14 | 8.81 to 10.88 | ff_hot, ss_cold | 0.81 | met |
+| Adaptation symmetry, decade up and down at 1 nA | at most 2 | 51.1 | ss_cold, slow setting | | unmet, out of reach |
+| VM tuning of tau at 1 nA | at least 10 | 10.7 | ff_hot | 0.7 | met |
+| Loop phase margin at 10 nA | at least 45 deg | 92.2 deg | tt | 47.2 deg | met |
 | Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | 0.345 uA | met |
-| Start-up | at most 1000 ms | 0.53 ms | ff_hot | 999 ms | met |
+| Start-up | at most 1000 ms | 0.51 ms | ff_hot | 999 ms | met |
 | Column buffer current (project row, leaf cells) | 35 nA to 65 nA | 61.0 nA | ff_hot | 4.0 nA | met |
-| Model against transistors at 1 nA | at most 15 % | 3.87 % | tt | 11.1 % | met |
-| Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | 0.424 | tt | | missed, gates nothing |
+| Model against transistors, corner at 1 nA | at most 15 % | 2.26 % | tt | 12.7 % | met |
+| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt | 8.0 % | met |
+| Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt | 0.79 | met |
+| Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | 0.366 | tt | | missed, gates nothing |
 
-The symmetry row is met at tt and at the middle and fast settings of the other corners, but not at the slow setting at ss_cold (48.1) and ff_hot (18.4), nor at the middle setting at ff_hot (2.05). At ss_cold the slow setting's up step is held by the 1.08 V rail only 0.3 V above V1's adapted level. At ff_hot V1 adapts only 0.36 V above ground, so the down step ends in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md, and the row stays listed in signoff/pending. The stretch row is set by the short Q1 (0.03 um^2 of gate).
+The symmetry row is out of reach in this topology and is printed as unmet. It is met at tt (1.03 to 1.16) and at the middle and fast settings of ss_cold (1.22 and 1.12), but not at the slow setting at ss_cold (51.1) and ff_hot (21.0), nor at ff_hot's middle and fast settings (2.36 and 2.16). A decade step asks V1 for 0.9 to 1.1 V of swing. At ss_cold the slow setting's step up is held by the 1.08 V rail only 0.34 V above V1's adapted level, and at ff_hot V1 adapts only 0.39 V above ground, so those records end in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md and in the limits file, and the row stays listed in signoff/pending. What the pixel does after a decade step is tabled under the main figures below. The stretch row is set by the short Q1 (0.03 um^2 of gate).
 
-`signoff run signoff/ardlam_tile.toml` signs off the drawn tile (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, LVS matching 144 devices and 16 ports, and the contrast step at 1 nA on the extracted tile at least 39.8 mV (ss_cold).
+`signoff run signoff/ardlam_tile.toml` signs off the drawn tile (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, LVS matching 144 devices and 16 ports, and the contrast step at 1 nA on the extracted tile at least 39.9 mV (ss_cold). signoff runs no antenna rules on a drawn analog block, so `make antenna` runs the kit's antenna deck on the tile in CI: it finds no violation, and VPL's metal stands at a ratio of about 178 to Q5's gate against the rule's 200.
 
 ## Results on the schematic
 
@@ -103,36 +105,54 @@ These come from `make schematic-rows`, which runs each bench with `signoff sim s
 
 ## Results of the model
 
-The model (model/ardlam_pixel.sv) takes its parameters from the leaf cells at each corner, as the model bench characterises them. Its agreement with the transistors is the locked row above. The figures below come from `make model-rows`, which puts the benches' stimuli on the model in Icarus with the tt parameters of `signoff sim signoff/ardlam.toml model --corner tt`. They are the model's, not the transistors', and judge nothing.
+The model (model/ardlam_pixel.sv) writes PD, V1, VPL and VB as charge balances with each device's law, and takes its parameters from the leaf cells at each corner, as the model bench characterises them (model/params holds the sets for tt, ss_cold and ff_hot, written by `make model-params`). Its agreement with the transistors is judged by the locked row and the two project rows above. The figures below come from `make model-rows`, which puts the benches' stimuli on the model in Icarus with the tt parameters of `signoff sim signoff/ardlam.toml model --corner tt`. They are the model's, not the transistors', and judge nothing.
 
 | Row | Limit | Model, worst over the settings | Transistors at tt (extracted tile) |
 |---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 39.3 mV (fast, up) | 38.5 mV |
-| Contrast step at 1 nA, middle setting | at least 25 mV | 42.2 mV (up) | 43.0 mV |
-| Contrast step at 10 nA | at least 25 mV | 35.2 mV (fast, up) | 34.1 mV |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.0 (slow) | 17.4 |
-| Midband gain | 8 to 14 | 9.68 to 9.99 | 10.02 to 10.71 |
-| Corner at 1 nA against the transistors | at most 15 % | 3.87 % (middle) | |
+| Contrast step at 100 pA | at least 25 mV | 37.6 mV (fast, down) | 38.7 mV |
+| Contrast step at 1 nA, middle setting | at least 25 mV | 42.2 mV (up) | 43.3 mV |
+| Contrast step at 10 nA | at least 25 mV | 35.8 mV (fast, up) | 34.7 mV |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.2 (slow) | 17.8 |
+| Midband gain | 8 to 14 | 9.32 to 10.0 | 9.89 to 10.75 |
+| Corner at 1 nA against the transistors | at most 15 % | 2.26 % (fast) | |
+| V1's peak after a decade step to 1 nA | within 10 % | 2.03 % (fast, down) | |
+| Settling after a decade step to 1 nA, larger over smaller | at most 2 | 1.21 (middle, up) | |
 
 | Corner (Hz), model / transistors at tt | 100 pA | 1 nA | 10 nA |
 |---|---|---|---|
-| slow setting | 18.1 / 18.0 | 74.8 / 75.0 | 307 / 314 |
-| middle setting | 146 / 153 | 702 / 731 | 3112 / 3154 |
-| fast setting | 190 / 198 | 940 / 976 | 4154 / 4206 |
+| slow setting | 18.8 / 18.1 | 75.2 / 75.6 | 323 / 322 |
+| middle setting | 152 / 154 | 726 / 712 | 3177 / 3243 |
+| fast setting | 198 / 199 | 970 / 992 | 4185 / 4317 |
 
-The transistors' figures come from `signoff run signoff/ardlam.toml` (contrast steps and midband gain) and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` (corners), both on the extracted tile. The model's corners lie within 5 % of the transistors' at every background and setting. Its midband gain lies 3 % to 10 % below the transistors', and its contrast step at 1 nA is 0.8 mV smaller. The symmetry row, the mismatch rows, the loop's phase margin, the supply current, the start-up and the buffer current were not run on the model. The model has no VB state, no loop to break, no supply and no mismatch.
+The transistors' figures come from `signoff run signoff/ardlam.toml` (contrast steps, corners and midband gain, extracted tile), and the decade-step figures from the model bench in the same run. The model's corners lie within 4 % of the transistors' at every background and setting. Its midband gain lies up to 8 % below the transistors', and its worst contrast steps lie within 1.2 mV of theirs. The symmetry row, the mismatch rows, the loop's phase margin, the supply current, the start-up and the buffer current were not run on the model. The model has no loop to break, no supply current and no mismatch.
 
 ## Main figures
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75, 731, 976 | 44, 591, 849 | 157, 1131, 1459 | extracted tile, `signoff run signoff/ardlam.toml` (hipass) |
-| The same from the model (Hz) | 74.8, 702.3, 940.2 | | | model, `signoff sim signoff/ardlam.toml model --corner tt` |
-| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.57, 0.116 | 2.69, 0.135 | 0.775, 0.075 | extracted tile, same run (tuning) |
-| Adaptation time constant after a decade step up and down to 1 nA, slow setting (us) | 16.6, 14.2 | 565, 11.8 | 13.9, 256 | extracted tile, same run (adapt) |
-| The same, middle setting (us) | 11.1, 11.5 | 12.1, 12.1 | 12.5, 25.7 | same |
-| The same, fast setting (us) | 10.8, 11.3 | 11.1, 12.0 | 12.1, 23.3 | same |
+| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75.6, 712, 992 | 44.6, 622, 868 | 158, 1152, 1491 | extracted tile, `signoff run signoff/ardlam.toml` (hipass) |
+| The same from the model (Hz) | 75.2, 726, 970 | | | model, same run (model bench at tt) |
+| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.60, 0.114 | 2.90, 0.135 | 0.790, 0.074 | extracted tile, same run (tuning) |
 | Supply current a pixel (uA) | 0.155 | | | extracted tile, same run (supply) |
+
+After a one-decade step of the photocurrent ending at 1 nA (up from 100 pA, down from 10 nA, 10 us edges), the pixel is blind to a contrast step until V1 is back within 3 mV of its final value. The tail's time constant is fitted where V1 is within 50 mV of its final value and no longer crosses it, and the overshoot is how far V1 goes past its final value. The figures come from the same run (adapt, extracted tile), up / down.
+
+| Decade step to 1 nA | Setting | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Time constant, last sample within 2 mV of the extreme to 63 % (us) | slow | 14.4 / 12.4 | 574 / 11.2 | 13.6 / 287 |
+| | middle | 10.2 / 10.5 | 11.5 / 9.38 | 10.4 / 24.7 |
+| | fast | 9.78 / 10.4 | 10.4 / 9.30 | 10.1 / 21.8 |
+| Blind time (ms) | slow | 6.73 / 6.95 | 11.6 / 10.8 | 3.27 / 3.96 |
+| | middle | 0.061 / 0.540 | 0.655 / 0.374 | 0.352 / 0.572 |
+| | fast | 0.278 / 0.382 | 0.303 / 0.201 | 0.329 / 0.444 |
+| Tail time constant (ms) | slow | 1.92 / 2.07 | 3.27 / 3.41 | 0.948 / 0.996 |
+| | middle | 0.200 / 0.231 | 0.270 / 0.251 | 0.136 / 0.141 |
+| | fast | 0.164 / 0.175 | 0.196 / 0.181 | 0.107 / 0.110 |
+| Overshoot (mV) | slow | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| | middle | 16.0 / 0.0 | 0.0 / 2.4 | 46.4 / 0.1 |
+| | fast | 31.2 / 0.0 | 1.9 / 6.5 | 60.4 / 0.1 |
+
+The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting is blind for 6.7 to 11.6 ms at tt and ss_cold, and the step up overshoots by 31 mV at tt's fast setting and by 46 and 60 mV at ff_hot's middle and fast settings, so a change detector after the pixel would see a false event of the opposite sign there. Both targets are missed for now.
 
 | Area and layout rule | Value | Source |
 |---|---|---|
