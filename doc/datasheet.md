@@ -86,21 +86,21 @@ The symmetry row is out of reach in this topology and is printed as unmet. It is
 
 ## Results on the schematic
 
-These come from `make schematic-rows`, which runs each bench with `signoff sim signoff/ardlam.toml BENCH --corner C --schematic --samples 0` at tt, ss_cold and ff_hot, on the xschem netlists of the leaf cells with nominal devices. The mismatch rows and the model row were not run on the schematic.
+These come from `make schematic-rows`, which runs each bench with `signoff sim signoff/ardlam.toml BENCH --corner C --schematic --samples 0` at tt, ss_cold and ff_hot, on the xschem netlists of the leaf cells with nominal devices. The mismatch rows and the model rows were not run on the schematic.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 37.1 mV | ss_cold | 12.1 mV | met |
-| Contrast step at 10 nA | at least 25 mV | 31.8 mV | ss_cold | 6.8 mV | met |
-| Contrast step at 1 nA, typical | at least 25 mV | 43.5 mV | tt | 18.5 mV | met |
-| Contrast step at 1 nA, every corner | at least 25 mV | 39.9 mV | ss_cold | 14.9 mV | met |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.4 | tt | 7.4 | met |
-| Midband gain | 8 to 14 | 8.78 to 12.59 | ff_hot, ss_cold | 0.78 | met |
-| Adaptation symmetry | at most 2 | 46.5 | ss_cold, slow setting | | unmet (19.6 at ff_hot) |
-| VM tuning of tau at 1 nA | at least 10 | 10.6 | ff_hot | 0.6 | met |
-| Loop phase margin at 10 nA (loop_schematic bench) | at least 45 deg | 92.3 deg | tt | 47.3 deg | met |
+| Contrast step at 100 pA | at least 25 mV | 37.2 mV | ss_cold | 12.2 mV | met |
+| Contrast step at 10 nA | at least 25 mV | 32.5 mV | ss_cold | 7.5 mV | met |
+| Contrast step at 1 nA, typical | at least 25 mV | 43.7 mV | tt | 18.7 mV | met |
+| Contrast step at 1 nA, every corner | at least 25 mV | 40.2 mV | ss_cold | 15.2 mV | met |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.8 | tt | 7.8 | met |
+| Midband gain | 8 to 14 | 8.75 to 10.60 | ff_hot, ss_cold | 0.75 | met |
+| Adaptation symmetry | at most 2 | 55.5 | ss_cold, slow setting | | unmet, out of reach (20.6 at ff_hot) |
+| VM tuning of tau at 1 nA | at least 10 | 10.7 | ff_hot | 0.7 | met |
+| Loop phase margin at 10 nA (loop_schematic bench) | at least 45 deg | 92.1 deg | tt | 47.1 deg | met |
 | Supply current a pixel | at most 0.5 uA | 0.159 uA | ff_hot | 0.341 uA | met |
-| Start-up | at most 1000 ms | 0.48 ms | ff_hot | 999 ms | met |
+| Start-up | at most 1000 ms | 0.46 ms | ff_hot | 999 ms | met |
 | Column buffer current | 35 nA to 65 nA | 61.0 nA | ff_hot | 4.0 nA | met |
 
 ## Results of the model
