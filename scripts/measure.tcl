@@ -258,13 +258,7 @@ proc measure::blind_time {times values t_step final band} {
     if {abs($last - $final) > $band} {
         error "measure: blind_time: the last sample $last is outside $final +- $band"
     }
-    set window [expr {$t_end - 0.25 * ($t_end - $t_step)}]
-    set drift 0.0
-    foreach t $times v $values {
-        if {$t >= $window} {
-            set drift [expr {max($drift, abs($v - $last))}]
-        }
-    }
+    set drift [end_drift $times $values $t_step]
     if {$drift > 0.2 * $band} {
         error "measure: blind_time: the values still move by $drift over the last quarter of the record, more than a fifth of the band $band"
     }
@@ -632,6 +626,22 @@ proc measure::loop_margin {freqs mag_db phase_deg} {
 }
 
 # Settling and summaries
+
+# Largest distance from the last sample over the last quarter of the record after t_from
+proc measure::end_drift {times values t_from} {
+    CheckSeries end_drift $times $values 1
+    CheckNumber "end_drift start" $t_from
+    set t_end [lindex $times end]
+    set last [lindex $values end]
+    set window [expr {$t_end - 0.25 * ($t_end - $t_from)}]
+    set drift 0.0
+    foreach t $times v $values {
+        if {$t >= $window} {
+            set drift [expr {max($drift, abs($v - $last))}]
+        }
+    }
+    return $drift
+}
 
 proc measure::settle_time {times values final tolerance} {
     CheckSeries settle_time $times $values 1

@@ -5,15 +5,8 @@ source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 # PD's settled value is the record's last sample. It counts only if PD
 # stayed within a fifth of its band over the last quarter of the record.
 proc settled_value {times values name tolerance} {
-    set t_end [lindex $times end]
-    set window [expr {$t_end - 0.25 * ($t_end - [lindex $times 0])}]
     set final [lindex $values end]
-    set drift 0.0
-    foreach t $times v $values {
-        if {$t >= $window} {
-            set drift [expr {max($drift, abs($v - $final))}]
-        }
-    }
+    set drift [measure::end_drift $times $values [lindex $times 0]]
     if {$drift > 0.2 * $tolerance} {
         error "post_startup: $name moves by [format %.3g $drift] V over the last quarter of the record, so it has not settled"
     }

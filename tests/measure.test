@@ -509,6 +509,20 @@ proc settling {sign glitch_at} {
     return [list $times $values]
 }
 
+test end-drift-1 {largest distance from the last sample over the record's last quarter} -body {
+    # times 0 to 8 from t_from 0: the last quarter starts at 6
+    list [measure::end_drift {0 1 2 3 4 5 6 7 8} {9 9 9 9 9 9 1.3 1.0 1.1} 0] \
+        [measure::end_drift {0 1 2 3 4 5 6 7 8} {9 9 9 9 9 9 0.9 1.2 1.1} 0]
+} -result {0.19999999999999996 0.20000000000000007}
+
+test end-drift-2 {the quarter is counted from t_from, so an earlier swing is left out} -body {
+    measure::end_drift {0 1 2 3 4 5 6 7 8} {5 5 5 5 5 5 5 1.0 1.0} 4
+} -result 0.0
+
+test end-drift-3 {a garbled sample fails} -body {
+    measure::end_drift {0 1 2} {1.0 nan 1.0} 0
+} -returnCodes error -match glob -result {*non-finite*}
+
 test settle-1 {exponential approach from below} -body {
     lassign [settling -1 -1] times values
     near [measure::settle_time $times $values 1.0 0.01] [expr {1e-3 * log(100.0)}] 1.5e-6
