@@ -90,7 +90,7 @@ Two commands do everything on a fresh machine of this project's kind, from the p
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | The main job: checks and installs the tools, netlists the leaf cells from xschem, draws the tile in Magic, runs the kit's antenna deck on it (`make antenna`), runs the tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. |
-| `make test` | The project's own tests (the Tcl measurements behind the benches and the model bench, the model in Icarus, the plot data and the layout's rule script). |
+| `make test` | The project's own tests (the Tcl measurements behind the benches and the model bench, the model in Icarus, the plot data, the layout's rule script and the antenna report reader). |
 
 The sign-off needs `signoff`, a tested command installed on this machine kind (`signoff help`).
 The project writes no checks of its own for what it judges. Only a run whose last line is
