@@ -192,11 +192,11 @@ The contrast step at 1 nA over 100 mismatch samples at tt, extracted tile (`sign
 
 ![Model, drifting bar](plots/model_scene.png)
 
-The model over two seconds of a bar 1.5 times the 1 nA background drifting across the pixel, at each setting. At the slow setting OUT overshoots by about 28 mV as the bar arrives and by 44 mV as it leaves, and recovers within a few milliseconds. At the middle and fast settings OUT follows the 5 ms edges with little overshoot. What stays while the bar covers the pixel is the adapted logarithmic response, 12 mV for a factor of 1.5.
+The model over two seconds of a bar 1.5 times the 1 nA background drifting across the pixel, at each setting (`make model-plots`, tt parameters). At the slow setting OUT overshoots by about 29 mV as the bar arrives and by 42 mV as it leaves, and recovers within a few milliseconds. At the middle and fast settings OUT follows the 5 ms edges with 2 to 6 mV of overshoot. What stays while the bar covers the pixel is the adapted logarithmic response, 12 mV for a factor of 1.5.
 
 ![Model, corner against VM](plots/model_corner.png)
 
-The model's high-pass corner against VM at the three backgrounds, tt parameters.
+The model's high-pass corner against VM at the three backgrounds, tt parameters (`make model-plots`).
 
 ![The 2-by-2 tile](ardlam_tile.png)
 

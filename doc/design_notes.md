@@ -369,7 +369,7 @@ with model/params on the include path. The model's defaults are the tt file's fi
 
 ### Outside CI
 
-`make model-plots` runs the model bench at tt, then two seconds of a bar 1.5 times the 1 nA background drifting across the pixel at each setting (model/ardlam_scene_tb.sv, 6 s of Icarus each), and the corner against VM at the three backgrounds. `make model-rows` puts the locked rows' stimuli on the model for the datasheet.
+`make model-plots` runs the model bench at tt, then two seconds of a bar 1.5 times the 1 nA background drifting across the pixel at each setting (model/ardlam_scene_tb.sv in Icarus), and the corner against VM at the three backgrounds. `make model-rows` puts the locked rows' stimuli on the model for the datasheet.
 
 ### Run time
 
