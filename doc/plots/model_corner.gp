@@ -2,7 +2,7 @@
 set terminal pngcairo size 560,380 font "DejaVu Sans,9"
 set output 'doc/plots/model_corner.png'
 
-set title "Model: high-pass corner (-3 dB of |OUT/iph|) against VM\ntt parameters from the model bench; VM from the fast to the slow setting, dashed lines mark the three"
+set title "Model: high-pass corner (-3 dB of |OUT/iph|) against VM, tt parameters\ndashed lines mark the fast, middle and slow settings"
 set xlabel "VM (V)"
 set ylabel "fhp (Hz)"
 set logscale xy
