@@ -176,7 +176,7 @@ The contrast step at the three backgrounds, middle setting, tt, extracted tile. 
 
 ![Transimpedance at three settings](plots/transimpedance_vm.png)
 
-The transimpedance from PD to OUT, at the three backgrounds (middle setting) and at 1 nA for the three settings, tt, extracted tile. The corner at 1 nA is 75 Hz, 731 Hz and 976 Hz at the slow, middle and fast setting.
+The transimpedance from PD to OUT, at the three backgrounds (middle setting) and at 1 nA for the three settings, tt, extracted tile. The corner at 1 nA is 75.6 Hz, 712 Hz and 992 Hz at the slow, middle and fast setting.
 
 ![Adaptation after decade steps](plots/adaptation.png)
 

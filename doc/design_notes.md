@@ -83,7 +83,7 @@ Q1 is a floating sg13_lv_pmos between V1 and VPL with its n-well on VDD. Its gat
 
 The slope of VB against V1 is a = kappa4/(1 + kappa3), about 0.5, and the measured rise of the corner from 100 pA to 10 nA is 17.4 to 22.0 over the corners and settings (extracted tile). The paper's own arrangement, with Q3 a sink whose gate is on VM, gives a = kappa4 and fails the rise row by a factor of three to four ("Silicon Retina with Adaptive Filtering Properties", section 3.2 gives the law, equations 2 and 3).
 
-The corner is high on purpose. At 70 C and the fast process the drain junction of the narrowest Q1 leaks about 0.2 pA into VPL, about 75 times its value at 27 C, and Q1 must stay well ahead of it at 100 pA and the slow setting. With C1 at about 150 fF (two 7 um units) the corner at 1 nA and the middle setting is 731 Hz at tt, against the design target of 100 Hz. The contrast steps still reach 31 mV or more at every corner and setting, because the receptor's own bandwidth is several kilohertz even at 100 pA.
+The corner is high on purpose. At 70 C and the fast process the drain junction of the narrowest Q1 leaks about 0.2 pA into VPL, about 75 times its value at 27 C, and Q1 must stay well ahead of it at 100 pA and the slow setting. With C1 at about 150 fF (two 7 um units) the corner at 1 nA and the middle setting is 712 Hz at tt (`signoff run signoff/ardlam.toml`, extracted tile), against the design target of 100 Hz. The contrast steps still reach 31 mV or more at every corner and setting, because the receptor's own bandwidth is several kilohertz even at 100 pA.
 
 ### Kappa
 
@@ -128,7 +128,7 @@ CC sizes of 2 to 6 um squares were swept in attempt 2. CC fixes the middle and f
 
 The wide Q3 of attempts 1 and 3 is what meets the tuning row. It lowers VB at every setting, so Q1 is stronger at the fast end while the weak Q1's floor at 100 pA still sets the slow end. It also raises every corner, so the fast setting's contrast step at 10 nA fell to 26.2 mV with 4 um units, and to 23.4 mV with Q1 26 mV strong (2.05 sigma) at ss_cold with 5 um units. The kept design therefore uses 7 um units (C1 about 150 fF), which gives 27.5 mV in that strong-Q1 case and 32.4 mV nominal, and lowers the corner at 1 nA and the middle setting to 547 Hz at tt (schematic, 8, 1.55 and 0.3 uA). An 8.5 uA slow setting raised tau_range at ff_hot to 12.7 but lifted the midband gain at ss_cold and 100 pA to 14.8, because the weak slow end then leaves V1 off VPL, so this step of the attempt kept 8 uA (the extracted tile then moved it to 7.5 uA, below). The lv Q3 swamps the contrast step at the fast setting, because its corners spread fourfold between ss_cold and ff_hot at one setting.
 
-On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, slow and 100 pA to 14.42, because V1 sat 14 mV above VPL there, so the slow setting moved to 7.5 uA. That cost tuning range at ff_hot (9.52 at 0.3 uA), which the fast setting at 0.1 uA (VM of about 2 mV) wins back to 10.28. The kept design meets every row but symmetry on the extracted tile, with thin margins: the tuning range is 10.28 at ff_hot, and the mismatch yield is 0.98 at ss_cold and 0 C, where two samples with a strong Q1 give 24.7 mV for the step up at 10 nA and the fast setting. 8 um units raise that case by about 1 mV but drop the tuning range at ff_hot to 9.9 (schematic), so the units stay at 7 um. The symmetry row stays unmet at the slow setting at ss_cold (48.1) and ff_hot (18.4) and at ff_hot's middle setting (2.05). What is left is V1's adapted level, which moves from 0.36 V to 0.75 V over the corners while the supply's middle moves the other way, and the supply rail itself at ss_cold.
+On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, slow and 100 pA to 14.42, because V1 sat 14 mV above VPL there, so the slow setting moved to 7.5 uA. That cost tuning range at ff_hot (9.52 at 0.3 uA), which the fast setting at 0.1 uA (VM of about 2 mV) wins back to 10.28. The kept design meets every row but symmetry on the extracted tile, with thin margins: the tuning range is 10.28 at ff_hot, and the mismatch yield is 0.98 at ss_cold and 0 C, where two samples with a strong Q1 give 24.7 mV for the step up at 10 nA and the fast setting. 8 um units raise that case by about 1 mV but drop the tuning range at ff_hot to 9.9 (schematic), so the units stay at 7 um. The symmetry row stays unmet at the slow setting at ss_cold (48.1) and ff_hot (18.4) and at ff_hot's middle setting (2.05). What is left is V1's adapted level, which moves from 0.36 V to 0.75 V over the corners while the supply's middle moves the other way, and the supply rail itself at ss_cold. The figures of these attempts were read with the adapt bench's old 20 us print step and the first 2u/2u Q5. With the resolved bench and the resized Q5 the kept design gives 1.16, 1.03 and 1.07 at tt, 51.1, 1.22 and 1.12 at ss_cold and 21.0, 2.36 and 2.16 at ff_hot (Whole pixel, below), so ff_hot also misses the row at its fast setting, and the row is out of reach as analysed.
 
 ### VM generator
 
