@@ -227,6 +227,8 @@ Note that the extracted capacitor units carry no `mm_ok=1`, so the mismatch runs
 
 At ss and 1.32 V the hipass bench stops at 100 pA and the slow setting, because V1 sits 36 mV above VPL at 0 C and more than 30 mV below it at 70 C. Q1's well on the higher supply weakens Q1, and the window sweep shows the same edge (ss, 0 C, 1.32 V holds 7 uA at nominal Q1 and 3 uA with Q1 2.05 sigma weak). These crossings stay listed in signoff/pending. After the review of the change (design review R26) the step bench was run at ff, 70 C, 1.08 V, where the step up at 10 nA and the fast setting gives 25.9 mV at nominal Q1 (`signoff sim char/crossings.toml step --corner ff_hot_low --samples 0`, extracted tile), so a Q1 about 0.5 sigma strong misses the row there. That crossing is listed as well. The adapt bench was not run at the crossings.
 
+After Q5's resize and with the checks of record coverage, the three failing cases were run again (`signoff sim char/crossings.toml BENCH --corner CORNER --samples 0`, extracted tile). At ss, 0 C, 1.32 V the hipass bench now passes its 30 mV check at 100 pA and the slow setting by a hair (V1 30.0 mV above VPL) and reads a midband gain of 23.1 there, outside 8 to 14, with the rise at 14.7. At ss, 70 C, 1.32 V it stops with V1 44 mV below VPL. At ff, 70 C, 1.08 V the fast setting's step up at 10 nA gives 26.2 mV. All three stay listed, and the VM driver that follows Q1's strength is the planned fix.
+
 With the first cut (2 um Q3, no CC, 4 um units, 5 uA slow setting) every row held at every crossing. The start-up bench then first failed at the two 1.32 V ss crossings, because its reference for PD came from an operating point that had fallen to a dead state (see the start-up bench above).
 
 ## Real-number model
