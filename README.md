@@ -99,9 +99,10 @@ signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 wit
 IHP SG13G2 PDK under `$PDK_ROOT` are needed as well, and Icarus Verilog for the model. The datasheet's
 plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 694 s on 8 cores, most of it
-in the 200 mismatch samples of the step bench on the extracted tile and in the model bench (about
-2.5 minutes of leaf-cell characterisation and Icarus runs at tt).
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 1214 s on 8 cores, most of it
+in the 200 mismatch samples of the step bench on the extracted tile, in the adapt bench (about 5
+minutes a corner, with its step held at 0.2 us for 2 ms after each decade step) and in the model
+bench (about 3 minutes at tt, with the decade steps on the tile and the model).
 
 While designing, one bench at one corner is run with
 
