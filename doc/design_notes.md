@@ -66,7 +66,7 @@ Q2 became 4u/12u. The gain is now above 60 at every background at tt and ss_cold
 | 2.5u/4u | 0.5914 | 0.6755 | 0.4780 |
 | 4u/2u | 0.5658 | 0.6521 | 0.4483 |
 
-A 3u/3u Q5 lowered V1 by 10 mV and with it Q1's current, so the corner at 1 nA fell from 731 to 580 Hz at the middle setting (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0`, extracted tile), which would have moved the window of Q1's current that the settings were chosen for. The hv threshold falls with length, so the kept 2.25u/3u (W/L of 0.75) matches the first device within 1 mV at every corner, and gives 75.6, 712 and 992 Hz at the three settings (the same run) against 75, 731 and 976 Hz before. Its ratio is about 178, and the deck reports no violation. A 2.5u/4u device would leave more margin (120) but no longer fits the pixel's row, because the longer Q5 pushes Q3 and CC past V1's wire. The longer Q5 also moved Q3 and Q4 1 um to the right, so Q4's gate contact now covers 70 % of its gate, to stay clear of the guard ring's VSS riser, and the tap strip's left climb to the plates moved to the left of the first column, to stay clear of Q4's VDD riser. The first redraw placed Q5's PD side on V1's Metal3 trunk and shorted the supply through the tap climb, which LVS reported.
+A 3u/3u Q5 lowered V1 by 10 mV and with it Q1's current, so the corner at 1 nA fell from 731 to 580 Hz at the middle setting (`signoff sim signoff/ardlam.toml hipass --corner tt --samples 0`, extracted tile), which would have moved the window of Q1's current that the settings were chosen for. The hv threshold falls with length, so the kept 2.25u/3u (W/L of 0.75) matches the first device within 1 mV at every corner, and gives 75.6, 712 and 992 Hz at the three settings (the same run) against 75, 731 and 976 Hz before. Its ratio is about 178, and the deck reports no violation. A 2.5u/4u device would leave more margin (120) but no longer fits the pixel's row, because the longer Q5 pushes Q3 and CC past V1's wire. The longer Q5 also moved Q3 and Q4 1 um to the right, so Q4's gate contact now covers 70 % of its gate, to stay clear of the guard ring's VSS riser, and the tap strip's left climb to the plates moved to the left of the first column, to stay clear of Q4's VDD riser. The first redraw placed Q5's PD side on V1's Metal3 trunk and shorted the supply through the tap climb, which LVS reported. The planted layout fault (tests/cases/faults/q1_vpl_via_missing.patch) no longer applied to the redrawn VPL route, so the fault check of signoff/ardlam_tile.toml failed with a rejected hunk. The patch now leaves out the same Via2 in the new script, and lvs catches it again.
 
 **Coarse start-up record.** The first start-up run let the solver double its step after the ramp, so PD's settling near 0.2 ms fell between samples about 0.1 ms apart. The supply waveform now carries breakpoints at 20 points a decade up to 20 ms. Note also that V1's end value scatters by about 1.5 mV between solver tolerance settings (reltol 1e-3 to 1e-5, with and without abstol=1e-15), because V1 sits above VPL by an amount set by femtoampere currents. The figures use the project's settings.
 
@@ -164,6 +164,8 @@ Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 
 **Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
+
+**Two runs in one run folder.** `signoff sim` writes every run of a bench into build/signoff/CONFIG.sim.BENCH, and a second run of the same bench and configuration stops with "another run is using" that folder. `make plots` started beside `make schematic-rows` stopped at the adapt bench this way, and two corners of one bench started together lost one record. The make targets run a bench's corners one after another, and targets that use signoff/ardlam.toml run one at a time, or a run gets a folder of its own with `--out`.
 
 ## The window for Q1's current
 
