@@ -14,6 +14,7 @@ proc step_figures {path t_step t_stop fine_step fine_span} {
     set times [measure::column $table time]
     set v1 [measure::column $table v1]
     set vb [measure::column $table vb]
+    set out [measure::column $table out]
 
     measure::check_stop $times $t_stop
     set widest [measure::max_step $times $t_step [expr {$t_step + $fine_span}]]
@@ -29,7 +30,28 @@ proc step_figures {path t_step t_stop fine_step fine_span} {
     dict set result tail [dict get [measure::tail_tau $times $v1 $t_extreme $final \
         $::tail_outer $::tail_inner] tau]
     dict set result overshoot [measure::overshoot $times $v1 $t_extreme $final [dict get $result swing]]
+    dict set result out_overshoot [out_overshoot $times $out $t_step [dict get $result swing]]
     return $result
+}
+
+# OUT follows V1 through the source follower, so it swings V1's way. The
+# count starts at OUT's own extreme, because the follower lags V1 (0.2 to
+# 0.3 us at tt) and a fall still under way must not read as an overshoot.
+proc out_overshoot {times out t_step swing} {
+    set extreme_time {}
+    foreach t $times v $out {
+        if {$t <= $t_step} {
+            continue
+        }
+        if {$extreme_time eq "" || ($swing eq "up" ? $v > $extreme : $v < $extreme)} {
+            set extreme $v
+            set extreme_time $t
+        }
+    }
+    if {$extreme_time eq ""} {
+        error "no sample of OUT after the step at $t_step s"
+    }
+    return [measure::overshoot $times $out $extreme_time [lindex $out end] $swing]
 }
 
 # report a failure as one line
@@ -76,7 +98,12 @@ if {[catch {
             emit blind_${edge}_${setting}_ms [expr {1e3 * [dict get $result($edge) blind]}]
             emit tail_${edge}_${setting}_ms [expr {1e3 * [dict get $result($edge) tail]}]
             emit overshoot_${edge}_${setting}_mv [expr {1e3 * [dict get $result($edge) overshoot]}]
+            emit out_overshoot_${edge}_${setting}_mv [expr {1e3 * [dict get $result($edge) out_overshoot]}]
         }
+
+        # one figure a setting for the out_overshoot row
+        emit out_overshoot_mv [expr {1e3 * max([dict get $result(up) out_overshoot], \
+            [dict get $result(down) out_overshoot])}]
     }
 } message]} {
     puts stderr $message

@@ -607,13 +607,16 @@ proc adapt_folder {folder up_clip down_clip {meta ""}} {
     close $channel
 }
 
-# VB as a straight line in V1
-proc write_adapt {path times v1 slope} {
+# VB as a straight line in V1, and OUT equal to V1 unless given
+proc write_adapt {path times v1 slope {out {}}} {
     set vb {}
     foreach v $v1 {
         lappend vb [expr {0.1 + $slope * $v}]
     }
-    write_table $path {time v1 vb out} [list $times $v1 $vb $v1]
+    if {$out eq ""} {
+        set out $v1
+    }
+    write_table $path {time v1 vb out} [list $times $v1 $vb $out]
 }
 
 proc run_post {folder} {
@@ -627,6 +630,18 @@ proc run_post {folder} {
         }
     }
     return $figures
+}
+
+# every value printed under one name, in order
+proc printed_values {folder name} {
+    set script [file join $::scripts post_adapt.tcl]
+    set values {}
+    foreach line [split [exec env SIGNOFF_DIR=$folder [info nameofexecutable] $script] \n] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
 }
 
 test post-1 {adapt figures from a synthetic folder} -setup {
@@ -650,7 +665,7 @@ test post-1 {adapt figures from a synthetic folder} -setup {
         [dict get $figures overshoot_up_mid_mv] [dict get $figures overshoot_down_fast_mv]
 } -cleanup {
     file delete -force $scratch
-} -result {37 ok ok ok 0.75 0.2 0.475 0.15 ok ok ok ok 0 0}
+} -result {44 ok ok ok 0.75 0.2 0.475 0.15 ok ok ok ok 0 0}
 
 test post-7 {an up record that falls 53 mV past final at one setting} -setup {
     adapt_folder $scratch 0.75 0.20
@@ -678,6 +693,50 @@ test post-8 {a down record that rises 30 mV past final at one setting} -setup {
 } -cleanup {
     file delete -force $scratch
 } -result {ok ok 0 0}
+
+# OUT's own overshoot, while V1 recovers without one
+test post-13 {OUT falls 40 mV past final after the step up and rises 25 mV after the step down} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 1500 1e-4] times v1
+    lassign [overshoot_recovery 0.40 0.75 0.50 0.040 2e-3 4e-3 100 180 1500 1e-4] times out
+    write_adapt [file join $scratch adapt_mid_up.txt] $times $v1 0.5 $out
+    lassign [recovery 0.50 0.20 0.40 12e-3 200 280 1500 1e-4] times v1
+    lassign [overshoot_recovery 0.50 0.20 0.40 -0.025 2e-3 4e-3 200 280 1500 1e-4] times out
+    write_adapt [file join $scratch adapt_fast_down.txt] $times $v1 0.25 $out
+} -body {
+    set figures [run_post $scratch]
+    set largest [printed_values $scratch out_overshoot_mv]
+    list [near [dict get $figures out_overshoot_up_mid_mv] 40.0 0.01] \
+        [near [dict get $figures out_overshoot_down_fast_mv] 25.0 0.01] \
+        [dict get $figures out_overshoot_down_mid_mv] [dict get $figures out_overshoot_up_fast_mv] \
+        [dict get $figures overshoot_up_mid_mv] [dict get $figures overshoot_down_fast_mv] \
+        [llength $largest] [lindex $largest 0] [near [lindex $largest 1] 40.0 0.01] \
+        [near [lindex $largest 2] 25.0 0.01]
+} -cleanup {
+    file delete -force $scratch
+} -result {ok ok 0 0 0 0 3 0 ok ok}
+
+test post-14 {OUT slewing 0.3 ms behind V1 after the step down is no overshoot} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [recovery 0.50 0.20 0.40 12e-3 200 280 1500 1e-4] times v1
+    set out [concat [lrepeat 3 0.50] [lrange $v1 0 end-3]]
+    write_adapt [file join $scratch adapt_slow_down.txt] $times $v1 0.25 $out
+} -body {
+    dict get [run_post $scratch] out_overshoot_down_slow_mv
+} -cleanup {
+    file delete -force $scratch
+} -result 0
+
+test post-15 {a record without OUT fails} -setup {
+    adapt_folder $scratch 0.75 0.20
+    lassign [recovery 0.40 0.75 0.50 5e-3 100 180 1500 1e-4] times v1
+    write_table [file join $scratch adapt_mid_up.txt] {time v1 vb} \
+        [list $times $v1 [lmap v $v1 {expr {0.1 + 0.5 * $v}}]]
+} -body {
+    run_post $scratch
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*adapt_mid_up.txt: measure: no column out in the table*}
 
 test post-9 {a record cut before the stop time fails} -setup {
     adapt_folder $scratch 0.75 0.20
