@@ -8,7 +8,8 @@ PLOTS_CORES ?= 2
 PLOTS_SAMPLES := 100
 PLOTS_BACKGROUNDS := 100p 1n 10n
 PLOTS_CORNERS := tt ss_cold ff_hot
-PLOTS_NAMES := contrast_step transimpedance transimpedance_vm adaptation tau_vm contrast_spread
+PLOTS_SETTINGS := slow mid fast
+PLOTS_NAMES := contrast_step transimpedance transimpedance_vm adaptation tau_vm contrast_spread edges
 PLOTS_PNG := $(PLOTS_NAMES:%=doc/plots/%.png)
 PLOTS_TABLES := $(TCLSH) scripts/plot_tables.tcl
 PLOTS_SCRIPTS := scripts/plot_tables.tcl scripts/plot_data.tcl scripts/measure.tcl scripts/post_common.tcl
@@ -16,8 +17,10 @@ PLOTS_BENCH := benches/include/ardlam_bench.spice benches/include/ardlam_fixture
 PLOTS_SIGNOFF_INPUTS := $(NETLISTS) build/tile/ardlam_tile.spice build/layout/ardlam_tile.gds \
   $(PLOTS_BENCH) signoff/ardlam.toml signoff/ardlam.limits.toml
 
-.PHONY: plots
+.PHONY: plots edge-plot
 plots: $(PLOTS_PNG) doc/plots/plots.txt
+
+edge-plot: doc/plots/edges.png
 
 # locked corners: process, temperature, supply, then the resistor, capacitor and HBT corner
 PLOTS_CORNER_tt := tt 27 1.2 typ
@@ -65,6 +68,10 @@ $(PLOTS_DIR)/contrast_%/contrast_down.txt: char/plots/contrast.sp $(PLOTS_TILE) 
 	$(call plots_header,$(@D),tt)
 	$(call plots_ngspice,contrast,-D background=$*)
 
+$(PLOTS_DIR)/edges_%/edges_meta.txt: char/plots/edges.sp $(PLOTS_TILE) $(PLOTS_BENCH)
+	$(call plots_header,$(@D),tt)
+	$(call plots_ngspice,edges,-D setting=$*)
+
 $(PLOTS_DIR)/tau_%/tau_points.txt: char/plots/tau.sp $(PLOTS_TILE) $(PLOTS_BENCH)
 	$(call plots_header,$(@D),$*)
 	$(call plots_ngspice,tau,)
@@ -104,6 +111,10 @@ $(PLOTS_DATA)/tau_vm.dat: $(PLOTS_CORNERS:%=$(PLOTS_DIR)/tau_%/tau_points.txt) $
 	@mkdir -p $(@D)
 	$(PLOTS_TABLES) tau $@ $(PLOTS_DATA)/tau_left_out.txt $(foreach corner,$(PLOTS_CORNERS),$(corner) $(PLOTS_DIR)/tau_$(corner))
 
+$(PLOTS_DATA)/edges.dat: $(PLOTS_SETTINGS:%=$(PLOTS_DIR)/edges_%/edges_meta.txt) $(PLOTS_SCRIPTS)
+	@mkdir -p $(@D)
+	$(PLOTS_TABLES) edges $@ $(foreach setting,$(PLOTS_SETTINGS),$(setting) $(PLOTS_DIR)/edges_$(setting))
+
 $(PLOTS_DATA)/contrast_spread.dat: $(PLOTS_DIR)/function.log $(PLOTS_SCRIPTS)
 	@mkdir -p $(@D)
 	$(PLOTS_TABLES) spread $@ build/signoff/ardlam.sim.function/spec/function tt
@@ -128,6 +139,7 @@ doc/plots/plots.txt: $(PLOTS_PNG) $(PLOTS_DATA)/tau_vm.dat
 	  echo "transimpedance_vm.png | signoff sim signoff/ardlam.toml hipass --corner tt --samples 0, hipass_{slow,mid,fast}_1n.txt | tt | extracted tile (extracted in the signoff run)"; \
 	  echo "adaptation.png | signoff sim signoff/ardlam.toml adapt --corner tt --samples 0, adapt_{slow,mid,fast}_{up,down}.txt | tt | extracted tile (extracted in the signoff run)"; \
 	  echo "tau_vm.png | ngspice -b char/plots/tau.sp (make plots, build/plots/tau_CORNER) | $(PLOTS_CORNERS) | extracted tile ($(PLOTS_TILE))"; \
+	  echo "edges.png | ngspice -b -D setting=SETTING char/plots/edges.sp for SETTING $(PLOTS_SETTINGS) (make edge-plot, build/plots/edges_SETTING) | tt | extracted tile ($(PLOTS_TILE))"; \
 	  echo "contrast_spread.png | signoff sim signoff/ardlam.toml function --corner tt --samples $(PLOTS_SAMPLES), peak_mv of each tt_sample_N/run.log | tt, $(PLOTS_SAMPLES) mismatch samples (seed 0) | extracted tile (extracted in the signoff run)"; \
 	  echo ""; \
 	  echo "VM points left out of tau_vm.png, with |V1 - VPL| above 30 mV at the operating point:"; \

@@ -44,6 +44,65 @@ proc plots::after_step {table column t_step} {
     return $rows
 }
 
+# Peak excursion from the level at the step in the step's direction, in mV
+# (positive), and its time. The record must reach its stop time, and a peak
+# in the last quarter after the step may still be growing, so both fail.
+proc plots::edge_peak {table column t_step t_stop direction} {
+    switch -- $direction {
+        up {set sense 1.0}
+        down {set sense -1.0}
+        default {error "plots: edge_peak: direction must be up or down, got '$direction'"}
+    }
+    set times [measure::column $table time]
+    set values [measure::column $table $column]
+    measure::check_stop $times $t_stop
+    set level [measure::interp $times $values $t_step]
+    set peak 0.0
+    set t_peak $t_step
+    foreach t $times v $values {
+        if {$t > $t_step && $sense * ($v - $level) > $peak} {
+            set peak [expr {$sense * ($v - $level)}]
+            set t_peak $t
+        }
+    }
+    if {$t_peak > $t_step + 0.75 * ($t_stop - $t_step)} {
+        error "plots: edge_peak: the $direction peak at $t_peak s lies in the last quarter of the record, which ends at $t_stop s"
+    }
+    return [dict create peak_mv [expr {1e3 * $peak}] t_peak_s $t_peak level_v $level]
+}
+
+# Runs of the edge-time sweep (char/plots/edges.sp), one dict a run
+proc plots::read_runs {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "plots: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "direction edge edge_s t_stop"} {
+        error "plots: $path has no header 'direction edge edge_s t_stop'"
+    }
+    set runs {}
+    set lineNumber 1
+    foreach line [lrange $lines 1 end] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields direction edge edge_s t_stop
+        if {[llength $fields] != 4 || $direction ni {up down}
+            || ![measure::IsNumber $edge_s] || ![measure::IsNumber $t_stop]} {
+            error "plots: $path line $lineNumber: expected up or down, an edge name and two numbers, got '[string trim $line]'"
+        }
+        if {$edge_s <= 0 || $t_stop <= $edge_s} {
+            error "plots: $path line $lineNumber: edge of $edge_s s with a record to $t_stop s"
+        }
+        lappend runs [dict create direction $direction edge $edge edge_s $edge_s t_stop $t_stop]
+    }
+    if {[llength $runs] == 0} {
+        error "plots: $path has no runs"
+    }
+    return $runs
+}
+
 # High-pass corner and tau = 1/(2 pi fhp) of a frequency and mag_db table
 proc plots::highpass_tau {table} {
     set result [measure::highpass [measure::column $table frequency] [measure::column $table mag_db]]

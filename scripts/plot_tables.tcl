@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] plot_data.tcl]
 
 proc usage {} {
-    error "usage: plot_tables.tcl contrast|transimpedance|adaptation|tau|spread OUTPUT.dat ARGUMENTS"
+    error "usage: plot_tables.tcl contrast|transimpedance|adaptation|tau|edges|spread OUTPUT.dat ARGUMENTS"
 }
 
 # contrast OUT BACKGROUND FOLDER ...: contrast_up.txt and contrast_down.txt of char/plots/contrast.sp
@@ -119,6 +119,43 @@ proc tau {output arguments} {
     close $channel
 }
 
+# edges OUT SETTING FOLDER ...: char/plots/edges.sp runs, peak at OUT
+# against edge time, a block a setting
+proc edges {output arguments} {
+    if {[llength $arguments] == 0 || [llength $arguments] % 2} {
+        error "edges: expected setting and folder pairs, got '$arguments'"
+    }
+    set blocks {}
+    foreach {setting folder} $arguments {
+        set meta_path [file join $folder edges_meta.txt]
+        set t_step [meta_value [read_meta $meta_path] $meta_path t_step]
+        set peaks [dict create]
+        foreach run [plots::read_runs [file join $folder edges_runs.txt]] {
+            dict with run {}
+            set name edges_${direction}_$edge.txt
+            if {[catch {plots::edge_peak [measure::read_table [file join $folder $name]] out \
+                    $t_step $t_stop $direction} result]} {
+                error "edges: $setting $name: $result"
+            }
+            dict set peaks $edge_s $direction [dict get $result peak_mv]
+            puts [format "edges %s %s %s: OUT at %.1f mV before the step, peak %.2f mV at %.4g ms after it" \
+                $setting $direction $edge [expr {1e3 * [dict get $result level_v]}] \
+                [dict get $result peak_mv] [expr {1e3 * ([dict get $result t_peak_s] - $t_step)}]]
+        }
+        set rows {}
+        foreach edge_s [lsort -real [dict keys $peaks]] {
+            foreach direction {up down} {
+                if {![dict exists $peaks $edge_s $direction]} {
+                    error "edges: $setting has no $direction step with a $edge_s s edge"
+                }
+            }
+            lappend rows [list [expr {1e6 * $edge_s}] [dict get $peaks $edge_s up] [dict get $peaks $edge_s down]]
+        }
+        lappend blocks $setting $rows
+    }
+    plots::write_blocks $output "edge_us up_mv down_mv" $blocks
+}
+
 # spread OUT FOLDER CORNER: peak_mv of every mismatch sample of a function run
 proc spread {output arguments} {
     if {[llength $arguments] != 2} {
@@ -134,7 +171,7 @@ proc spread {output arguments} {
 }
 
 set arguments [lassign $argv command output]
-if {$command ni {contrast transimpedance adaptation tau spread} || $output eq ""} {
+if {$command ni {contrast transimpedance adaptation tau edges spread} || $output eq ""} {
     usage
 }
 $command $output $arguments

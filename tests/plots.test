@@ -83,6 +83,51 @@ test points-5 {missing file fails} -body {
     plots::read_points [file join $cases absent.txt]
 } -returnCodes error -match glob -result {*cannot read*absent.txt}
 
+# Edge-time sweep
+
+test peak-1 {up peak from the level at the step, and its time} -body {
+    set table [dict create time {0 1e-4 2e-4 3e-4 4e-4 5e-4 6e-4 7e-4 8e-4} \
+        out {0.3 0.3 0.32 0.34 0.33 0.31 0.30 0.30 0.30}]
+    set result [plots::edge_peak $table out 1e-4 8e-4 up]
+    list [near [dict get $result peak_mv] 40.0 1e-9] [dict get $result t_peak_s] [dict get $result level_v]
+} -result {ok 3e-4 0.3}
+
+test peak-2 {down peak is positive, and an up peak is not read from it} -body {
+    set table [dict create time {0 1e-4 2e-4 3e-4 4e-4 5e-4 6e-4 7e-4 8e-4} \
+        out {0.3 0.3 0.28 0.27 0.29 0.305 0.30 0.30 0.30}]
+    list [near [dict get [plots::edge_peak $table out 1e-4 8e-4 down] peak_mv] 30.0 1e-9] \
+        [near [dict get [plots::edge_peak $table out 1e-4 8e-4 up] peak_mv] 5.0 1e-9]
+} -result {ok ok}
+
+test peak-3 {a response still growing in the last quarter fails} -body {
+    set table [dict create time {0 1e-4 2e-4 3e-4 4e-4 5e-4 6e-4 7e-4 8e-4} \
+        out {0.3 0.3 0.31 0.32 0.33 0.34 0.35 0.36 0.37}]
+    plots::edge_peak $table out 1e-4 8e-4 up
+} -returnCodes error -match glob -result {*the up peak at 8e-4 s lies in the last quarter*}
+
+test peak-4 {a record cut before its stop time fails} -body {
+    set table [dict create time {0 1e-4 2e-4 3e-4} out {0.3 0.3 0.34 0.32}]
+    plots::edge_peak $table out 1e-4 8e-4 up
+} -returnCodes error -match glob -result {*check_stop: the record ends at 3e-4 s*}
+
+test peak-5 {unknown direction fails} -body {
+    plots::edge_peak [dict create time {0 1e-4 2e-4} out {0.3 0.3 0.3}] out 1e-4 2e-4 sideways
+} -returnCodes error -match glob -result {*direction must be up or down*}
+
+test runs-1 {runs of the sweep} -body {
+    set runs [plots::read_runs [file join $cases edges_runs.txt]]
+    list [llength $runs] [dict get [lindex $runs 1] direction] [dict get [lindex $runs 2] edge] \
+        [dict get [lindex $runs 3] t_stop]
+} -result {4 down 1m 0.0041}
+
+test runs-2 {a garbled direction fails} -body {
+    plots::read_runs [file join $cases edges_runs_garbled.txt]
+} -returnCodes error -match glob -result {*edges_runs_garbled.txt line 3: expected up or down, an edge name and two numbers*}
+
+test runs-3 {points in place of runs fail} -body {
+    plots::read_runs [file join $cases points.txt]
+} -returnCodes error -match glob -result {*has no header 'direction edge edge_s t_stop'}
+
 # Mismatch samples
 
 test peaks-1 {peak of every sample folder, nominal run left out} -body {
@@ -195,6 +240,69 @@ test tables-3 {histogram data from sample logs} -setup {
     file delete -force $scratch
 } -result [list "spread tt: 3 samples, mean 40.10 mV, sigma 1.30 mV, least 38.75 mV, greatest 41.35 mV" \
     "# tt mismatch samples\n# peak_mv_bin_centre samples\n38.75 1\n39.25 0\n39.75 0\n40.25 1\n40.75 0\n41.25 1"]
+
+# A linear rise over the edge to the peak, then a return to 2 mV above the
+# level before the step
+proc edge_record {path t_step edge t_stop dt peak_mv sense} {
+    set times {}
+    set out {}
+    set count [expr {round($t_stop / $dt)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $dt}]
+        if {$t <= $t_step} {
+            set change 0.0
+        } elseif {$t <= $t_step + $edge} {
+            set change [expr {$peak_mv * ($t - $t_step) / $edge}]
+        } else {
+            set change [expr {2.0 + ($peak_mv - 2.0) * exp(-($t - $t_step - $edge) / 2e-4)}]
+        }
+        lappend times $t
+        lappend out [expr {0.3667 + $sense * 1e-3 * $change}]
+    }
+    write_table $path {time out v1} [list $times $out $out]
+}
+
+proc edges_folder {folder} {
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases edges_runs.txt] [file join $folder edges_runs.txt]
+    set channel [open [file join $folder edges_meta.txt] w]
+    puts $channel "t_step 1e-4"
+    close $channel
+    edge_record [file join $folder edges_up_10u.txt] 1e-4 1e-5 0.00212 1e-6 43.0 1
+    edge_record [file join $folder edges_down_10u.txt] 1e-4 1e-5 0.00212 1e-6 44.0 -1
+    edge_record [file join $folder edges_up_1m.txt] 1e-4 1e-3 0.0041 1e-5 11.0 1
+    edge_record [file join $folder edges_down_1m.txt] 1e-4 1e-3 0.0041 1e-5 13.0 -1
+}
+
+test tables-5 {peak against edge time, a row an edge} -setup {
+    edges_folder [file join $scratch mid]
+} -body {
+    run_tables edges [file join $scratch edges.dat] mid [file join $scratch mid]
+    string trim [read_text [file join $scratch edges.dat]]
+} -cleanup {
+    file delete -force $scratch
+} -result "# mid\n# edge_us up_mv down_mv\n10 43 44\n1000 11 13"
+
+test tables-6 {an edge without its down step fails} -setup {
+    edges_folder [file join $scratch mid]
+    set channel [open [file join $scratch mid edges_runs.txt] w]
+    puts $channel "direction edge edge_s t_stop\nup 10u 1E-05 0.00212\nup 1m 0.001 0.0041\ndown 1m 0.001 0.0041"
+    close $channel
+} -body {
+    run_tables edges [file join $scratch edges.dat] mid [file join $scratch mid]
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*edges: mid has no down step with a 1E-05 s edge*}
+
+test tables-7 {a missing record fails} -setup {
+    edges_folder [file join $scratch mid]
+    file delete [file join $scratch mid edges_down_1m.txt]
+} -body {
+    run_tables edges [file join $scratch edges.dat] mid [file join $scratch mid]
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*edges: mid edges_down_1m.txt: measure: cannot read table*}
 
 test tables-4 {unknown data set fails} -body {
     run_tables bode [file join $scratch x.dat]
