@@ -10,7 +10,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := ardlam_front ardlam_divider ardlam_adapt ardlam_buffer ardlam_bias
+CELLS := ardlam_front ardlam_divider ardlam_adapt ardlam_buffer ardlam_bias ardlam_vmdrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist test signoff clean

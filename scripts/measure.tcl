@@ -625,6 +625,42 @@ proc measure::loop_margin {freqs mag_db phase_deg} {
     return $result
 }
 
+# Loop gain of a break with a series voltage source from the driven node
+# to the cut terminal and a current source into the driven node. The
+# voltage run (1 V, 0 A) gives the driven node's voltage x, the current
+# run (0 V, 1 A) the current i through the voltage source from the cut
+# side into the driven node, and T = (i - x) / (1 + x - i) is Tian's loop
+# gain with both sides loaded and the feedback sign taken out. Returns
+# the magnitude in dB and the phase in degrees, one per frequency.
+proc measure::tian_loop_gain {x_re x_im i_re i_im} {
+    CheckSeries tian_loop_gain $x_re $x_im 1
+    CheckSeries tian_loop_gain $i_re $i_im 1
+    if {[llength $x_re] != [llength $i_re]} {
+        error "measure: tian_loop_gain: the voltage run has [llength $x_re] points and the current run [llength $i_re]"
+    }
+    set mag_db {}
+    set phase_deg {}
+    foreach xr $x_re xi $x_im ir $i_re ii $i_im {
+        set num_re [expr {$ir - $xr}]
+        set num_im [expr {$ii - $xi}]
+        set den_re [expr {1.0 + $xr - $ir}]
+        set den_im [expr {$xi - $ii}]
+        set den [expr {$den_re * $den_re + $den_im * $den_im}]
+        if {$den == 0} {
+            error "measure: tian_loop_gain: the loop gain is infinite at one frequency"
+        }
+        set t_re [expr {($num_re * $den_re + $num_im * $den_im) / $den}]
+        set t_im [expr {($num_im * $den_re - $num_re * $den_im) / $den}]
+        set t_mag [expr {hypot($t_re, $t_im)}]
+        if {$t_mag == 0} {
+            error "measure: tian_loop_gain: the loop gain is zero at one frequency"
+        }
+        lappend mag_db [expr {20.0 * log10($t_mag)}]
+        lappend phase_deg [expr {atan2($t_im, $t_re) * 180.0 / acos(-1.0)}]
+    }
+    return [list $mag_db $phase_deg]
+}
+
 # Settling and summaries
 
 # Largest distance from the last sample over the last quarter of the record after t_from
