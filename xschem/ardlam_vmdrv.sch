@@ -10,13 +10,14 @@ T {M4R 0.15u/16u and M3R lv 0.5u/8u: the adaptive element's pair; M3R's source i
 T {Q1R1 to Q1R32 0.15u/0.2u: Q1's size, 32 instances so that one Q1's mismatch moves the array by 1/sqrt(32); their drains sit about 0.26 V below V1R} -400 -640 0 0 0.2 0.2 {}
 T {MD, MN hv 1u/2u and MPD, MPO 1u/4u: the replica current reaches X through two 1:1 mirrors; thick oxide keeps DR near 0.3 V, where a thin-oxide diode would sit at a few mV} -400 -620 0 0 0.2 0.2 {}
 T {MI hv 1u/2u m=32 and MK hv 1u/2u: X is discharged by IM/32; IM is tens of nA, so the 1 pF on the IM pin charges within 0.2 ms at start-up} -400 -600 0 0 0.2 0.2 {}
-T {CX 9u x 9u MIM (about 120 fF): the servo's integrator; crossover 0.3 to 35 kHz from the slow to the fast setting, below the regulator's 1 MHz and fast enough to start within 1 ms} -400 -580 0 0 0.2 0.2 {}
+T {CX 10u x 10u MIM (about 150 fF): the servo's integrator, crossing over at about 1.4 kHz (slow setting) to 20 kHz (fast), fast enough to start within 1 ms; 9u or 13u gave a larger VM excursion in the whole-array step at ff_hot} -400 -580 0 0 0.2 0.2 {}
 T {MT 1u/2u m=8 on VU: 320 nA of tail, for the slew and gm that hold VM within 5 mV of a whole-array step} -400 -560 0 0 0.2 0.2 {}
 T {MA, MB 1u/0.5u, wells on their sources: pMOS input pair for VM and X down to 0.1 V; small, because MB's gate current loads X (a 4u/1u pair moved VM by 0.93 mV under 5 uA at ff_hot, slow setting), and the servo removes the pair's offset} -400 -540 0 0 0.2 0.2 {}
 T {ML, MLO 1u/4u: mirror load; G stays above 0.1 V at ff_hot because the sink is narrow} -400 -520 0 0 0.2 0.2 {}
 T {MS 3u/0.5u: sink of the array's pair current, 0 to 16 uA; narrow, so G sits above 0.13 V at ff_hot light load and the OTA keeps its gain, and short, so its gate loads G little} -400 -500 0 0 0.2 0.2 {}
-T {MU 1u/2u m=12 on VU: 480 nA standing pull-up into VM, so the sink keeps its gm at light load} -400 -480 0 0 0.2 0.2 {}
-T {CC 12u x 12u MIM (about 220 fF) and RZ 400 kOhm of rhigh: Miller compensation from G to VM, with RZ's zero under the VM pole at light load and 4 pF} -400 -460 0 0 0.2 0.2 {}
+T {MU 1u/2u m=14 on VU: 560 nA standing pull-up into VM, so the sink keeps its gm at light load and the loop its margin on the 4 pF line} -400 -480 0 0 0.2 0.2 {}
+T {CC 13u x 13u MIM (about 250 fF) and RZ about 540 kOhm of rhigh: Miller compensation from G to VM, with RZ's zero under the VM pole of the 4 pF line at light load} -400 -460 0 0 0.2 0.2 {}
+T {CD 20u x 20u MIM (about 600 fF, 400 um2) on VM: holds the tile-alone crossover near 8 MHz at ss_cold, where it reached 27 MHz and 44 degrees without it} -400 -440 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -360 0 0 {name=p3 lab=IM}
@@ -241,7 +242,7 @@ C {lab_pin.sym} 620 720 0 1 {name=l171 lab=X}
 C {lab_pin.sym} 580 750 0 0 {name=l172 lab=IM}
 C {lab_pin.sym} 620 750 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 620 780 0 1 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CX model=cap_cmim w=9e-6 l=9e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
+C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CX model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
 C {lab_pin.sym} 800 720 0 0 {name=l175 lab=X}
 C {lab_pin.sym} 800 780 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 750 0 0 {name=MT l=2u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
@@ -274,14 +275,17 @@ C {lab_pin.sym} 420 870 0 1 {name=l197 lab=VM}
 C {lab_pin.sym} 380 900 0 0 {name=l198 lab=G}
 C {lab_pin.sym} 420 900 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 420 930 0 1 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MU l=2u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MU l=2u w=1u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} 580 900 0 0 {name=l202 lab=VU}
 C {lab_pin.sym} 620 900 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 620 930 0 1 {name=l204 lab=VM}
-C {sg13g2_pr/rhigh.sym} 800 900 0 0 {name=RZ w=0.5e-6 l=45e-6 model=rhigh body=VSS spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rhigh.sym} 800 900 0 0 {name=RZ w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=2 m=1}
 C {lab_pin.sym} 800 870 0 0 {name=l205 lab=G}
 C {lab_pin.sym} 800 930 0 0 {name=l206 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CC model=cap_cmim w=12e-6 l=12e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
+C {sg13g2_pr/cap_cmim.sym} 1000 900 0 0 {name=CC model=cap_cmim w=13e-6 l=13e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
 C {lab_pin.sym} 1000 870 0 0 {name=l207 lab=GZ}
 C {lab_pin.sym} 1000 930 0 0 {name=l208 lab=VM}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CD model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
+C {lab_pin.sym} 1200 870 0 0 {name=l209 lab=VM}
+C {lab_pin.sym} 1200 930 0 0 {name=l210 lab=VSS}
