@@ -352,3 +352,70 @@ the extracted tile of the current design unless the row names another run.
      - minor
      - Open for the array layout, whose target is 45 um or less.
      - the array layout
+   * - R36
+     - Each pair returns 1 to 13 nA into VM, 3.3 uA for 256 pixels, which would move VM by
+       about 60 mV through the bench generator's 19.6 kOhm and retune the whole array.
+     - serious
+     - ardlam_vmdrv holds VM with a local regulator under a replica servo. On its schematic VM
+       moves at most 0.27 mV under 0 to 5 uA at every corner and setting. The pixel benches still
+       take VM from the bench generator (design notes, VM driver).
+     - vmdrv_load
+   * - R37
+     - At ss and 1.32 V the slow setting stops adapting at 100 pA, and at ff, 70 C and 1.08 V the
+       fast setting's step at 10 nA is 26.2 mV.
+     - serious
+     - Open. The servo that follows Q1's strength is built, but the pixel is not on it yet, so
+       both crossings stay listed.
+     - ``make crossings``
+   * - R42
+     - A decade brightening of the whole array puts 2 to 16 uA on VM for 5 to 230 us, at most
+       about 0.3 nC.
+     - serious
+     - The regulator holds VM within 4.66 mV of its value through a whole-array step of a
+       256-pixel stand-in of kit devices (array peak 2.8 to 13.4 uA) at every corner and setting,
+       with 600 fF of decoupling on VM.
+     - vmdrv_step
+   * - R43
+     - A reference photocurrent mirrored from IM would shrink a 15:1 span of IM to under 3:1 of
+       tuning.
+     - serious
+     - The replica front end takes its own 1 nA bench current on IPHREF, and only the target
+       scales with IM.
+     - vmdrv_step (corners at 1 nA per setting, design notes)
+   * - R44
+     - One replica Q1 would move the whole array by its own mismatch (1.7 times for one sigma).
+     - serious
+     - 32 replica Q1s, each its own instance with its well on VDD (1.10 times for one sigma).
+       The step bench's mismatch run with the driver drawn too waits for the pixel benches to
+       move onto the driver.
+     - step (mismatch), not yet run with the driver
+   * - R47
+     - The limits named the symmetry row's attempts in prose, which signoff reads as record
+       files, so the row was reported as an error.
+     - serious
+     - doc/attempts/adapt_symmetry_1.md to _3.md hold each attempt's change, run and figures,
+       and the pending row names them.
+     - ``signoff run signoff/ardlam.toml`` (adapt_symmetry)
+   * - R48
+     - After a decade step up at ff_hot OUT falls 39.9 mV (middle) and 51.8 mV (fast) below its
+       final value, a false event.
+     - serious
+     - Measured. The adapt bench prints the overshoot at OUT, judged by the project row
+       out_overshoot (at most 12.5 mV); it is missed at tt and ff_hot and listed. CC's size and
+       the servoed VM are the levers.
+     - adapt
+   * - R53
+     - The gain of about 10 holds only for fast edges.
+     - minor
+     - Shown. The datasheet gives the contrast response at OUT against edge times of 10 us to
+       10 ms at the three settings (tt, extracted tile).
+     - ``make edge-plot``
+   * - R55
+     - The fast setting puts VM at about 2 mV, and a weak Q1 would need VM below ground, so a
+       servo built on the pair would rail at its fast end.
+     - serious
+     - Open after three recorded attempts at re-biasing the pair (design notes, room for the
+       servo). An lv Q3 gives VM of 0.103 to 0.407 V but drops the midband gain at ff_hot to
+       7.48, because a flat corner at 1 nA leaves the slow setting under the leakage floor at
+       70 C. The servo's target needs a designed tilt with temperature.
+     - ``make window``, hipass at ff_hot

@@ -443,6 +443,24 @@ The final value is the last sample of the 300 ms record. measure::blind_time fai
 
 Overshoots printed below 0.01 mV are shown as 0.0. The tails agree with the small-signal corners at 1 nA, for example 0.20 to 0.23 ms at tt and the middle setting against 1/(2 pi 712 Hz) = 0.22 ms. The undershoot after the step up at tt and the middle setting is 16.0 mV, against 55.9 mV in the 20 us record of the same design (53 mV in design review R33), so most of that figure was the coarse step. It is largest at ff_hot after the step up, 46 and 60 mV at the middle and fast settings, more than a 0.15 contrast step gives at OUT. The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting misses the first at tt (6.7 and 7.0 ms) and ss_cold (11.6 and 10.8 ms) and meets it at ff_hot (3.3 and 4.0 ms), and the overshoot misses the second after the step up at tt's fast setting (31 mV) and at ff_hot's middle and fast settings. Both come from Q1's strength at a fixed VM, which the VM driver is to make follow a bias current. The figures of the whole run are the same as these (`signoff run signoff/ardlam.toml`).
 
+Beside V1's overshoot, post_adapt prints the overshoot at OUT for each edge and setting (out_overshoot_EDGE_SETTING_mv), counted from OUT's own extreme in V1's swing direction, so the follower's lag of 0.2 to 0.3 us stays out of the figure. The larger of the two edges is printed once per setting as out_overshoot_mv, which the project row out_overshoot judges against 12.5 mV, half the specification's contrast floor. OUT overshoots about 0.86 times V1's figure. The row is missed after the step up at the middle and fast settings, with 13.8 and 27.0 mV at tt and 39.9 and 51.8 mV at ff_hot, and met at ss_cold with 5.6 mV at most (`signoff sim signoff/ardlam.toml adapt --corner CORNER --samples 0`, extracted tile). Most of it is CC: with pixel 0's CC removed from the extraction, V1's undershoot at ff_hot falls from 46.4 to 13.3 mV (middle) and from 60.4 to 28.0 mV (fast). CC's size and the servoed VM are the levers, and no attempt at this row has been run yet.
+
+### Contrast against edge time
+
+The gain of about 10 holds for fast edges only, because the pixel adapts during a slow one. `make edge-plot` runs char/plots/edges.sp at tt on the extracted tile (plain ngspice on build/extracted/ardlam_tile.spice, as the other plot decks) for edge times of 10 us to 10 ms at each setting, and draws doc/plots/edges.png. Peak excursion of OUT at 1 nA for a 0.15 contrast step, up / down, in mV:
+
+| Edge time | slow | middle | fast |
+|---|---|---|---|
+| 10 us | 44.4 / 44.4 | 43.3 / 43.5 | 42.8 / 43.2 |
+| 30 us | 42.9 / 42.6 | 39.9 / 40.6 | 38.9 / 39.9 |
+| 100 us | 41.7 / 41.4 | 33.7 / 35.6 | 31.3 / 33.9 |
+| 300 us | 39.7 / 39.6 | 23.2 / 26.5 | 19.9 / 23.4 |
+| 1 ms | 33.7 / 34.7 | 11.4 / 13.6 | 9.6 / 11.4 |
+| 3 ms | 22.8 / 25.4 | 6.5 / 7.4 | 5.9 / 6.6 |
+| 10 ms | 11.8 / 12.0 | 4.9 / 5.0 | 4.7 / 4.8 |
+
+The 10 us point of the middle setting (43.34 mV) equals the function bench's figure, every peak falls at the end of its edge, and every operating point converged without the transient fallback. The settings are still the bench generator's.
+
 ### Records that cover what they read
 
 Every post script now checks the span of its records and fails otherwise.
@@ -480,6 +498,74 @@ ngspice's abstol of 1 pA is as large as Q1's whole current at the slow setting a
 | tau_ratio, worst of the settings | 1.161 | 1.161 | 51.129 | 51.129 |
 
 Every figure moves by less than 0.1 %, and the operating point at 100 pA and the slow setting at ss_cold by 0.26 mV of V1 - VPL, so the configuration keeps ngspice's default abstol and chgtol.
+
+## VM driver
+
+Every pixel's pair returns its current into VM, 1 to 13 nA a pixel adapted and 2 to 16 uA for a whole 16-by-16 array for a short time after the scene brightens by a decade. ardlam_vmdrv (xschem/ardlam_vmdrv.sch) holds VM for the array with two loops. A fast local regulator, an OTA driving a sink on VM, holds VM at the voltage of its reference node X. A slow servo moves X until 32 replica Q1s, at the adapted state of a replica front end fed a fixed 1 nA reference photocurrent (IPHREF), carry IM/32. The corner at 1 nA then follows the bias current IM rather than process, temperature and supply. The replica's photocurrent is a bench current of its own, because a reference that scaled with IM would shrink a 15:1 span of IM to under 3:1 of tuning (design review R43).
+
+| Part | Devices | Size | Why |
+|---|---|---|---|
+| Replica front end | M6R (gate VU), M2R, M5R with its gate on V1R | 1u/2u, 4u/12u, hv 2.25u/3u | The front end's sizes, adapted as a pixel is at DC (VPL equal to V1). IPHREF is its photodiode node |
+| Replica loop compensation | CF, MIM from V1R to IPHREF | 10 um x 10 um | Q5 on V1 directly has the loop gain that the divider takes away in a pixel, and a step overshot by 18 % without it |
+| Replica pair | M4R, M3R diode with its source on VM | 0.15u/16u, lv 0.5u/8u | The re-biased pair below. M3R sits on VM itself, so the replica sees the line that the array sees |
+| Replica Q1s | Q1R1 to Q1R32, wells on VDD | 0.15u/0.2u each | Q1's size. One Q1 of 0.03 um^2 varies 1.7 times for one sigma; 32 average that to 1.1 |
+| Replica current to X | MD, MN (hv) and MPD, MPO | 1u/2u and 1u/4u | Two 1:1 mirrors. Thick oxide keeps MD's drain near 0.3 V, where a thin-oxide diode sat at 1.6 mV in triode |
+| IM mirror | MI (hv, m=32, diode on IM), MK | 1u/2u | X is discharged by IM/32, so IM is tens of nanoamperes and the 1 pF on the IM pin charges within 0.2 ms at start-up |
+| Servo integrator | CX on X | 10 um x 10 um MIM | Crossover 0.9 to 16 kHz from the slow to the fast setting, well below the regulator |
+| OTA | MT tail (m=8 on VU), MA and MB (wells on their sources), ML and MLO | 1u/2u, 1u/0.5u, 1u/4u | 320 nA of tail. A small input pair, because MB's gate current loads X |
+| Sink | MS | 3u/0.5u | 0 to 16 uA. Narrow, so its gate stays above 0.13 V at light load at ff_hot and the OTA's load keeps its gain |
+| Pull-up | MU (m=14 on VU) | 1u/2u | 560 nA standing into VM, so the sink never starves |
+| Compensation | CC with RZ (rhigh) from the OTA's output to VM | 13 um x 13 um, about 536 kOhm | Miller compensation with the zero under VM's pole |
+| Decoupling | CD on VM | 20 um x 20 um, about 600 fF | Only for the margin of the tile alone at ss_cold (44 deg at 27 MHz without it) |
+
+The driver's MIM adds up to about 770 um^2, of which CD is 400 um^2. A capacitor alone would need about 60 pF (some 40,000 um^2) to hold the 0.3 nC of a whole-array step within 5 mV.
+
+The settings are IM values, the same at every corner: 2.6, 23.4 and 32.5 nA (slow, middle, fast), each through 10 kOhm with 1 pF on the pin. On the driver's schematic, a probe Q1 on the replica's V1R and VB gives corners at 1 nA of 76.4, 712 and 994 Hz at tt, 87.4, 801 and 1115 Hz at ss_cold and 39.7, 657 and 955 Hz at ff_hot (exploration deck). The middle and fast corners now spread 1.22 and 1.17 times over the three corners, against 1.85 and 1.72 with the bench's rsil generator. The slow corner at ff_hot is half of tt's because of mirror error at 70 C: MD and MN, and MPD and MPO, sit at different drain voltages, so the replica Q1s carry 53 pA against the 82 pA mirrored into X.
+
+### Benches and rows
+
+| Bench | What it does |
+|---|---|
+| vmdrv_load | DC sweep of a bench current of 0 to 5 uA into VM with 4 pF on the line, at each setting |
+| vmdrv_step | bench_array (kit devices of the front end, divider, Q1 and pair with m=256, 256 times the photocurrent and photodiode capacitance, 15 fF of line a pixel) stepped a decade with 10 us edges, 100 pA to 1 nA at the slow and middle settings and 1 nA to 10 nA at the fast one. It also reads the driver's own supply current |
+| vmdrv_loop | Command bench (scripts/vmdrv_loop.tcl). It cuts the supplied ardlam_vmdrv at the gate of the OTA input on VM (regulator) and at the source of the replica diode on VM (servo), injects both ways there (Tian) and solves the margin in scripts/post_vmdrv_loop.tcl, at each setting with the four-pixel stand-in alone, with 4 pF and no load, and with 4 pF and 5 uA |
+| vmdrv_startup | 10 us supply ramp from zero with every node at zero, the 256-pixel stand-in adapted at 1 nA and IM ramping with the supply; the time until VM stays within 1 mV of its final value |
+
+Figures on the driver's schematic, `signoff sim signoff/ardlam.toml BENCH --corner tt,ss_cold,ff_hot -j 1 --samples 0`, slow / middle / fast:
+
+| Row (project) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vmdrv_load (mV) | at most 1 | 0.045 / 0.019 / 0.020 | 0.018 / 0.013 / 0.014 | 0.270 / 0.060 / 0.056 |
+| vmdrv_step (mV) | at most 5 | 4.14 / 2.56 / 3.69 | 2.38 / 2.16 / 2.92 | 3.57 / 3.36 / 4.66 |
+| vmdrv_phase_margin, least of 18 cases (deg) | at least 45 | 65.3 | 50.9 | 50.6 |
+| vmdrv_startup (ms) | at most 1 | 0.178 / 0.095 / 0.083 | 0.497 / 0.112 / 0.100 | 0.592 / 0.087 / 0.077 |
+| vmdrv_current (uA) | at most 1 | 0.932 / 0.939 / 0.940 | 0.925 / 0.932 / 0.934 | 0.951 / 0.950 / 0.950 |
+
+The array's peak pair current in the step bench is 6.8, 11.4 and 12.4 uA at tt, 2.8, 8.3 and 9.1 uA at ss_cold and 3.9, 11.9 and 13.4 uA at ff_hot. VM sits at 0.385, 0.238 and 0.217 V at tt, 0.372, 0.243 and 0.225 V at ss_cold and 0.420, 0.238 and 0.211 V at ff_hot (load bench, no load). The regulator crosses over at 1 to 8 MHz, and the servo loop keeps 80 to 84 degrees. Note that the regulator's return ratio passes through -180 degrees near 20 kHz with about 25 dB of gain, inside the servo's band, because the servo stays closed while the regulator is cut. Every transient run is stable there, and the post script wraps the phase into one turn, but it is a conditional margin, not a classical one. The own current includes the replica's 1 nA. The array's current leaves VM through the sink, not through the driver's supply.
+
+### Design failures of the driver
+
+- **Thin-oxide mirror diode.** A 2u/4u lv nMOS carrying 80 pA of replica current sat at 1.6 mV, in triode, which inflated the mirror's gain about 16 times. MD and MN are thick oxide.
+- **IM of 0.3 to 4 nA.** Charging the 1 pF on the IM pin took about 1.3 ms, so start-up took 2.7 ms at the slow setting. IM was raised eight times with the 32:1 mirror.
+- **A capacitor on VM for the step.** 5.4 pF left the step's excursion unchanged, because the output impedance in that band is inductive (CC over the product of the OTA's and the sink's gm). Only CD is kept, for the margin of the tile alone.
+- **A wide sink.** With a 20u/1u sink the OTA's output sat at 0.05 V at ff_hot and light load, its load mirror went into triode, and the slow setting's step reached 13.6 mV. Longer sinks loaded the OTA's output and did worse.
+- **A 4u/1u input pair.** MB's gate current loads X, so the servo's gain fell to about 2 and VM moved 0.93 mV under 5 uA at ff_hot and the slow setting. The 1u/0.5u pair gives 0.27 mV.
+- **CX.** The ff_hot fast step gave 5.24, 4.41, 4.62 and 4.95 mV with 9, 10, 11 and 13 um plates, and start-up took 1.11 ms with 15 um, so 10 um is kept.
+- **Loop bench on the extracted tile.** With the extracted tile on VM the loop bench's operating point needed the transient fallback, which stopped with "timestep too small" at full load at ss_cold and ff_hot for every fallback step tried (0.3 ms to 1 us). The bench uses a four-pixel stand-in of kit devices for the tile alone, which converges directly.
+
+### Room for the servo, and the corner it should hold
+
+The kept pixel's fast setting puts VM at about 2 mV, and a weak Q1 (ss, 0 C, 1.32 V is about four times weaker than tt) would need VM below ground (design review R55). The pair was therefore re-biased in three attempts, each judged with the VM that a servo would choose at each corner (a bench voltage through the bias line, set per corner from the window sweep; `make window` on the schematic tile, then `signoff sim signoff/ardlam.toml BENCH --corner CORNER --samples 0` on the extracted tile).
+
+| # | Change | VM, least to greatest over the corners and crossings | Result |
+|---|---|---|---|
+| 1 | Q3 lv 0.5u/8u, corners at 1 nA of 120, 420 and 1500 Hz at every corner | 0.103 to 0.407 V | Midband gain 7.48 at ff_hot, slow setting, 100 pA, against at least 8. The corner at 1 nA spreads 1.14 times, and tau_range is 13.6 to 14.5 |
+| 2 | The same pair with ff_hot's slow setting raised | | VM of 0.33 V (148 Hz) gives 7.71, and 0.30 V (231 Hz) gives 8.60, but the tuning ratio at ff_hot then falls to about 5.7 |
+| 3 | Other pairs: lv Q3 2u/2u and 4u/1u; 0.6u/4u in four 0.15 um fingers; 0.15u/16u and 0.15u/40u; 0.5u/8u with Q4 0.15u/4u; today's hv 20u/1u | | The wide lv Q3s rest VB on VM at ff and 70 C and lose the slow setting at 100 pA. The long ones put the fast VM at ss, 70 C, 1.32 V at 0.04 and 0.004 V. A 0.15u/4u Q4 lowers that VM by 25 mV and quadruples the pair's current. The hv Q3 needs VM below ground at ss and 1.32 V |
+
+Attempt 1 shows what goes wrong. At ff and 70 C Q1 is strong enough that the slow setting needs VB above V1, so Q4 carries only picoamperes, the lv Q3 drops a few millivolts and leaves saturation, and VB rests on VM. The slope of VB against V1 falls to 0.26, the corner's rise reaches 25 to 45, and at 100 pA Q1 no longer stays ahead of its own drain junction's 0.2 pA of leakage into VPL. The DC gain then rises above U_T/kappa_5 per e-fold, and the midband gain (plateau over DC) falls. With today's hv Q3 the slope holds (rise 17.8 to 18.1 at ff_hot with VM of 0.15 to 0.19 V), and a slow corner of 82 Hz at ff_hot gives 8.16.
+
+The three attempts agree on the cause. A servo that makes the corner at 1 nA the same at every corner asks the slow setting at 70 C for less than the leakage floor allows, while ss_cold's fast setting must stay near 1 kHz for its contrast step and mismatch yield and the tuning row needs a ratio of 10 at every corner. The fixed VM of the kept design gave the opposite tilt by itself (slow corners of 44.6, 75.6 and 158 Hz at ss_cold, tt and ff_hot). The servo's target must therefore carry a designed tilt, the corner at 1 nA about twice as high at 70 C as at 27 C, which the IM mirror can give with devices of different oxide. That is the next step. Until it holds, the pixel keeps its hv Q3 and the pixel benches take VM from the bench's rsil generator, and ardlam_vmdrv is judged on its own benches with the re-biased replica pair.
 
 ## Whole pixel
 
