@@ -49,6 +49,12 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 | Model against transistors, corner at 1 nA (model bench) | at most 15 % | 2.26 % | tt, fast setting | met |
 | Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt, fast setting, step down | met |
 | Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt, middle setting, step up | met |
+| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 51.8 mV | ff_hot, fast setting, step up | unmet, listed |
+| VM driver: VM under 0 to 5 uA of load (project row, driver schematic) | at most 1 mV | 0.27 mV | ff_hot, slow setting | met |
+| VM driver: VM during a whole-array decade step (project row, driver schematic) | at most 5 mV | 4.66 mV | ff_hot, fast setting | met |
+| VM driver: loop phase margin (project row, driver schematic) | at least 45 deg | 50.6 deg | ff_hot, 4 pF and no load | met |
+| VM driver: start-up (project row, driver schematic) | at most 1 ms | 0.59 ms | ff_hot, slow setting | met |
+| VM driver: own supply current (project row, driver schematic) | at most 1 uA | 0.951 uA | ff_hot | met |
 
 The symmetry row is out of reach in this topology. A decade step asks V1 for 0.9 to 1.1 V of
 swing, while V1 has 0.34 V of room to the 1.08 V rail at ss_cold and 0.39 V to ground at ff_hot,
@@ -77,6 +83,14 @@ and at ff_hot's middle and fast settings (overshoot). The VM settings are 7.5 uA
 0.1 uA of the bias generator's current into a kit rsil resistor (about 147, 17 and 2 mV at tt).
 Every open item, with its reason, is in signoff/pending, and every figure's run is in
 doc/design_notes.md.
+
+ardlam_vmdrv holds VM for a whole 16-by-16 array: a local regulator sinks the pairs' current, and a
+servo sets its target until 32 replica Q1s at a 1 nA reference photocurrent carry IM/32. Its own
+rows are met on its schematic at every corner and setting. The pixel benches do not take VM from
+it yet, because a servo that holds the corner at 1 nA flat over the corners leaves the slow setting
+under the leakage floor at 70 C. The driver's replica carries the re-biased pair (an lv Q3), which
+gives the servo room above ground, and the pixel keeps its thick-oxide Q3 until the servo's target
+has a designed tilt with temperature (doc/design_notes.md, VM driver).
 
 ![The 2-by-2 tile](doc/ardlam_tile.png)
 
@@ -120,7 +134,7 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 | `make tolerance` | hipass and adapt at tt and ss_cold with abstol and chgtol ten times tighter than the configuration's, beside the same runs as configured |
 | `make layout-png` | The PNG of the tile in doc/, committed with this target as its generator |
 | `make kappa`, `make leakage` | Subthreshold slopes of the pixel's devices, and the currents into VPL at 100 pA and ff_hot |
-| `make plots` | The datasheet's transistor curves in doc/plots, committed with this target as their generator |
+| `make plots` | The datasheet's transistor curves in doc/plots, committed with this target as their generator, among them the contrast response against edge time (`make edge-plot`) |
 | `make model-plots`, `make model-rows` | Two seconds of a drifting bar and the corner against VM on the model, and the benches' stimuli on the model, for the datasheet |
 | `make schematic-rows` | Every bench on the schematic at the three corners, for the datasheet |
 
@@ -128,7 +142,7 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | The five leaf cells, one block a schematic |
+| xschem/ | The five leaf cells of the pixel and the VM driver, one block a schematic |
 | spice/ | ardlam_pixel and ardlam_tile, hand-written above the leaf cells |
 | layout/ | The Tcl script that draws the tile in Magic, and the PNG script |
 | benches/ | One ngspice deck per bench, with the bench models of the bias generator and the tile fixture in include/, and the model bench's characterisation decks in model/ |
@@ -137,4 +151,4 @@ More targets run outside CI, and their results are in doc/design_notes.md:
 | char/, mk/ | Characterisation decks, the crossings configuration, and the make targets that run them |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Tests of the measurements and the rule script, with their inputs and the planted faults in tests/cases/ |
-| doc/ | Datasheet, its plots, design notes and the design review |
+| doc/ | Datasheet, its plots, design notes, the design review, and the records of the attempts at the symmetry row in doc/attempts |

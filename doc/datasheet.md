@@ -78,6 +78,7 @@ These figures come from `signoff run signoff/ardlam.toml`, which simulates the e
 | Model against transistors, corner at 1 nA | at most 15 % | 2.26 % | tt | 12.7 % | met |
 | Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt | 8.0 % | met |
 | Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt | 0.79 | met |
+| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 51.8 mV | ff_hot, fast setting, step up | | unmet, listed |
 | Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | 0.366 | tt | | missed, gates nothing |
 
 The symmetry row is out of reach in this topology and is printed as unmet. It is met at tt (1.03 to 1.16) and at the middle and fast settings of ss_cold (1.22 and 1.12), but not at the slow setting at ss_cold (51.1) and ff_hot (21.0), nor at ff_hot's middle and fast settings (2.36 and 2.16). A decade step asks V1 for 0.9 to 1.1 V of swing. At ss_cold the slow setting's step up is held by the 1.08 V rail only 0.34 V above V1's adapted level, and at ff_hot V1 adapts only 0.39 V above ground, so those records end in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md and in the limits file, and the row stays listed in signoff/pending. What the pixel does after a decade step is tabled under the main figures below. The stretch row is set by the short Q1 (0.03 um^2 of gate).
@@ -151,8 +152,39 @@ After a one-decade step of the photocurrent ending at 1 nA (up from 100 pA, down
 | Overshoot (mV) | slow | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 | | middle | 16.0 / 0.0 | 0.0 / 2.4 | 46.4 / 0.1 |
 | | fast | 31.2 / 0.0 | 1.9 / 6.5 | 60.4 / 0.1 |
+| Overshoot at OUT (mV) | slow | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| | middle | 13.8 / 0.0 | 0.0 / 2.1 | 39.9 / 0.1 |
+| | fast | 27.0 / 0.0 | 1.6 / 5.6 | 51.8 / 0.0 |
 
-The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting is blind for 6.7 to 11.6 ms at tt and ss_cold, and the step up overshoots by 31 mV at tt's fast setting and by 46 and 60 mV at ff_hot's middle and fast settings, so a change detector after the pixel would see a false event of the opposite sign there. Both targets are missed for now.
+The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting is blind for 6.7 to 11.6 ms at tt and ss_cold, and the step up overshoots by 31 mV at tt's fast setting and by 46 and 60 mV at ff_hot's middle and fast settings, so a change detector after the pixel would see a false event of the opposite sign there. Both targets are missed for now. The overshoot at OUT is judged by a project row against 12.5 mV, half the contrast floor, and is missed at tt and ff_hot (`signoff sim signoff/ardlam.toml adapt --corner CORNER --samples 0`, extracted tile).
+
+## VM driver
+
+ardlam_vmdrv holds VM for a whole 16-by-16 array, sinking every pixel's pair current (up to 3.3 uA adapted and 16 uA for a short time after the whole scene brightens). A local regulator (an OTA driving a sink on VM, with a 560 nA pull-up and Miller compensation) holds VM at its reference, and a slow servo moves that reference until 32 replica Q1s, at the adapted state of a replica front end fed 1 nA, carry IM/32. The pixel benches do not take VM from it yet (design notes, VM driver), so the pixel's figures above use the bench's rsil generator.
+
+| Pin | Direction | Range | Connects to |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V | Pixel supply |
+| IM | current in | 2.6 nA (slow), 23.4 nA (middle), 32.5 nA (fast) | The chip's bias generator, through 10 kOhm with 1 pF on the pin |
+| IPHREF | current out | 1 nA | A reference current sunk from the pin, as a photodiode sinks PD |
+| VU | bias in | as the pixels' | The amplifier bias line |
+| VM | output | 0.21 V to 0.42 V | Every pixel's VM, about 4 pF for the array |
+
+| Row (project, driver schematic) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VM under 0 to 5 uA of load, worst setting (mV) | at most 1 | 0.045 | 0.018 | 0.270 |
+| VM during a whole-array decade step, worst setting (mV) | at most 5 | 4.14 | 2.92 | 4.66 |
+| Loop phase margin, least over three loads and settings (deg) | at least 45 | 65.3 | 50.9 | 50.6 |
+| Start-up from a 10 us supply ramp, worst setting (ms) | at most 1 | 0.178 | 0.497 | 0.592 |
+| Own supply current (uA) | at most 1 | 0.940 | 0.934 | 0.951 |
+
+| VM with no load (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slow | 0.385 | 0.372 | 0.420 |
+| middle | 0.238 | 0.243 | 0.238 |
+| fast | 0.217 | 0.225 | 0.211 |
+
+These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0` and are checked by `signoff run signoff/ardlam.toml`. The driver's replica carries the re-biased pair (lv Q3 0.5u/8u), which the pixel has not taken yet. The crossings were not run on the driver.
 
 | Area and layout rule | Value | Source |
 |---|---|---|
@@ -177,6 +209,10 @@ The contrast step at the three backgrounds, middle setting, tt, extracted tile. 
 ![Transimpedance at three settings](plots/transimpedance_vm.png)
 
 The transimpedance from PD to OUT, at the three backgrounds (middle setting) and at 1 nA for the three settings, tt, extracted tile. The corner at 1 nA is 75.6 Hz, 712 Hz and 992 Hz at the slow, middle and fast setting.
+
+![Contrast against edge time](plots/edges.png)
+
+The contrast response at OUT for a 0.15 step at 1 nA against the edge time of the step, at the three settings, tt, extracted tile (`make edge-plot`). The gain of about 10 needs a fast edge: a 10 us edge gives 43 to 44 mV at every setting. The pixel adapts during the edge, so at the middle and fast settings the response is about half by 300 us (20 to 26 mV) and 10 to 14 mV at 1 ms, and levels off near 5 mV at 10 ms. The slow setting holds 40 mV up to a 300 us edge and 34 mV at 1 ms. A scene change slower than about a millisecond should be read with the slow setting.
 
 ![Adaptation after decade steps](plots/adaptation.png)
 
