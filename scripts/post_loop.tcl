@@ -2,42 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
-# Loop gain of a break with a series voltage source from VPL to the Q5 gate
-# and a current source into VPL. The voltage run (1 V, 0 A) gives vpl, the
-# current run (0 V, 1 A) gives inj, the current through the voltage source
-# from the gate side into VPL. Solving the break's two-port for both runs
-# gives T = (inj - vpl) / (1 + vpl - inj), which is Tian's loop gain with
-# both sides loaded and the feedback sign taken out.
-proc tian_loop_gain {vpl_re vpl_im inj_re inj_im} {
-    set count [llength $vpl_re]
-    foreach column [list $vpl_im $inj_re $inj_im] {
-        if {[llength $column] != $count} {
-            error "post_loop: injection runs have different lengths"
-        }
-    }
-    set mag_db {}
-    set phase_deg {}
-    foreach xr $vpl_re xi $vpl_im ir $inj_re ii $inj_im {
-        set num_re [expr {$ir - $xr}]
-        set num_im [expr {$ii - $xi}]
-        set den_re [expr {1.0 + $xr - $ir}]
-        set den_im [expr {$xi - $ii}]
-        set den [expr {$den_re * $den_re + $den_im * $den_im}]
-        if {$den == 0} {
-            error "post_loop: loop gain is infinite at one frequency"
-        }
-        set t_re [expr {($num_re * $den_re + $num_im * $den_im) / $den}]
-        set t_im [expr {($num_im * $den_re - $num_re * $den_im) / $den}]
-        set t_mag [expr {hypot($t_re, $t_im)}]
-        if {$t_mag == 0} {
-            error "post_loop: loop gain is zero at one frequency"
-        }
-        lappend mag_db [expr {20.0 * log10($t_mag)}]
-        lappend phase_deg [expr {atan2($t_im, $t_re) * 180.0 / acos(-1.0)}]
-    }
-    return [list $mag_db $phase_deg]
-}
-
 # Without a -180 degree crossing above fc the gain margin is unbounded, so
 # the attenuation where the phase comes closest to -180 stands in for it.
 proc least_phase_attenuation {freqs mag_db phase_deg fc} {
@@ -100,7 +64,7 @@ if {[catch {
         if {$freqs ne [measure::column $current frequency]} {
             error "post_loop: the two injection runs at $label have different frequencies"
         }
-        lassign [tian_loop_gain [measure::column $voltage vpl_re] [measure::column $voltage vpl_im] \
+        lassign [measure::tian_loop_gain [measure::column $voltage vpl_re] [measure::column $voltage vpl_im] \
             [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
         if {[catch {
             set result [measure::loop_margin $freqs $mag_db $phase_deg]
