@@ -419,3 +419,12 @@ the extracted tile of the current design unless the row names another run.
        7.48, because a flat corner at 1 nA leaves the slow setting under the leakage floor at
        70 C. The servo's target needs a designed tilt with temperature.
      - ``make window``, hipass at ff_hot
+   * - R52
+     - The documents said that gmin lets the operating points converge directly, while the
+       transient fallback ran in 59 and 44 of 100 step samples at ss_cold (0 C and 70 C) and in
+       nominal runs at ss_cold, and several figures were stale.
+     - minor
+     - Fixed. The design notes and the configuration's comment say where the fallback runs (the
+       same counts in the last whole run) and that the adapted check before every stimulus
+       guards the figures. The VM settings and contrast figures come from the current runs.
+     - ``bash .ci/run`` (signoff's notes, the runs' logs)

@@ -135,7 +135,7 @@ On the extracted tile the 8 uA slow setting lifted the midband gain at ss_cold, 
 The bench model is a bench current into a kit silicided resistor, fed from the bench supply and passed through the usual 10 kOhm and 1 pF line. The settings are the same at every corner.
 
 ```
-.param im_slow=8u im_mid=1.55u im_fast=0.3u
+.param im_slow=7.5u im_mid=0.87u im_fast=0.1u
 
 .subckt bench_vm VDD VSS VM im=1u
 iset VDD vmg {im}
@@ -161,7 +161,7 @@ Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 
 
 **Netlists with missing symbols.** The first `make netlist` wrote subcircuits whose MOS devices were marked missing, because the environment's PDK variable named another kit and the kit's xschemrc built its library path from it. The Makefile now sets PDK to ihp-sg13g2 itself, and the netlist rule fails on a missing symbol.
 
-**Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). The operating points then converge directly, and `make leakage` uses the same setting.
+**Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). That fixed the first ff_hot runs, and `make leakage` uses the same setting, but it does not make every operating point converge. In the last whole run (`bash .ci/run` in a fresh clone, `signoff run signoff/ardlam.toml`, extracted tile) ngspice's transient fallback ran in 59 of the 100 mismatch samples of the step bench at ss_cold and 0 C and in 44 of 100 at 70 C, and in the nominal step, hipass and adapt runs at ss_cold, the hipass run at tt and the driver's step bench at ss_cold (counted from the runs' logs, "Transient op started"). signoff notes each such bench. What guards the figures is the one-second fallback (`optran 1 1 1 300u 1 0`) and the adapted check before every stimulus (V1 within 30 mV of VPL), which stops a run, or fails a mismatch sample of the step bench, whose pixel has not settled. The fallback's state is therefore never taken for adapted without that check.
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
 
