@@ -1,4 +1,4 @@
-* ardlam window: Q1's current against the VM setting, with every current on VPL
+* ardlam window: Q1's current against VM as a bench voltage, with every current on VPL
 
 .include corner.spice
 .include ../../xschem/ardlam_front.spice
@@ -10,13 +10,17 @@
 .include ../../../benches/include/ardlam_bench.spice
 .include ../../../benches/include/ardlam_fixture.spice
 
-.param ibg=100p vmset={im_mid}
+.param ibg=100p vmset=0.2
 
 vdd VDD 0 {vdd}
 xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
-xvm VDD 0 VM bench_vm im={vmset}
 iph0 PD0 0 {ibg}
+
+* VM as the driver would hold it, through the bias line
+vset vmg 0 {vmset}
+rline vmg VM 10k
+cline VM 0 1p
 
 .control
 set num_threads=1
@@ -26,13 +30,13 @@ optran 1 1 1 300u 1 0
 let offset_v = 2.05 * 2.2e-3 / sqrt(0.15 * 0.2)
 let ut = 1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19
 
-echo "corner bg_a dvt_mv im_ua vm_mv vb_mv v1_mv v1_vpl_mv ga_pa q1_ids_fa q1_junction_fa q1_gate_fa q5_gate_fa adapted" > window.txt
+echo "corner bg_a dvt_mv vm_mv vb_mv v1_mv v1_vpl_mv ga_pa q1_ids_fa q1_junction_fa q1_gate_fa q5_gate_fa pair_pa adapted" > window.txt
 foreach bg 100p 1n
   alterparam ibg = $bg
   foreach sign -1 0 1
     let dvt = $sign * offset_v
-    foreach im 0.1u 0.2u 0.3u 0.5u 1u 1.55u 2u 3u 5u 7u 8u 9u 12u 15u 20u
-      alterparam vmset = $im
+    foreach vm 0 0.02 0.04 0.06 0.08 0.1 0.12 0.14 0.16 0.18 0.2 0.22 0.24 0.26 0.28 0.3 0.32 0.34 0.36 0.38 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6
+      alterparam vmset = $vm
       reset
       alter @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[delvto] = $&dvt
       op
@@ -43,8 +47,8 @@ foreach bg 100p 1n
       let junction = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[ijd]
       let gate = @n.xtile.xpix0.xadapt.xm1.nsg13_lv_pmos[igd]
       let q5 = @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igs] + @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igd] + @n.xtile.xpix0.xfront.xm5.nsg13_hv_nmos[igb]
+      let pair = @n.xtile.xpix0.xadapt.xm4.nsg13_lv_nmos[ids]
       let dvt_mv = 1e3 * dvt
-      let im_ua = 1e6 * $im
       let vm_mv = 1e3 * v(vm)
       let vb_mv = 1e3 * v(xtile.xpix0.xadapt.vb)
       let v1_mv = 1e3 * v1
@@ -54,11 +58,12 @@ foreach bg 100p 1n
       let junction_fa = 1e15 * junction
       let gate_fa = 1e15 * gate
       let q5_fa = 1e15 * q5
+      let pair_pa = 1e12 * pair
       set adapted = 1
       if abs(offset) gt 0.03
         set adapted = 0
       end
-      echo "$corner $bg $&dvt_mv $&im_ua $&vm_mv $&vb_mv $&v1_mv $&offset_mv $&ga_pa $&ids_fa $&junction_fa $&gate_fa $&q5_fa $adapted" >> window.txt
+      echo "$corner $bg $&dvt_mv $&vm_mv $&vb_mv $&v1_mv $&offset_mv $&ga_pa $&ids_fa $&junction_fa $&gate_fa $&q5_fa $&pair_pa $adapted" >> window.txt
     end
   end
 end

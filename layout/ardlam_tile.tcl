@@ -8,7 +8,7 @@ set devices {
     q5     sg13_hv_nmos  2.25  3     1
     q1     sg13_lv_pmos  0.15  0.2   1
     q4     sg13_lv_nmos  0.15  16    1
-    q3     sg13_hv_nmos  20    1     4
+    q3     sg13_lv_nmos  0.5   8     1
     buf1   sg13_lv_nmos  1     0.5   1
     buf2   sg13_lv_nmos  1     4     1
     bias1  sg13_lv_nmos  1     4     1
@@ -163,7 +163,7 @@ set opt(q6)    [opts q6 {topc 0 botc 1}]
 set opt(q1)    [opts q1 {topc 0 botc 1 gate_to_polycont 0.4}]
 set opt(q2)    [opts q2 {topc 1 botc 0 polycov 90 viagate 90}]
 set opt(q5)    [opts q5 {topc 1 botc 0}]
-set opt(q3)    [opts q3 {topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0}]
+set opt(q3)    [opts q3 {topc 1 botc 0 polycov 70 viagate 70 viasrc 0 viadrn 0}]
 set opt(q4)    [opts q4 {topc 1 botc 0 polycov 70 viagate 70}]
 set opt(buf1)  [opts buf1 {topc 0 botc 1}]
 set opt(buf2)  [opts buf2 {topc 1 botc 0}]
@@ -263,7 +263,7 @@ set x1 [expr {$x6 + [sz q6 right] + 0.3 - [sz q1 left]}]
 # Q5's gate under Q1's source, unless its PD side would reach V1's trunk
 set x5 [expr {max($x1 + [rx q1.S] - [rx q5.G], $xv1 + 0.67 - [rx q5.D])}]
 set x3 [expr {$x5 + [sz q5 right] + 1.5 - [sz q3 left]}]
-set x4 [expr {$x3 + [rx q3.S3] - [rx q4.S]}]
+set x4 [expr {$x3 + [rx q3.D] - [rx q4.S]}]
 set xb1 [expr {$xv1 - [rx buf1.G]}]
 set xb2 [expr {$xb1 + [sz buf1 right] + 0.3 - [sz buf2 left]}]
 set xr [expr {$xb2 + [sz buf2 right] + 0.3 - [sz r1 left]}]
@@ -343,30 +343,23 @@ via 2 [px q1.S] [py q1.S] 0.15
 rect m2 [expr {[px q1.S] - 0.15}] [py q1.S] [expr {[px q1.S] + 0.15}] [expr {[py q1.S] + 0.35}]
 via 2 [px q5.G] [py q5.G]
 
-# VB: Q3's inner diffusions join its gate bar, the outer three are VM.
+# VB: Q3's left diffusion joins its gate contact, the right one is VM.
 # Q3's diffusions carry no Metal2, to keep VB's coupling to VM down.
-foreach p {q3.S1 q3.S3} {
-    rect m1 [expr {[px $p] - 0.13}] [expr {[py q3.G] - 0.4}] [expr {[px $p] + 0.13}] [py q3.G]
-}
-set xvb [px q3.S1]
-set yvb [expr {min($ycc, [py q3.S1] + 2.0)}]
+wire m1 0.26 [px q3.D] [py q3.D] [px q3.D] [py q3.G] [px q3.G] [py q3.G]
+set xvb [px q3.D]
+set yvb [expr {min($ycc, [py q3.G])}]
 set yq1g [expr {[py q1.G] - 0.6}]
 wire m2 0.29 [px q1.G] [py q1.G] [px q1.G] $yq1g $xvb $yq1g $xvb $yvb
-set yq4 [expr {[py q3.S3] - 1.5}]
-stack 1 3 [px q3.S3] $yq4
-wire m3 0.3 [px q3.S3] $yq4 [px q4.S] [py q4.S]
+wire m3 0.3 $xvb $yvb [px q4.S] [py q4.S]
 via 2 [px q4.S] [py q4.S]
 
-# VB's stack to CC's top plate, on Q3's diffusion near CC's centre
+# VB's stack to CC's top plate
 stack 1 6 $xvb $yvb
 
 # VM and VU leave on the pixel's right edge
 set yvm [expr {$y3 + [sz q3 bottom] - 0.2}]
-set xvm [expr {2 * [px q3.S3] - [px q3.D2]}]
-foreach x [list [px q3.D0] [px q3.D2] $xvm] {
-    wire m1 0.26 $x [py q3.D0] $x $yvm
-}
-wire m1 0.3 [px q3.D0] $yvm $xvm $yvm
+set xvm [px q3.S]
+wire m1 0.26 $xvm [py q3.S] $xvm $yvm
 via 1 $xvm $yvm
 wire m2 0.3 $xvm $yvm $P $yvm
 rect m3 [expr {$P - 0.3}] 0 $P $P
@@ -541,7 +534,7 @@ place_label VU m4 [expr {$P - 0.15}] $mid 0 7
 place_label VM m3 [expr {$P - 0.15}] $mid 0 8
 place_label xpix0_v1 m3 $xv1 [expr {([py q4.G] + [py q6.S]) / 2}] 0
 place_label xpix0_vpl m3 [px q1.S] [expr {([py q1.S] + [py q5.G]) / 2}] 0
-place_label xpix0_xadapt_vb m3 [px q3.S3] [expr {($yq4 + [py q4.S]) / 2}] 0
+place_label xpix0_xadapt_vb m3 $xvb [expr {($yvb + [py q4.S]) / 2}] 0
 
 puts "ardlam_tile: pixel $P um, tile $T um square, $cols x $rows units of which $dummies dummies"
 

@@ -1,4 +1,8 @@
-# Summary of the VM sweep: the slowest setting that holds the adapted state
+# VM sweep summary: VM for each setting's corner at 1 nA, and the slow setting's hold at 100 pA
+
+# corners at 1 nA, with C1 of two 7 um units
+set targets {slow 120 middle 420 fast 1500}
+set c1 150e-15
 
 proc read_window {path} {
     if {![file isfile $path]} {
@@ -31,44 +35,110 @@ proc read_window {path} {
     return $rows
 }
 
+# rows of one background and threshold offset (-1, 0 or 1 sigma step), by rising VM
+proc sweep {rows bg sign} {
+    set dvts [lsort -real -unique [lmap row $rows {lindex $row 2}]]
+    set dvt [lindex $dvts [expr {$sign + 1}]]
+    set picked {}
+    foreach row $rows {
+        if {[lindex $row 1] eq $bg && [lindex $row 2] == $dvt} {
+            lappend picked $row
+        }
+    }
+    lsort -real -index 3 $picked
+}
+
+# VM at which g_a U_T first falls through the target, interpolated in log g_a
+proc vm_at {rows target} {
+    set previous {}
+    foreach row $rows {
+        lassign $row - - - vm - - - ga
+        if {$previous ne {} && [lindex $previous 1] >= $target && $ga < $target && $ga > 0} {
+            lassign $previous vm0 ga0
+            return [expr {$vm0 + ($vm - $vm0) * log($ga0 / $target) / log($ga0 / $ga)}]
+        }
+        set previous [list $vm $ga]
+    }
+    return {}
+}
+
+# VM at which V1 first leaves VPL by 30 mV, interpolated between the sweep's points
+proc vm_held {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row - - - vm - - offset
+        if {![lindex $row 13]} {
+            if {$previous eq {}} {
+                return {}
+            }
+            lassign $previous vm0 offset0
+            set offset0 [expr {abs($offset0)}]
+            set offset [expr {abs($offset)}]
+            return [expr {$vm0 + ($vm - $vm0) * (30.0 - $offset0) / ($offset - $offset0)}]
+        }
+        set previous [list $vm $offset]
+    }
+    return [lindex $previous 0]
+}
+
 set rows {}
 foreach path $argv {
     lappend rows {*}[read_window $path]
 }
 
 # every point, as simulated
-puts [format "%-11s %-5s %7s %6s %6s %6s %6s %8s %9s %9s %9s %8s %7s %s" \
-    corner bg dVt_mV im_uA VM_mV VB_mV V1_mV V1-VPL_mV gaUT_pA ids_fA junct_fA gate_fA Q5_fA adapted]
+puts [format "%-15s %-5s %7s %6s %6s %6s %9s %9s %9s %9s %8s %7s %9s %s" \
+    corner bg dVt_mV VM_mV VB_mV V1_mV V1-VPL_mV gaUT_pA ids_fA junct_fA gate_fA Q5_fA pair_pA adapted]
 foreach row $rows {
-    lassign $row corner bg dvt im vm vb v1 offset ga ids junction gate q5 adapted
-    puts [format "%-11s %-5s %7.1f %6.2f %6.1f %6.1f %6.1f %8.2f %9.4f %9.2f %9.2f %8.2f %7.2f %s" \
-        $corner $bg $dvt $im $vm $vb $v1 $offset $ga $ids $junction $gate $q5 [expr {$adapted ? "yes" : "LOST"}]]
+    lassign $row corner bg dvt vm vb v1 offset ga ids junction gate q5 pair adapted
+    puts [format "%-15s %-5s %7.1f %6.1f %6.1f %6.1f %9.2f %9.4f %9.2f %9.2f %8.2f %7.2f %9.2f %s" \
+        $corner $bg $dvt $vm $vb $v1 $offset $ga $ids $junction $gate $q5 $pair [expr {$adapted ? "yes" : "LOST"}]]
 }
 
-# largest generator current at which every threshold offset stays adapted
-puts ""
-puts [format "%-11s %-5s %s" corner bg "slowest adapted im_uA (dVt -2.05, 0, +2.05 sigma)"]
 set groups [dict create]
 foreach row $rows {
-    lassign $row corner bg dvt im
-    dict lappend groups "$corner $bg" $row
+    dict lappend groups [lindex $row 0] $row
 }
-dict for {key group} $groups {
-    set best {}
-    foreach sign {0 1 2} {
-        set dvts [lsort -real -unique [lmap row $group {lindex $row 2}]]
-        set target [lindex $dvts $sign]
-        set largest none
-        foreach row [lsort -real -index 3 $group] {
-            if {[lindex $row 2] != $target} {
-                continue
-            }
-            if {![lindex $row 13]} {
-                break
-            }
-            set largest [lindex $row 3]
+
+# targets as g_a U_T at each corner's temperature
+puts ""
+puts "settings at 1 nA: [join [lmap {name hz} $targets {format "%s %g Hz" $name $hz}] {, }]"
+puts [format "%-15s %7s %7s %7s %7s %7s %9s %9s %s" corner slow_V middle_V fast_V low_V high_V held_V held_w_V verdict]
+set pi [expr {acos(-1)}]
+dict for {corner group} $groups {
+    lassign [split $corner _] process celsius vdd
+    set ut [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+    set high [expr {$vdd - 0.3}]
+    set nominal [sweep $group 1n 0]
+    set values {}
+    set verdict ok
+    foreach {name hz} $targets {
+        set vm [vm_at $nominal [expr {2 * $pi * $c1 * $hz * $ut * 1e12}]]
+        if {$vm eq {}} {
+            lappend values "--"
+            set verdict "off the sweep"
+            continue
         }
-        lappend best $largest
+        set vm [expr {$vm / 1e3}]
+        set vm_$name $vm
+        lappend values [format %.3f $vm]
+        if {$vm < 0.1 || $vm > $high} {
+            set verdict "outside the window"
+        } elseif {$vm < 0.13 && $verdict eq "ok"} {
+            set verdict "under 30 mV of margin"
+        }
     }
-    puts [format "%-11s %-5s %s" {*}$key [join $best {, }]]
+
+    # the slow setting must hold at 100 pA, nominal and with Q1 2.05 sigma weak
+    set held [vm_held [sweep $group 100p 0]]
+    set held_weak [vm_held [sweep $group 100p 1]]
+    foreach value [list $held $held_weak] label {nominal weak} {
+        if {[info exists vm_slow] && ($value eq {} || $value / 1e3 < $vm_slow)} {
+            append verdict ", slow lost at 100 pA ($label Q1)"
+        }
+    }
+    puts [format "%-15s %7s %7s %7s %7.3f %7.3f %9s %9s %s" $corner {*}$values 0.1 $high \
+        [expr {$held eq {} ? "--" : [format %.3f [expr {$held / 1e3}]]}] \
+        [expr {$held_weak eq {} ? "--" : [format %.3f [expr {$held_weak / 1e3}]]}] $verdict]
+    unset -nocomplain vm_slow vm_middle vm_fast
 }

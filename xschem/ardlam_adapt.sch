@@ -6,8 +6,8 @@ S {}
 E {}
 T {M1 (Q1) 0.15u/0.2u: narrowest width, because its drain junction and gate overlap on VPL leak in proportion to W; short, so it carries picoamperes with VB only 0.1 to 0.15 V below V1} -400 -290 0 0 0.2 0.2 {}
 T {M4 (Q4) 0.15u/16u: follower from V1, long enough to hold the pair near 1 nA at mid VM while VB still follows fast falls of V1} -400 -270 0 0 0.2 0.2 {}
-T {M3 (Q3) hv 20u/1u in 4 fingers: diode-connected load to VM; thick oxide keeps VB's floor clear of VM, and the width lowers its drop so the slow setting can sit at a higher VM} -400 -250 0 0 0.2 0.2 {}
-T {dVB/dV1 = kappa4/(1+kappa3), about 0.5; VM sinks the pair's current and must be a low-impedance bias near 0 to 0.2 V} -400 -230 0 0 0.2 0.2 {}
+T {M3 (Q3) lv 0.5u/8u: diode-connected load to VM; the thin-oxide threshold drops about 0.2 V less than an hv Q3, so VM sits 0.1 to 0.41 V over every corner and setting; longer and narrower loses the weakest corner's fast setting, wider lets VB sit on VM at ff and 70 C at the slow setting} -400 -250 0 0 0.2 0.2 {}
+T {dVB/dV1 = kappa4/(1+kappa3), 0.43 to 0.47 (0.26 at ff, 70 C and the slow setting); VM sinks the pair's current (about 1 nA at the middle setting) and must be a low-impedance bias between 0.1 V and VDD - 0.3 V} -400 -230 0 0 0.2 0.2 {}
 T {CC 8u x 8u MIM (about 100 fF), top plate on VB: after a step down M4 and M3 are both off, so CC carries V1's fall onto VB and Q1 turns on hard} -400 -210 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -150 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -130 0 0 {name=p2 lab=VSS}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=V1}
 C {lab_pin.sym} 220 -100 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 -70 0 1 {name=l8 lab=VB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VB}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
