@@ -31,7 +31,10 @@ xpix3 VDD VSS PD3 VU VM IREF3 OUT3 ardlam_pixel
 vdd VDD 0 {vdd}
 xtile VDD 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 loop_tile
 xvu VDD 0 VU bench_vu
-xvm VDD 0 VM bench_vm im={im_mid}
+* VM from the driver, with the rest of the array on the line at the background
+xvm VDD 0 VU VM bench_vmdrv im={im_mid}
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*ibg}
 
 * photodiodes
 iph0 PD0 0 {ibg}

@@ -21,7 +21,17 @@ vdd VDD 0 pwl(0 0 {tramp} {vdd}
 + 17.8m {vdd} 20m {vdd})
 xtile VDD 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xvu VDD 0 VU bench_vu
-xvm VDD 0 VM bench_vm im={vmset}
+
+* VM from the driver, its IM rising with the supply as the references do,
+* and the rest of the array on the line at the background
+iset VDD img pwl(0 0 {tramp} {vmset})
+rline img IM 10k
+cline IM 0 1p
+iphref IPHREF 0 1n
+cphref IPHREF 0 100f
+xdrv VDD 0 IM IPHREF VU VM ardlam_vmdrv
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*ibg}
 
 * photodiodes, lit before the supply comes up
 iph0 PD0 0 {ibg}

@@ -12,7 +12,10 @@
 vdd VDD 0 {vdd}
 xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
-xvm VDD 0 VM bench_vm im={vmset}
+* VM from the driver, with the rest of the array on the line at the background
+xvm VDD 0 VU VM bench_vmdrv im={vmset}
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*ibg}
 
 iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 

@@ -8,8 +8,9 @@ T {M6R, M2R, M5R: the front end's sizes (1u/2u, 4u/12u, hv 2.25u/3u); M5R's gate
 T {CF 10u x 10u MIM (about 150 fF) from V1R to IPHREF: without it the replica's local loop, at the full loop gain of Q5 on V1, overshoots a step by 18 %} -400 -680 0 0 0.2 0.2 {}
 T {M4R 0.15u/16u and M3R lv 0.5u/8u: the adaptive element's pair; M3R's source is on VM itself, so the replica sees the line the array sees} -400 -660 0 0 0.2 0.2 {}
 T {Q1R1 to Q1R32 0.15u/0.2u: Q1's size, 32 instances so that one Q1's mismatch moves the array by 1/sqrt(32); their drains sit about 0.26 V below V1R} -400 -640 0 0 0.2 0.2 {}
-T {MD, MN hv 1u/2u and MPD, MPO 1u/4u: the replica current reaches X through two 1:1 mirrors; thick oxide keeps DR near 0.3 V, where a thin-oxide diode would sit at a few mV} -400 -620 0 0 0.2 0.2 {}
-T {MI hv 1u/2u m=32 and MK hv 1u/2u: X is discharged by IM/32; IM is tens of nA, so the 1 pF on the IM pin charges within 0.2 ms at start-up} -400 -600 0 0 0.2 0.2 {}
+T {MD, MN hv 1u/2u and MPD, MPO hv 1u/4u: the replica current reaches X through two 1:1 mirrors; thick oxide keeps both diodes in saturation, where a thin-oxide pMOS diode sat 40 mV below VDD at ff and 70 C and its mirror gave 1.5 times its input} -400 -620 0 0 0.2 0.2 {}
+T {MI hv 1u/2u m=32, MK hv 1u/3.5u and MKT hv 0.3u/0.45u m=2: X is discharged by about 1.8 IM/32 at tt; IM is a few to tens of nA, so the 1 pF on the IM pin charges within 0.3 ms at start-up}
+T {MKT is short and narrow, so its threshold falls faster with temperature and the fast process than MI's: the share of IM that reaches X rises 2.2 to 2.5 times from tt to ff and 70 C, and falls to 0.57 at ss and 0 C, which keeps Q1 ahead of its drain leakage at 70 C} -400 -600 0 0 0.2 0.2 {}
 T {CX 10u x 10u MIM (about 150 fF): the servo's integrator, crossing over at about 1.4 kHz (slow setting) to 20 kHz (fast), fast enough to start within 1 ms; 9u or 13u gave a larger VM excursion in the whole-array step at ff_hot} -400 -580 0 0 0.2 0.2 {}
 T {MT 1u/2u m=8 on VU: 320 nA of tail, for the slew and gm that hold VM within 5 mV of a whole-array step} -400 -560 0 0 0.2 0.2 {}
 T {MA, MB 1u/0.5u, wells on their sources: pMOS input pair for VM and X down to 0.1 V; small, because MB's gate current loads X (a 4u/1u pair moved VM by 0.93 mV under 5 uA at ff_hot, slow setting), and the servo removes the pair's offset} -400 -540 0 0 0.2 0.2 {}
@@ -222,12 +223,12 @@ C {lab_pin.sym} 1420 570 0 1 {name=l155 lab=PR}
 C {lab_pin.sym} 1380 600 0 0 {name=l156 lab=DR}
 C {lab_pin.sym} 1420 600 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 1420 630 0 1 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MPD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MPD l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l159 lab=VDD}
 C {lab_pin.sym} -20 750 0 0 {name=l160 lab=PR}
 C {lab_pin.sym} 20 750 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 20 780 0 1 {name=l162 lab=PR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MPO l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 750 0 0 {name=MPO l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 180 750 0 0 {name=l164 lab=PR}
 C {lab_pin.sym} 220 750 0 1 {name=l165 lab=VDD}
@@ -237,7 +238,7 @@ C {lab_pin.sym} 420 720 0 1 {name=l167 lab=IM}
 C {lab_pin.sym} 380 750 0 0 {name=l168 lab=IM}
 C {lab_pin.sym} 420 750 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 420 780 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=MK l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=MK l=3.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 1 {name=l171 lab=X}
 C {lab_pin.sym} 580 750 0 0 {name=l172 lab=IM}
 C {lab_pin.sym} 620 750 0 1 {name=l173 lab=VSS}
@@ -289,3 +290,8 @@ C {lab_pin.sym} 1000 930 0 0 {name=l208 lab=VM}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CD model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l mm_ok=1"}
 C {lab_pin.sym} 1200 870 0 0 {name=l209 lab=VM}
 C {lab_pin.sym} 1200 930 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MKT l=0.45u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l211 lab=X}
+C {lab_pin.sym} 1380 900 0 0 {name=l212 lab=IM}
+C {lab_pin.sym} 1420 900 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 1420 930 0 1 {name=l214 lab=VSS}

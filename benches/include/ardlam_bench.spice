@@ -8,23 +8,13 @@ rline vug VU 10k
 cline VU VSS 1p
 .ends bench_vu
 
-* VM settings: bench currents for the slowest, middle and fastest adaptation
-.param im_slow=7.5u im_mid=0.87u im_fast=0.1u
-
-* VM: bench current into a kit resistor, then the bias line
-.subckt bench_vm VDD VSS VM im=1u
-iset VDD vmg {im}
-xres vmg VSS VSS rsil w=1e-6 l=2.86e-3 m=1 b=0
-rline vmg VM 10k
-cline VM VSS 1p
-.ends bench_vm
-
-* VM driver settings: bench currents into the driver's IM pin, the same at every corner
-.param vmdrv_slow=2.6n vmdrv_mid=23.4n vmdrv_fast=32.5n
+* VM settings: bench currents into the driver's IM pin, the same at every corner
+.param im_slow=2.2n im_mid=7.4n im_fast=26n
+.param vmdrv_slow={im_slow} vmdrv_mid={im_mid} vmdrv_fast={im_fast}
 
 * VM from ardlam_vmdrv: IM through the bias line, and the driver's
 * reference photodiode at 1 nA
-.subckt bench_vmdrv VDD VSS VU VM im=23.4n
+.subckt bench_vmdrv VDD VSS VU VM im=7.4n
 iset VDD img {im}
 rline img IM 10k
 cline IM VSS 1p

@@ -8,8 +8,12 @@
 
 vdd VDD 0 {vdd}
 
-* VM from the bench bias model, returning the four pairs of an adapted tile
-xvm VDD 0 VM bench_vm im={vmset}
+* VM from the driver, returning the four pairs of an adapted tile and the
+* rest of the array at 1 nA
+xvu VDD 0 VU bench_vu
+xvm VDD 0 VU VM bench_vmdrv im={vmset}
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*1n}
 xa0 VDD 0 VPA VPA VM ardlam_adapt
 xa1 VDD 0 VPA VPA VM ardlam_adapt
 xa2 VDD 0 VPA VPA VM ardlam_adapt

@@ -26,7 +26,9 @@ vv1 V1F 0 {v1_force}
 * Receptor: front and divider with pixel 0's wiring and V1's loads. The
 * adaptive element's VPL pin is held apart, so that Q1 cannot close the
 * high-pass loop while CC still loads V1 through VB.
-xvm VDD 0 VM bench_vm im={im_mid}
+xvm VDD 0 VU VM bench_vmdrv im={im_mid}
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*ibg}
 xrec VDD 0 PDR V1R VPLR VU ardlam_front
 xdiv V1R VPLR 0 ardlam_divider
 lrec V1R VPLR 1e15

@@ -10,7 +10,10 @@
 vdd VDD 0 {vdd}
 xtile VDDT 0 PD0 PD1 PD2 PD3 VU VM IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 ardlam_tile
 xfix VDD VDDT PD0 PD1 PD2 PD3 VU IREF0 IREF1 IREF2 IREF3 OUT0 OUT1 OUT2 OUT3 bench_fixture ibg={ibg}
-xvm VDD 0 VM bench_vm im={vmset}
+* VM from the driver, with the rest of the array on the line at the background
+xvm VDD 0 VU VM bench_vmdrv im={vmset}
+xarray VDD 0 PDA VU VM bench_array n=252
+iarray PDA 0 {252*ibg}
 iph0 PD0 0 dc {ibg} ac 1
 
 .control
@@ -24,7 +27,7 @@ optran 1 1 1 300u 1 0
 * A point that loses the adapted state gets a line but no sweep, so it
 * can be listed and left out of the curve.
 echo "point im_ua offset_mv adapted" > tau_points.txt
-foreach point 0.05u 0.081u 0.131u 0.212u 0.343u 0.556u 0.9u 1.46u 2.36u 3.82u 6.18u 10u im_fast im_mid im_slow
+foreach point 1.5n 2.2n 3.2n 4.7n 6.8n 10n 15n 22n 33n 47n im_fast im_mid im_slow
   alterparam vmset = $point
   reset
   op
