@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 proc cut_netlist {text} {
     set lines [split $text \n]
     set start [lsearch -regexp $lines {^\.subckt ardlam_tile\s}]
-    set stop [lsearch -regexp $lines {^\.ends}]
+    set stop [lsearch -start [expr {max($start, 0)}] -regexp $lines {^\.ends}]
     if {$start < 0 || $stop < $start} {
         error "loop_tile: the netlist has no subcircuit ardlam_tile"
     }
@@ -30,8 +30,11 @@ proc cut_netlist {text} {
     set injection [list \
         "vinj xpix0_vplg xpix0_vpl dc 0 ac {vac}" \
         "iinj VSS xpix0_vpl dc 0 ac {iac}"]
-    set lines [linsert $lines $stop {*}$injection]
-    return [join [lrange $lines $start [expr {$stop + [llength $injection]}]] \n]\n
+    set cut [concat [lrange $lines $start [expr {$stop - 1}]] $injection [list [lindex $lines $stop]]]
+
+    # the other cells of the netlist (the VM driver) stay as supplied
+    set others [concat [lrange $lines 0 [expr {$start - 1}]] [lrange $lines [expr {$stop + 1}] end]]
+    return [join [concat $cut $others] \n]\n
 }
 
 # The schematic deck with its own tile replaced by the cut extraction
