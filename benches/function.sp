@@ -1,6 +1,8 @@
 * ardlam function: contrast-0.15 steps at 1 nA
 
 .include spice/ardlam_tile.spice
+* the tile's own configuration does not list the driver, so the deck brings its schematic
+.include build/xschem/ardlam_vmdrv.spice
 .include benches/include/ardlam_bench.spice
 .include benches/include/ardlam_fixture.spice
 
