@@ -84,13 +84,13 @@ and at ff_hot's middle and fast settings (overshoot). The VM settings are 7.5 uA
 Every open item, with its reason, is in signoff/pending, and every figure's run is in
 doc/design_notes.md.
 
-ardlam_vmdrv holds VM for a whole 16-by-16 array: a local regulator sinks the pairs' current, and a
-servo sets its target until 32 replica Q1s at a 1 nA reference photocurrent carry IM/32. Its own
-rows are met on its schematic at every corner and setting. The pixel benches do not take VM from
-it yet, because a servo that holds the corner at 1 nA flat over the corners leaves the slow setting
-under the leakage floor at 70 C. The driver's replica carries the re-biased pair (an lv Q3), which
-gives the servo room above ground, and the pixel keeps its thick-oxide Q3 until the servo's target
-has a designed tilt with temperature (doc/design_notes.md, VM driver).
+VM comes from ardlam_vmdrv, which holds it for a whole 16-by-16 array: a local regulator sinks the
+pairs' current, and a servo sets its target until 32 replica Q1s at a 1 nA reference photocurrent
+carry a share of the setting current IM. The share rises with temperature, so that Q1 stays ahead of
+its drain junction's leakage at 70 C. The pair's Q3 is a thin-oxide 0.5u/8u diode, which puts VM
+between 0.12 and 0.38 V where the servo has room. The benches feed IM of 2.2, 7.4 and 26 nA (slow,
+middle, fast) through 10 kOhm and 1 pF, the same at every corner, and the other 252 pixels of the
+array load VM as kit devices (doc/design_notes.md, VM driver).
 
 ![The 2-by-2 tile](doc/ardlam_tile.png)
 

@@ -22,7 +22,7 @@ ardlam is an adaptive logarithmic photoreceptor pixel (retino-laminar circuit) f
 |---|---|---|
 | ardlam_front | Q2 lv nMOS 4/12 um, Q6 lv pMOS 1/2 um, Q5 hv nMOS 2.25/3 um | Common-source amplifier with Q5 returning the photocurrent in subthreshold |
 | ardlam_divider | 25 cap_cmim units of 7 um x 7 um, C1 = 2 units, Cd = 23 | Midband gain (C1 + Cd)/C1 |
-| ardlam_adapt | Q1 lv pMOS 0.15/0.2 um, Q4 lv nMOS 0.15/16 um, Q3 hv nMOS 20/1 um x 4, CC 8 um x 8 um MIM | Floating resistor between V1 and VPL, its gate set from V1 and VM |
+| ardlam_adapt | Q1 lv pMOS 0.15/0.2 um, Q4 lv nMOS 0.15/16 um, Q3 lv nMOS 0.5/8 um, CC 8 um x 8 um MIM | Floating resistor between V1 and VPL, its gate set from V1 and VM |
 | ardlam_buffer | lv nMOS follower 1/0.5 um and sink 1/4 um | Drives the column line |
 | ardlam_bias | lv nMOS diode 1/4 um and an rppd filter | Mirrors IREF into the follower's sink |
 
@@ -36,7 +36,7 @@ ardlam_pixel has the ports below. ardlam_tile shares VDD, VSS, VU and VM between
 | VSS | supply | 0 V | Substrate and ground |
 | PD | analog in | 100 pA to 10 nA sunk by the photodiode, node at about 0.14 V | Photodiode cathode (100 fF of junction capacitance in the benches) |
 | VU | bias in | about 0.86 V at tt | Amplifier load bias: a diode-connected lv pMOS (1/2 um) fed 40 nA, through 10 kOhm and 1 pF |
-| VM | bias in, sinks the pairs' current | 2 mV to 150 mV | Adaptation bias: a kit rsil resistor (1 um x 2.86 mm, about 19.6 kOhm) fed 0.1 uA to 7.5 uA, through 10 kOhm and 1 pF |
+| VM | bias in, sinks the pairs' current | 0.12 V to 0.38 V | Adaptation bias from ardlam_vmdrv (below), shared by the array |
 | IREF | current in | 50 nA | Reference current into the bias mirror, from the pixel supply |
 | OUT | analog out | 0.30 V to 0.43 V adapted at tt (100 pA to 10 nA) | Column line, 500 fF |
 
@@ -50,7 +50,7 @@ The node voltages at tt are operating points on the extracted tile. PD, VM and O
 | Temperature | 0 C to 70 C (27 C typical) |
 | Backgrounds | 100 pA, 1 nA and 10 nA of photocurrent |
 | VU | 40 nA into the bias generator's pMOS diode, 10 kOhm and 1 pF to the pixel |
-| VM settings | slow 7.5 uA, middle 0.87 uA, fast 0.1 uA into the rsil resistor, giving about 147 mV, 17.4 mV and 2.4 mV at tt with four pixels returning their pairs' current. The same settings hold at every corner and the pixel has no trim |
+| VM settings | IM of 2.2 nA (slow), 7.4 nA (middle) and 26 nA (fast) into ardlam_vmdrv, through 10 kOhm and 1 pF, with IPHREF at 1 nA. The same settings hold at every corner and the pixel has no trim |
 | IREF | 50 nA a pixel |
 | Column load | 500 fF |
 
@@ -160,31 +160,29 @@ The design targets are a blind time of 5 ms or less each way at the slow setting
 
 ## VM driver
 
-ardlam_vmdrv holds VM for a whole 16-by-16 array, sinking every pixel's pair current (up to 3.3 uA adapted and 16 uA for a short time after the whole scene brightens). A local regulator (an OTA driving a sink on VM, with a 560 nA pull-up and Miller compensation) holds VM at its reference, and a slow servo moves that reference until 32 replica Q1s, at the adapted state of a replica front end fed 1 nA, carry IM/32. The pixel benches do not take VM from it yet (design notes, VM driver), so the pixel's figures above use the bench's rsil generator.
+ardlam_vmdrv holds VM for a whole 16-by-16 array, sinking every pixel's pair current (up to 3.3 uA adapted and 16 uA for a short time after the whole scene brightens). A local regulator (an OTA driving a sink on VM, with a 560 nA pull-up and Miller compensation) holds VM at its reference, and a slow servo moves that reference until 32 replica Q1s, at the adapted state of a replica front end fed 1 nA, carry a share of IM. The share rises with temperature (2.2 to 2.5 times from tt to ff_hot, 0.57 times at ss_cold), so that Q1 stays ahead of its drain junction's leakage at 70 C while ss_cold keeps its contrast step. Every pixel figure above takes VM from the driver, with the other 252 pixels of the array on VM as kit devices.
 
 | Pin | Direction | Range | Connects to |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V | Pixel supply |
-| IM | current in | 2.6 nA (slow), 23.4 nA (middle), 32.5 nA (fast) | The chip's bias generator, through 10 kOhm with 1 pF on the pin |
+| IM | current in | 2.2 nA (slow), 7.4 nA (middle), 26 nA (fast) | The chip's bias generator, through 10 kOhm with 1 pF on the pin |
 | IPHREF | current out | 1 nA | A reference current sunk from the pin, as a photodiode sinks PD |
 | VU | bias in | as the pixels' | The amplifier bias line |
-| VM | output | 0.21 V to 0.42 V | Every pixel's VM, about 4 pF for the array |
+| VM | output | 0.12 V to 0.38 V | Every pixel's VM, about 4 pF for the array |
+
+| VM (V), slow / middle / fast | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| no load | 0.352 / 0.275 / 0.198 | 0.378 / 0.307 / 0.236 | 0.302 / 0.219 / 0.119 |
 
 | Row (project, driver schematic) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VM under 0 to 5 uA of load, worst setting (mV) | at most 1 | 0.045 | 0.018 | 0.270 |
-| VM during a whole-array decade step, worst setting (mV) | at most 5 | 4.14 | 2.92 | 4.66 |
+| VM under 0 to 5 uA of load, worst setting (mV) | at most 1 | 0.104 | 0.043 | 0.609 |
+| VM during a whole-array decade step, worst setting (mV) | at most 5 | 4.22 | 3.18 | 10.88 (fast setting, unmet) |
 | Loop phase margin, least over three loads and settings (deg) | at least 45 | 65.3 | 50.9 | 50.6 |
-| Start-up from a 10 us supply ramp, worst setting (ms) | at most 1 | 0.178 | 0.497 | 0.592 |
-| Own supply current (uA) | at most 1 | 0.940 | 0.934 | 0.951 |
+| Start-up from a 10 us supply ramp, worst setting (ms) | at most 1 | 0.477 | 0.612 | 0.281 |
+| Own supply current (uA) | at most 1 | 0.942 | 0.933 | 0.963 |
 
-| VM with no load (V) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| slow | 0.385 | 0.372 | 0.420 |
-| middle | 0.238 | 0.243 | 0.238 |
-| fast | 0.217 | 0.225 | 0.211 |
-
-These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0` and are checked by `signoff run signoff/ardlam.toml`. The driver's replica carries the re-biased pair (lv Q3 0.5u/8u), which the pixel has not taken yet. The crossings were not run on the driver.
+These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0`. The crossings were not run on the driver. The driver is not drawn yet.
 
 | Area and layout rule | Value | Source |
 |---|---|---|

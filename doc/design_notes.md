@@ -509,8 +509,8 @@ Every pixel's pair returns its current into VM, 1 to 13 nA a pixel adapted and 2
 | Replica loop compensation | CF, MIM from V1R to IPHREF | 10 um x 10 um | Q5 on V1 directly has the loop gain that the divider takes away in a pixel, and a step overshot by 18 % without it |
 | Replica pair | M4R, M3R diode with its source on VM | 0.15u/16u, lv 0.5u/8u | The re-biased pair below. M3R sits on VM itself, so the replica sees the line that the array sees |
 | Replica Q1s | Q1R1 to Q1R32, wells on VDD | 0.15u/0.2u each | Q1's size. One Q1 of 0.03 um^2 varies 1.7 times for one sigma; 32 average that to 1.1 |
-| Replica current to X | MD, MN (hv) and MPD, MPO | 1u/2u and 1u/4u | Two 1:1 mirrors. Thick oxide keeps MD's drain near 0.3 V, where a thin-oxide diode sat at 1.6 mV in triode |
-| IM mirror | MI (hv, m=32, diode on IM), MK | 1u/2u | X is discharged by IM/32, so IM is tens of nanoamperes and the 1 pF on the IM pin charges within 0.2 ms at start-up |
+| Replica current to X | MD, MN (hv nMOS) and MPD, MPO (hv pMOS) | 1u/2u and 1u/4u | Two 1:1 mirrors, within 0.5 % from 50 pA to 1 nA at the three corners. Thick oxide keeps both diodes in saturation: a thin-oxide nMOS diode sat at 1.6 mV, and a thin-oxide pMOS diode 40 mV below VDD at ff and 70 C |
+| IM mirror and tilt | MI (hv, m=32, diode on IM), MK (hv) and MKT (hv, m=2) in parallel | 1u/2u, 1u/3.5u, 0.3u/0.45u | X is discharged by about 1.8 IM/32 at tt. MKT is short and narrow, so its threshold falls faster with temperature and the fast process than MI's, and the share of IM that reaches X rises 2.2 to 2.5 times at ff_hot and falls to 0.57 at ss_cold (below) |
 | Servo integrator | CX on X | 10 um x 10 um MIM | Crossover 0.9 to 16 kHz from the slow to the fast setting, well below the regulator |
 | OTA | MT tail (m=8 on VU), MA and MB (wells on their sources), ML and MLO | 1u/2u, 1u/0.5u, 1u/4u | 320 nA of tail. A small input pair, because MB's gate current loads X |
 | Sink | MS | 3u/0.5u | 0 to 16 uA. Narrow, so its gate stays above 0.13 V at light load at ff_hot and the OTA's load keeps its gain |
@@ -520,7 +520,7 @@ Every pixel's pair returns its current into VM, 1 to 13 nA a pixel adapted and 2
 
 The driver's MIM adds up to about 770 um^2, of which CD is 400 um^2. A capacitor alone would need about 60 pF (some 40,000 um^2) to hold the 0.3 nC of a whole-array step within 5 mV.
 
-The settings are IM values, the same at every corner: 2.6, 23.4 and 32.5 nA (slow, middle, fast), each through 10 kOhm with 1 pF on the pin. On the driver's schematic, a probe Q1 on the replica's V1R and VB gives corners at 1 nA of 76.4, 712 and 994 Hz at tt, 87.4, 801 and 1115 Hz at ss_cold and 39.7, 657 and 955 Hz at ff_hot (exploration deck). The middle and fast corners now spread 1.22 and 1.17 times over the three corners, against 1.85 and 1.72 with the bench's rsil generator. The slow corner at ff_hot is half of tt's because of mirror error at 70 C: MD and MN, and MPD and MPO, sit at different drain voltages, so the replica Q1s carry 53 pA against the 82 pA mirrored into X.
+The settings are IM values, the same at every corner: 2.2, 7.4 and 26 nA (slow, middle, fast), each through 10 kOhm with 1 pF on the pin. Every pixel bench takes VM from the driver (benches/include/ardlam_bench.spice, bench_vmdrv) with bench_array standing for the other 252 pixels of the array at the bench's background: the front end, divider, Q1 and pair as kit devices with m=252, 252 times the photocurrent and photodiode capacitance, and 15 fF of line a pixel. The start-up deck writes the driver out, so that IM ramps with the supply as the reference currents do.
 
 ### Benches and rows
 
@@ -531,7 +531,7 @@ The settings are IM values, the same at every corner: 2.6, 23.4 and 32.5 nA (slo
 | vmdrv_loop | Command bench (scripts/vmdrv_loop.tcl). It cuts the supplied ardlam_vmdrv at the gate of the OTA input on VM (regulator) and at the source of the replica diode on VM (servo), injects both ways there (Tian) and solves the margin in scripts/post_vmdrv_loop.tcl, at each setting with the four-pixel stand-in alone, with 4 pF and no load, and with 4 pF and 5 uA |
 | vmdrv_startup | 10 us supply ramp from zero with every node at zero, the 256-pixel stand-in adapted at 1 nA and IM ramping with the supply; the time until VM stays within 1 mV of its final value |
 
-Figures on the driver's schematic, `signoff sim signoff/ardlam.toml BENCH --corner tt,ss_cold,ff_hot -j 1 --samples 0`, slow / middle / fast:
+Figures on the driver's schematic before the tilt below (settings 2.6, 23.4 and 32.5 nA, the lv pMOS mirror and no MKT), `signoff sim signoff/ardlam.toml BENCH --corner tt,ss_cold,ff_hot -j 1 --samples 0`, slow / middle / fast:
 
 | Row (project) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -541,7 +541,7 @@ Figures on the driver's schematic, `signoff sim signoff/ardlam.toml BENCH --corn
 | vmdrv_startup (ms) | at most 1 | 0.178 / 0.095 / 0.083 | 0.497 / 0.112 / 0.100 | 0.592 / 0.087 / 0.077 |
 | vmdrv_current (uA) | at most 1 | 0.932 / 0.939 / 0.940 | 0.925 / 0.932 / 0.934 | 0.951 / 0.950 / 0.950 |
 
-The array's peak pair current in the step bench is 6.8, 11.4 and 12.4 uA at tt, 2.8, 8.3 and 9.1 uA at ss_cold and 3.9, 11.9 and 13.4 uA at ff_hot. VM sits at 0.385, 0.238 and 0.217 V at tt, 0.372, 0.243 and 0.225 V at ss_cold and 0.420, 0.238 and 0.211 V at ff_hot (load bench, no load). The regulator crosses over at 1 to 8 MHz, and the servo loop keeps 80 to 84 degrees. Note that the regulator's return ratio passes through -180 degrees near 20 kHz with about 25 dB of gain, inside the servo's band, because the servo stays closed while the regulator is cut. Every transient run is stable there, and the post script wraps the phase into one turn, but it is a conditional margin, not a classical one. The own current includes the replica's 1 nA. The array's current leaves VM through the sink, not through the driver's supply.
+Before the tilt, the array's peak pair current in the step bench was 6.8, 11.4 and 12.4 uA at tt, 2.8, 8.3 and 9.1 uA at ss_cold and 3.9, 11.9 and 13.4 uA at ff_hot. VM sat at 0.385, 0.238 and 0.217 V at tt, 0.372, 0.243 and 0.225 V at ss_cold and 0.420, 0.238 and 0.211 V at ff_hot (load bench, no load). The regulator crosses over at 1 to 8 MHz, and the servo loop keeps 80 to 84 degrees. Note that the regulator's return ratio passes through -180 degrees near 20 kHz with about 25 dB of gain, inside the servo's band, because the servo stays closed while the regulator is cut. Every transient run is stable there, and the post script wraps the phase into one turn, but it is a conditional margin, not a classical one. The own current includes the replica's 1 nA. The array's current leaves VM through the sink, not through the driver's supply.
 
 ### Design failures of the driver
 
@@ -565,7 +565,27 @@ The kept pixel's fast setting puts VM at about 2 mV, and a weak Q1 (ss, 0 C, 1.3
 
 Attempt 1 shows what goes wrong. At ff and 70 C Q1 is strong enough that the slow setting needs VB above V1, so Q4 carries only picoamperes, the lv Q3 drops a few millivolts and leaves saturation, and VB rests on VM. The slope of VB against V1 falls to 0.26, the corner's rise reaches 25 to 45, and at 100 pA Q1 no longer stays ahead of its own drain junction's 0.2 pA of leakage into VPL. The DC gain then rises above U_T/kappa_5 per e-fold, and the midband gain (plateau over DC) falls. With today's hv Q3 the slope holds (rise 17.8 to 18.1 at ff_hot with VM of 0.15 to 0.19 V), and a slow corner of 82 Hz at ff_hot gives 8.16.
 
-The three attempts agree on the cause. A servo that makes the corner at 1 nA the same at every corner asks the slow setting at 70 C for less than the leakage floor allows, while ss_cold's fast setting must stay near 1 kHz for its contrast step and mismatch yield and the tuning row needs a ratio of 10 at every corner. The fixed VM of the kept design gave the opposite tilt by itself (slow corners of 44.6, 75.6 and 158 Hz at ss_cold, tt and ff_hot). The servo's target must therefore carry a designed tilt, the corner at 1 nA about twice as high at 70 C as at 27 C, which the IM mirror can give with devices of different oxide. That is the next step. Until it holds, the pixel keeps its hv Q3 and the pixel benches take VM from the bench's rsil generator, and ardlam_vmdrv is judged on its own benches with the re-biased replica pair.
+The three attempts agree on the cause. A servo that makes the corner at 1 nA the same at every corner asks the slow setting at 70 C for less than the leakage floor allows, while ss_cold's fast setting must stay near 1 kHz for its contrast step and mismatch yield, and the tuning row needs a ratio of 10 at every corner. The fixed VM of the earlier design gave the right tilt by itself (slow corners of 44.6, 75.6 and 158 Hz at ss_cold, tt and ff_hot), because Q1 is stronger when hot.
+
+### The servo's tilt
+
+The driver therefore gives its target a designed tilt with temperature. MKT, a short and narrow thick-oxide nMOS beside MK, takes its gate from MI, and its threshold falls faster with temperature and the fast process than MI's. The share of IM that discharges X is then about 1.8 IM/32 at tt, 2.2 to 2.45 times that at ff_hot and 0.56 to 0.58 times at ss_cold, and it bends by only about 10 % over 2.2 to 26 nA. The kept pair is the re-biased one (Q3 lv 0.5u/8u), drawn in the tile. With it the pixel meets every row it met before (`signoff sim signoff/ardlam.toml hipass|step|tuning --corner tt,ss_cold,ff_hot --samples 0`, extracted tile, the driver on its schematic):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Corner at 1 nA, slow / middle / fast (Hz) | 100.1 / 330.8 / 1168 | 60.5 / 198.6 / 716 | 224.7 / 755.5 / 3425 |
+| VM, slow / middle / fast (V) | 0.352 / 0.275 / 0.198 | 0.378 / 0.307 / 0.236 | 0.302 / 0.219 / 0.119 |
+| Midband gain | 9.89 to 10.65 | 10.13 to 12.51 | 8.50 to 10.34 |
+| Highpass rise | 20.8 to 23.6 | 20.6 to 24.6 | 23.8 to 30.7 |
+| tau_range | 12.6 | 13.4 | 18.6 |
+| Least contrast step at 100 pA (mV) | 38.2 | 36.8 | 36.9 |
+| Least contrast step at 10 nA, fast setting, up (mV) | 33.2 | 33.1 | 25.8 |
+
+The corner at ff_hot is 2.24, 2.28 and 2.93 times tt's and ss_cold's 0.60 to 0.61 times. The fast end tilts more than the rest, because on top of the mirror's 2.2 the pixel rises about 1.3 times at ff_hot when VM is low, and that leaves the step at 10 nA at ff_hot's fast setting only 0.8 mV above the row. A lower fast setting mends it at the cost of tt's tuning range (about 11.2 at 23 nA). The design notes' figures for the whole pixel below come from the whole run.
+
+Two things were tried on the way. A thin-oxide nMOS diode on IM driving a thick-oxide output gave a tilt of 5 to 10 times, and the diode carried 0.65 nA at zero gate voltage at ff_hot, so it left saturation and the ratio bent threefold over the IM range. Before MKT, with the mirror fixed, the operating point at ff_hot and ss_cold at the slow setting and 100 pA stopped with "timestep too small", and with gear and reltol 1e-4 it left V1 81 mV off VPL. With the tilt it converges with the configuration's options (V1 - VPL = -5 mV).
+
+The driver's own rows on the tilted design (`signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0`, driver schematic) are 0.104, 0.043 and 0.609 mV under load, 4.22, 3.18 and 10.88 mV through the whole-array step, 65.3, 50.9 and 50.6 degrees of margin, 0.477, 0.612 and 0.281 ms of start-up and 0.942, 0.933 and 0.963 uA of own current at tt, ss_cold and ff_hot. The step is missed at ff_hot's fast setting: the tilt puts VM at 0.119 V there, where the 3u/0.5u sink has little headroom as the array steps from 2.8 to 16 uA. A 6u sink gave 7.48 mV, a 10u sink 8.66 mV, a 23 nA fast setting 6.81 mV and both together 7.56 mV, so none was kept and the row is listed. The table of figures before the tilt above is kept for the record.
 
 ## Whole pixel
 
