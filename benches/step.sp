@@ -19,8 +19,10 @@ iph0 PD0 0 PWL(0 {ibg} {tstep} {ibg} {tstep+10u} {ibg*ratio})
 
 .control
 * A failed operating point falls back to one second of transient in
-* steps of 0.3 ms, which reaches the adapted state even at the slowest setting.
-optran 1 1 1 300u 1 0
+* steps of 0.1 ms, which reaches the adapted state even at the slowest setting.
+* With the driver on VM, 0.3 ms steps stopped with "timestep too small" in
+* five mismatch samples at ss_cold and 70 C.
+optran 1 1 1 100u 1 0
 
 set all_meet = 1
 foreach setting slow mid fast
