@@ -28,61 +28,40 @@ column line. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 Figures from `signoff run signoff/ardlam.toml` on the extracted 2-by-2 tile (the buffer row on its
 leaf cells), worst over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff,
-1.32 V, 70 C) and over the three VM settings of the bench's bias generator. The tile itself is
+1.32 V, 70 C) and over the three VM settings, with VM from ardlam_vmdrv on its schematic (signoff marks the rows "on the schematic" for that reason). The tile itself is
 signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Contrast step at 100 pA | at least 25 mV | 36.8 mV | ss_cold | met |
-| Contrast step at 10 nA | at least 25 mV | 32.4 mV | ss_cold | met |
-| Contrast step at 1 nA | at least 25 mV | 39.9 mV | ss_cold | met (43.3 mV at tt) |
-| Contrast step at 1 nA, tile's own run | at least 25 mV | 39.9 mV | ss_cold | met |
-| Mismatch yield of the contrast rows | at least 0.98 | 0.99 | ss_cold, 70 C | met (1.00 at 0 C) |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.8 | tt | met |
-| Midband gain | 8 to 14 | 8.81 to 10.88 | ff_hot, ss_cold | met |
-| VM tuning of tau at 1 nA | at least 10 | 10.7 | ff_hot | met |
-| Adaptation symmetry, decade up and down to 1 nA | at most 2 | 51.1 | ss_cold, slow setting | unmet, out of reach |
-| Loop phase margin at 10 nA | at least 45 deg | 92.2 deg | tt | met |
-| Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | met |
-| Start-up | at most 1000 ms | 0.51 ms | ff_hot | met |
+| Contrast step at 10 nA | at least 25 mV | 25.8 mV | ff_hot, fast setting | met |
+| Contrast step at 1 nA | at least 25 mV | 39.8 mV | ss_cold | met (43.3 mV at tt) |
+| Contrast step at 1 nA, tile's own run | at least 25 mV | met | every corner | met (SIGNOFF PASS) |
+| Mismatch yield of the contrast rows | at least 0.98 | 0.99 | ss_cold, 0 C and 70 C | met |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 20.6 | ss_cold | met |
+| Midband gain | 8 to 14 | 8.50 to 12.51 | ff_hot, ss_cold | met |
+| VM tuning of tau at 1 nA | at least 10 | 12.6 | tt | met |
+| Adaptation symmetry, decade up and down to 1 nA | at most 2 | 79.5 | ff_hot | unmet, out of reach |
+| Loop phase margin at 10 nA | at least 45 deg | 94.2 deg | ff_hot | met |
+| Supply current a pixel | at most 0.5 uA | 0.152 uA | tt | met |
+| Start-up | at most 1000 ms | 17.8 ms | ff_hot | met |
 | Column buffer current (project row, leaf-cell schematic) | 35 to 65 nA | 61.0 nA | ff_hot | met |
-| Model against transistors, corner at 1 nA (model bench) | at most 15 % | 2.26 % | tt, fast setting | met |
-| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt, fast setting, step down | met |
-| Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt, middle setting, step up | met |
-| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 51.8 mV | ff_hot, fast setting, step up | unmet, listed |
-| VM driver: VM under 0 to 5 uA of load (project row, driver schematic) | at most 1 mV | 0.27 mV | ff_hot, slow setting | met |
-| VM driver: VM during a whole-array decade step (project row, driver schematic) | at most 5 mV | 4.66 mV | ff_hot, fast setting | met |
-| VM driver: loop phase margin (project row, driver schematic) | at least 45 deg | 50.6 deg | ff_hot, 4 pF and no load | met |
-| VM driver: start-up (project row, driver schematic) | at most 1 ms | 0.59 ms | ff_hot, slow setting | met |
-| VM driver: own supply current (project row, driver schematic) | at most 1 uA | 0.951 uA | ff_hot | met |
+| Model against transistors, corner at 1 nA (model bench) | at most 15 % | 2.62 % | tt | met |
+| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.81 % | tt | met |
+| Model against transistors, settling after a decade step (project row) | at most 2 | 1.97 | tt | met |
+| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 78.2 mV | ff_hot | unmet, listed |
+| VM driver: VM under 0 to 5 uA of load (project row) | at most 1 mV | 0.61 mV | ff_hot | met |
+| VM driver: VM during a whole-array decade step (project row) | at most 5 mV | 10.9 mV | ff_hot, fast setting | unmet, listed |
+| VM driver: loop phase margin (project row) | at least 45 deg | 50.6 deg | ff_hot | met |
+| VM driver: start-up (project row) | at most 1 ms | 0.61 ms | ss_cold | met |
+| VM driver: own supply current (project row) | at most 1 uA | 0.963 uA | ff_hot | met |
 
-The symmetry row is out of reach in this topology. A decade step asks V1 for 0.9 to 1.1 V of
-swing, while V1 has 0.34 V of room to the 1.08 V rail at ss_cold and 0.39 V to ground at ff_hot,
-so at the slow setting those records end in Q1's small-signal tail (51.1 at ss_cold and 21.0 at
-ff_hot), and ff_hot misses it at the middle and fast settings too (2.36 and 2.16). It is met at
-tt (1.03 to 1.16). The three attempts and the analysis are in doc/design_notes.md and the
-limits file, and the row stays printed as unmet. Beside it the adapt bench prints the blind
-time, the tail's time constant and the overshoot after each decade step:
-
-| Decade step to 1 nA, up / down | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Blind time, slow setting (ms) | 6.73 / 6.95 | 11.6 / 10.8 | 3.27 / 3.96 |
-| Blind time, middle setting (ms) | 0.061 / 0.540 | 0.655 / 0.374 | 0.352 / 0.572 |
-| Blind time, fast setting (ms) | 0.278 / 0.382 | 0.303 / 0.201 | 0.329 / 0.444 |
-| Tail time constant, slow setting (ms) | 1.92 / 2.07 | 3.27 / 3.41 | 0.948 / 0.996 |
-| Tail time constant, middle setting (ms) | 0.200 / 0.231 | 0.270 / 0.251 | 0.136 / 0.141 |
-| Tail time constant, fast setting (ms) | 0.164 / 0.175 | 0.196 / 0.181 | 0.107 / 0.110 |
-| Overshoot, slow setting (mV) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| Overshoot, middle setting (mV) | 16.0 / 0.0 | 0.0 / 2.4 | 46.4 / 0.1 |
-| Overshoot, fast setting (mV) | 31.2 / 0.0 | 1.9 / 6.5 | 60.4 / 0.1 |
-
-The blind time is the time from the step until V1 stays within 3 mV of its final value, and the
-overshoot is measured on V1 past its final value. The design targets of 5 ms blind at the slow
-setting and an overshoot under half the contrast response are missed at tt and ss_cold (blind)
-and at ff_hot's middle and fast settings (overshoot). The VM settings are 7.5 uA, 0.87 uA and
-0.1 uA of the bias generator's current into a kit rsil resistor (about 147, 17 and 2 mV at tt).
-Every open item, with its reason, is in signoff/pending, and every figure's run is in
-doc/design_notes.md.
+The symmetry row is out of reach in this topology (three recorded attempts in doc/attempts and the
+analysis in doc/design_notes.md), and it stays printed as unmet. The adapt bench prints beside it the
+blind time, the tail's time constant and the overshoot after each decade step. The overshoot at OUT
+grew to 78 mV at ff_hot with the tilted driver, which makes Q1 stronger there, and CC's size is the
+lever still to be tried. Every open item, with its reason, is in signoff/pending, and every figure's
+run is in doc/design_notes.md.
 
 VM comes from ardlam_vmdrv, which holds it for a whole 16-by-16 array: a local regulator sinks the
 pairs' current, and a servo sets its target until 32 replica Q1s at a 1 nA reference photocurrent
@@ -113,7 +92,7 @@ signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 wit
 IHP SG13G2 PDK under `$PDK_ROOT` are needed as well, and Icarus Verilog for the model. The datasheet's
 plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 544 s on 8 cores, most of it
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 1958 s on 8 cores, over the 30 minutes aimed at (about 1830 s of it in `signoff run signoff/ardlam.toml`, where the step bench's fallback now runs in 0.1 ms steps), most of it
 in the 200 mismatch samples of the step bench on the extracted tile, in the adapt bench (its step held
 at 0.2 us for 2 ms after each decade step) and in the model bench (the decade steps on the tile and
 the model at tt). ngspice's transient fallback ran in 59 and 44 of those 100 step samples at 0 C and
