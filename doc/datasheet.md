@@ -58,28 +58,30 @@ The locked corners are tt (27 C, 1.2 V), ss_cold (ss, 0 C, 1.08 V, resistors and
 
 ## Results on the extracted tile
 
-These figures come from `signoff run signoff/ardlam.toml`, which simulates the extracted 2-by-2 tile with pixel 0 measured (the buffer row on its leaf cells), worst over the three corners and the three VM settings. Margin is measured from the limit.
+These figures come from `signoff run signoff/ardlam.toml`, which simulates the extracted 2-by-2 tile with pixel 0 measured (the buffer row on its leaf cells) and VM from ardlam_vmdrv on its schematic, worst over the three corners and the three settings. Margin is measured from the limit.
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
 | Contrast step at 100 pA | at least 25 mV | 36.8 mV | ss_cold | 11.8 mV | met |
-| Contrast step at 10 nA | at least 25 mV | 32.4 mV | ss_cold | 7.4 mV | met |
+| Contrast step at 10 nA | at least 25 mV | 25.8 mV | ff_hot, fast setting | 0.8 mV | met |
 | Contrast step at 1 nA, typical | at least 25 mV | 43.3 mV | tt | 18.3 mV | met |
-| Contrast step at 1 nA, every corner | at least 25 mV | 39.9 mV | ss_cold | 14.9 mV | met |
-| Mismatch yield of the contrast step | at least 0.98 | 0.99 | ss, 70 C | 0.01 | met (1.00 at 0 C) |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.8 | tt | 7.8 | met |
-| Midband gain | 8 to 14 | 8.81 to 10.88 | ff_hot, ss_cold | 0.81 | met |
-| Adaptation symmetry, decade up and down at 1 nA | at most 2 | 51.1 | ss_cold, slow setting | | unmet, out of reach |
-| VM tuning of tau at 1 nA | at least 10 | 10.7 | ff_hot | 0.7 | met |
-| Loop phase margin at 10 nA | at least 45 deg | 92.2 deg | tt | 47.2 deg | met |
-| Supply current a pixel | at most 0.5 uA | 0.155 uA | tt | 0.345 uA | met |
-| Start-up | at most 1000 ms | 0.51 ms | ff_hot | 999 ms | met |
+| Contrast step at 1 nA, every corner | at least 25 mV | 39.8 mV | ss_cold | 14.8 mV | met |
+| Mismatch yield of the contrast step | at least 0.98 | 0.99 | ss, 0 C and 70 C | 0.01 | met |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 20.6 | ss_cold | 10.6 | met |
+| Midband gain | 8 to 14 | 8.50 to 12.51 | ff_hot, ss_cold | 0.50 | met |
+| Adaptation symmetry, decade up and down at 1 nA | at most 2 | 79.5 | ff_hot | | unmet, out of reach |
+| VM tuning of tau at 1 nA | at least 10 | 12.6 | tt | 2.6 | met |
+| Loop phase margin at 10 nA | at least 45 deg | 94.2 deg | ff_hot | 49.2 deg | met |
+| Supply current a pixel | at most 0.5 uA | 0.152 uA | tt | 0.348 uA | met |
+| Start-up | at most 1000 ms | 17.8 ms | ff_hot | 982 ms | met |
 | Column buffer current (project row, leaf cells) | 35 nA to 65 nA | 61.0 nA | ff_hot | 4.0 nA | met |
-| Model against transistors, corner at 1 nA | at most 15 % | 2.26 % | tt | 12.7 % | met |
-| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.03 % | tt | 8.0 % | met |
-| Model against transistors, settling after a decade step (project row) | at most 2 | 1.21 | tt | 0.79 | met |
-| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 51.8 mV | ff_hot, fast setting, step up | | unmet, listed |
-| Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | 0.366 | tt | | missed, gates nothing |
+| Model against transistors, corner at 1 nA | at most 15 % | 2.62 % | tt | 12.4 % | met |
+| Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.81 % | tt | 7.2 % | met |
+| Model against transistors, settling after a decade step (project row) | at most 2 | 1.97 | tt | 0.03 | met |
+| Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 78.2 mV | ff_hot | | unmet, listed |
+| Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | not measured | tt | | 3 of 100 samples stopped in the fallback |
+
+The sections below that name the bench's rsil generator (the schematic and model tables, the main figures, the decade-step table and the curves) were made before the pixel moved onto the driver and are still to be redrawn.
 
 The symmetry row is out of reach in this topology and is printed as unmet. It is met at tt (1.03 to 1.16) and at the middle and fast settings of ss_cold (1.22 and 1.12), but not at the slow setting at ss_cold (51.1) and ff_hot (21.0), nor at ff_hot's middle and fast settings (2.36 and 2.16). A decade step asks V1 for 0.9 to 1.1 V of swing. At ss_cold the slow setting's step up is held by the 1.08 V rail only 0.34 V above V1's adapted level, and at ff_hot V1 adapts only 0.39 V above ground, so those records end in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md and in the limits file, and the row stays listed in signoff/pending. What the pixel does after a decade step is tabled under the main figures below. The stretch row is set by the short Q1 (0.03 um^2 of gate).
 
