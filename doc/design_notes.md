@@ -589,6 +589,9 @@ The driver's own rows on the tilted design (`signoff sim signoff/ardlam.toml vmd
 
 ## Whole pixel
 
+With the pixel on the VM driver, `bash .ci/run` in a fresh clone (`signoff run signoff/ardlam.toml`, extracted tile, the driver on its schematic) gives the figures in the README's results table: every locked row is met but adapt_symmetry (79.5 at ff_hot, out of reach), with the least margins at the 10 nA contrast step at ff_hot's fast setting (25.8 mV) and the midband gain at ff_hot (8.50). The mismatch yield is 0.99 at 0 C and at 70 C. The table below is the run before the driver, with the bench's rsil generator and the thick-oxide Q3, kept for comparison.
+
+
 `signoff run signoff/ardlam.toml` on the extracted tile (buffer_current on its leaf cells), at tt, ss_cold and ff_hot, with the settings 7.5 uA, 0.87 uA and 0.1 uA, after Q5's resize and with the resolved adapt and tuning benches. Rows with a value at each VM setting give the worst over the three.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
