@@ -661,6 +661,27 @@ proc measure::tian_loop_gain {x_re x_im i_re i_im} {
     return [list $mag_db $phase_deg]
 }
 
+# Margins of a loop broken with Tian's two injection runs, read as tables
+# with a frequency column, the driven node's real and imaginary parts
+# (NODE_re, NODE_im) and the injected current's (inj_re, inj_im). The sweep
+# must reach a decade above the crossover. Returns loop_margin's dict with
+# freqs, mag_db and phase_deg added.
+proc measure::injection_margin {voltage current node} {
+    set freqs [measure::column $voltage frequency]
+    if {$freqs ne [measure::column $current frequency]} {
+        error "measure: injection_margin: the two injection runs have different frequencies"
+    }
+    lassign [measure::tian_loop_gain \
+        [measure::column $voltage ${node}_re] [measure::column $voltage ${node}_im] \
+        [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
+    set result [measure::loop_margin $freqs $mag_db $phase_deg]
+    set fc [dict get $result fc_hz]
+    if {[lindex $freqs end] < 10.0 * $fc} {
+        error "measure: injection_margin: the sweep ends at [lindex $freqs end] Hz, less than a decade above the crossover at $fc Hz"
+    }
+    return [dict merge $result [dict create freqs $freqs mag_db $mag_db phase_deg $phase_deg]]
+}
+
 # Settling and summaries
 
 # Largest distance from the last sample over the last quarter of the record after t_from

@@ -22,22 +22,12 @@ proc least_phase_attenuation {freqs mag_db phase_deg fc} {
     return $best_db
 }
 
-# The amplifier gain is read at 10 Hz, and the margins need the sweep to
-# reach well past the crossover, where the phase keeps turning.
-proc check_span {freqs fc} {
-    if {[lindex $freqs 0] > 10.0} {
-        error "the sweep starts at [lindex $freqs 0] Hz, above the 10 Hz where the amplifier gain is read"
-    }
-    if {[lindex $freqs end] < 10.0 * $fc} {
-        error "the sweep ends at [lindex $freqs end] Hz, less than a decade above the crossover at $fc Hz"
-    }
-}
-
+# The amplifier gain is read at 10 Hz, the first sample there or above,
+# well below the amplifier pole.
 proc amplifier_gain {freqs table} {
     foreach name {v1_re v1_im pd_re pd_im} {
         set $name [measure::column $table $name]
     }
-    # the first sample at or above 10 Hz, well below the amplifier pole
     foreach f $freqs a $v1_re b $v1_im c $pd_re d $pd_im {
         if {$f >= 10.0 * (1.0 - 1e-9)} {
             set pd_mag [expr {hypot($c, $d)}]
@@ -60,18 +50,15 @@ if {[catch {
     foreach {label nanoamps} $backgrounds {
         set voltage [measure::read_table [file join $folder loop_${label}_voltage.txt]]
         set current [measure::read_table [file join $folder loop_${label}_current.txt]]
-        set freqs [measure::column $voltage frequency]
-        if {$freqs ne [measure::column $current frequency]} {
-            error "post_loop: the two injection runs at $label have different frequencies"
+        if {[catch {measure::injection_margin $voltage $current vpl} result]} {
+            error "post_loop: at $label: $result"
         }
-        lassign [measure::tian_loop_gain [measure::column $voltage vpl_re] [measure::column $voltage vpl_im] \
-            [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
-        if {[catch {
-            set result [measure::loop_margin $freqs $mag_db $phase_deg]
-            check_span $freqs [dict get $result fc_hz]
-        } message]} {
-            error "post_loop: at $label: $message"
+        set freqs [dict get $result freqs]
+        if {[lindex $freqs 0] > 10.0} {
+            error "post_loop: at $label: the sweep starts at [lindex $freqs 0] Hz, above the 10 Hz where the amplifier gain is read"
         }
+        set mag_db [dict get $result mag_db]
+        set phase_deg [dict get $result phase_deg]
         set margin($label) $result
         set pm_by_background($nanoamps) [dict get $result pm_deg]
         set gain_by_background($nanoamps) [amplifier_gain $freqs $voltage]

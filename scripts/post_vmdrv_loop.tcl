@@ -2,13 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
-# The margins need the sweep to reach a decade past each crossover.
-proc check_span {freqs fc} {
-    if {[lindex $freqs end] < 10.0 * $fc} {
-        error "the sweep ends at [lindex $freqs end] Hz, less than a decade above the crossover at $fc Hz"
-    }
-}
-
 if {[catch {
     set folder [signoff_dir]
     set margins [dict create]
@@ -18,18 +11,8 @@ if {[catch {
                 set stem [file join $folder $loop vmdrv_loop_${setting}_$load]
                 set voltage [measure::read_table ${stem}_voltage.txt]
                 set current [measure::read_table ${stem}_current.txt]
-                set freqs [measure::column $voltage frequency]
-                if {$freqs ne [measure::column $current frequency]} {
-                    error "post_vmdrv_loop: the two injection runs of $loop, $setting, $load have different frequencies"
-                }
-                lassign [measure::tian_loop_gain \
-                    [measure::column $voltage vm_re] [measure::column $voltage vm_im] \
-                    [measure::column $current inj_re] [measure::column $current inj_im]] mag_db phase_deg
-                if {[catch {
-                    set result [measure::loop_margin $freqs $mag_db $phase_deg]
-                    check_span $freqs [dict get $result fc_hz]
-                } message]} {
-                    error "post_vmdrv_loop: $loop, $setting, $load: $message"
+                if {[catch {measure::injection_margin $voltage $current vm} result]} {
+                    error "post_vmdrv_loop: $loop, $setting, $load: $result"
                 }
                 # Below about 30 kHz the regulator's loop gain carries the closed
                 # servo, which turns its phase a whole turn before the crossover,

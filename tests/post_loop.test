@@ -304,7 +304,7 @@ test loop-post-9 {runs on different frequencies fail} -setup {
     loop_run_post $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*at 1n have different frequencies*}
+} -returnCodes error -match glob -result {*at 1n: measure: injection_margin: the two injection runs have different frequencies}
 
 test loop-post-10 {missing column fails} -setup {
     loop_folder $scratch $worst_first
@@ -396,7 +396,7 @@ test loop-post-13 {a sweep that ends within a decade of the crossover fails} -se
     loop_run_post $scratch
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*at 1n: the sweep ends at * Hz, less than a decade above the crossover at * Hz}
+} -returnCodes error -match glob -result {*at 1n: measure: injection_margin: the sweep ends at * Hz, less than a decade above the crossover at * Hz}
 
 test loop-post-14 {a sweep that starts above 10 Hz fails} -setup {
     loop_folder $scratch $worst_first
