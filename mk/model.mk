@@ -41,9 +41,12 @@ doc/plots/model_corner.png: doc/plots/model_corner.gp $(MODEL_DIR)/params/ardlam
 	  vm_fast=$$(awk '$$1=="fast"{print $$2}' $(MODEL_DIR)/params/adapt_vm.txt)" $<
 
 # The model's parameters at every corner, written by the model bench and
-# committed in model/params. The corners run one after another, because they
-# share the bench's run folder, and signoff sim exits non-zero on a missed row
-# too, so a run counts as failed only when it does not end with its summary line.
+# committed in model/params, and the tt set written into the model's defaults.
+# The corners run one after another, because they share the bench's run
+# folder, and signoff sim exits non-zero on a missed row too, so a run counts
+# as failed only when it does not end with its summary line. The sets are
+# touched after the defaults are written, so that the new source does not
+# make them out of date.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS := $(MODEL_CORNERS:%=model/params/ardlam_params_%.svh)
 
@@ -63,3 +66,5 @@ $(MODEL_PARAMS) &: scripts/model_bench.tcl scripts/model_fit.tcl scripts/model_r
 	    || { echo "model-params: $$written is not the bench's file for $$corner" >&2; exit 1; }; \
 	  cp $$written model/params/ardlam_params_$$corner.svh; \
 	done
+	$(TCLSH) scripts/model_defaults.tcl model/params/ardlam_params_tt.svh model/ardlam_pixel.sv
+	touch $(MODEL_PARAMS)

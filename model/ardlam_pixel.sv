@@ -5,7 +5,8 @@
 // four node voltages take one implicit second-order step (BDF2, solved by
 // Newton) over the time since the previous edge, so the clock's period is free.
 // OUT follows V1 through the column follower's gain and pole. The defaults are
-// the tt figures of model/params; every corner's set is there.
+// the tt figures of model/params, written here by make model-params; every
+// corner's set is there.
 
 `timescale 1ns / 1ps
 

@@ -419,12 +419,14 @@ if {[catch {
     # high-pass corner at 1 nA
     copy_deck $root $folder pixel.sp $probes
     run_ngspice model pixel.sp
+    set fhp_pixels [dict create]
     foreach setting $settings {
         set vm [dict get $result vm $setting]
         set fhp_model [model::highpass_corner $root $folder $params $vm $ibg $depth $setting 20]
         lassign [table_columns pixel_$setting.txt frequency mag_db] freqs mags
         measure::band_coverage $freqs $mags
         set fhp_pixel [dict get [measure::highpass $freqs $mags] fhp_hz]
+        dict set fhp_pixels $setting $fhp_pixel
         set error_pct [expr {100.0 * abs($fhp_model - $fhp_pixel) / $fhp_pixel}]
         emit vm_${setting}_v $vm
         emit fhp_model_${setting}_hz $fhp_model
@@ -432,6 +434,33 @@ if {[catch {
         emit fhp_model_hz $fhp_model
         emit fhp_pixel_hz $fhp_pixel
         emit fhp_error_pct $error_pct
+    }
+
+    # The model as it ships, on the committed tt set and on the module's own
+    # defaults, against the same corners. The set characterised above is not
+    # the one a chip simulation reads, so this keeps the two from drifting apart.
+    # Each runs in a folder of its own, because iverilog finds an include in
+    # the working folder before its -I path.
+    if {$corner eq "tt"} {
+        set sources [list file [model::read_params [file join $root model params ardlam_params_tt.svh]] \
+            defaults [model::read_defaults [file join $root model ardlam_pixel.sv]]]
+        foreach {name shipped_params} $sources {
+            set shipped [file join $folder shipped_$name]
+            file mkdir $shipped
+            if {$name eq "file"} {
+                file copy -force [file join $root model params ardlam_params_tt.svh] \
+                    [file join $shipped ardlam_params.svh]
+            }
+            cd $shipped
+            foreach setting $settings {
+                set fhp_pixel [dict get $fhp_pixels $setting]
+                set fhp [model::highpass_corner $root $shipped $shipped_params [dict get $result vm $setting] \
+                    $ibg $depth $setting 20 [expr {$name eq "defaults"}]]
+                emit fhp_shipped_${name}_${setting}_hz $fhp
+                emit shipped_error_pct [expr {100.0 * abs($fhp - $fhp_pixel) / $fhp_pixel}]
+            }
+            cd $folder
+        }
     }
 
     # Decade steps ending at 1 nA. The step rows are the specification's at

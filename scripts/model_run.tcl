@@ -45,6 +45,24 @@ proc model::read_params {path} {
     return $params
 }
 
+# the module's own defaults, as model/ardlam_pixel.sv declares them
+proc model::read_defaults {path} {
+    if {![file isfile $path]} {
+        error "model: cannot read the model source $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set defaults [dict create]
+    foreach {- name value} [regexp -all -inline {parameter real (\w+) = ([-+0-9.eE]+)} $text] {
+        dict set defaults $name $value
+    }
+    if {[dict size $defaults] == 0} {
+        error "model: $path declares no real parameters"
+    }
+    return $defaults
+}
+
 # Time constant of the high-pass corner from Q1's conductance at VPL. The
 # front end's loop weight beta, (S5 / U5) over the amplifier's gain, takes
 # the fraction beta CT into the divider's C1.
@@ -91,8 +109,9 @@ proc model::icarus {root folder top sources overrides tag {defaults 0}} {
 # a 64th of the period. The start-up transient decays with tau, and above the
 # corner it leaks into the lock-in by (f_corner / f)^2 only, so it is given
 # until it is 1e-4 of the signal, and the receptor's own start another 50 us
-# and four periods.
-proc model::highpass_corner {root folder params vm ibg depth tag per_decade} {
+# and four periods. With defaults set the model runs on its own defaults, and
+# params must be those.
+proc model::highpass_corner {root folder params vm ibg depth tag per_decade {defaults 0}} {
     set vpl [expr {[dict get $params VPL_1N] + [dict get $params S5] * log($ibg / 1e-9)}]
     set tau [hp_time_constant $params $vm $vpl]
     set f_corner [expr {1.0 / (2.0 * acos(-1.0) * $tau)}]
@@ -108,7 +127,7 @@ proc model::highpass_corner {root folder params vm ibg depth tag per_decade} {
         set wait [expr {$tau * max(0.0, log(1e4 * $leak)) + 50e-6 + 4.0 / $freq}]
         set settle [expr {int(ceil($wait / $period))}]
         model::icarus $root $folder ardlam_pixel_tb {ardlam_pixel.sv ardlam_pixel_tb.sv} \
-            [list PERIOD $period FREQ $freq IBG $ibg DEPTH $depth VM $vm SETTLE $settle RECORD 128] $tag
+            [list PERIOD $period FREQ $freq IBG $ibg DEPTH $depth VM $vm SETTLE $settle RECORD 128] $tag $defaults
         set table [measure::read_table model_ac.txt]
         set amplitude [lockin [measure::column $table time] [measure::column $table out] $freq]
         lappend rows "$freq [expr {20.0 * log10($amplitude / ($ibg * $depth))}]"

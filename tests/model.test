@@ -8,6 +8,7 @@ set cases [file join $here cases model]
 set root [file dirname $here]
 source [file join $root scripts model_fit.tcl]
 source [file join $root scripts model_run.tcl]
+source [file join $root scripts model_defaults.tcl]
 source [file join $here helpers.tcl]
 
 proc sine_record {amplitude offset freq phase periods per_period} {
@@ -504,6 +505,44 @@ test params-2 {a line without its comma fails} -body {
     }
 } -returnCodes error -match glob -result {*cannot read '    .C1(1.5e-13)'}
 
+test params-3 {the module's defaults from its source} -body {
+    set path [file join [tcltest::temporaryDirectory] defaults.sv]
+    set channel [open $path w]
+    puts $channel "module m #(\n    parameter real VDD = 1.2,\n    parameter real C1 = 1.5e-13\n) ();\nendmodule"
+    close $channel
+    try {
+        model::read_defaults $path
+    } finally {
+        file delete $path
+    }
+} -result {VDD 1.2 C1 1.5e-13}
+
+test params-4 {a source without real parameters, or no source, fails} -body {
+    set path [file join [tcltest::temporaryDirectory] defaults.sv]
+    set channel [open $path w]
+    puts $channel "module m #(parameter int N = 4) ();\nendmodule"
+    close $channel
+    set result {}
+    try {
+        lappend result [catch {model::read_defaults $path} message] [string match "*declares no real parameters" $message]
+        lappend result [catch {model::read_defaults [file join [tcltest::temporaryDirectory] none.sv]}]
+    } finally {
+        file delete $path
+    }
+    set result
+} -result {1 1 1}
+
+test params-5 {the set's figures replace the defaults, each name alone} -body {
+    set text "    parameter real C1 = 1.0e-13,\n    parameter real CT = 2.0e-12,\n    parameter real C_PD = 3.0e-13\n"
+    model::set_defaults {CT 1.9e-12 C1 1.5e-13 C_PD 2.2e-13} $text
+} -result "    parameter real C1 = 1.5e-13,\n    parameter real CT = 1.9e-12,\n    parameter real C_PD = 2.2e-13\n"
+
+test params-6 {a name the source lacks, or a default the set lacks, fails} -body {
+    set text "    parameter real C1 = 1.0e-13,\n    parameter real CT = 2.0e-12\n"
+    list [catch {model::set_defaults {C1 1.5e-13 CX 1.0} $text} message] $message \
+        [catch {model::set_defaults {C1 1.5e-13} $text} message] $message
+} -result {1 {model: the source does not declare CX once} 1 {model: the source declares 2 real parameters, the set has 1}}
+
 # The model in Icarus
 
 proc run_model {folder args} {
@@ -538,18 +577,7 @@ proc run_step {folder args} {
 
 set work [file join [tcltest::temporaryDirectory] model_runs]
 
-# the model's default parameters, as its source gives them
-proc source_defaults {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set defaults [dict create]
-    foreach {- name value} [regexp -all -inline {parameter real (\w+) = ([-+0-9.eE]+)} $text] {
-        dict set defaults $name $value
-    }
-    return $defaults
-}
-set defaults [source_defaults [file join $root model ardlam_pixel.sv]]
+set defaults [model::read_defaults [file join $root model ardlam_pixel.sv]]
 
 # The front end's loop weight beta and its gain from a log step of the
 # photocurrent to OUT, at 1 nA and far above the corner, from the defaults
