@@ -8,7 +8,7 @@ module ardlam_pixel_tb;
     parameter real FREQ = 1.0e3;
     parameter real IBG = 1.0e-9;
     parameter real DEPTH = 0.01;
-    parameter real VM = 0.0174;
+    parameter real VM = 0.27455;  // middle setting at tt
     parameter integer SETTLE = 1000;
     parameter integer RECORD = 256;
     parameter integer STRIDE = 1;

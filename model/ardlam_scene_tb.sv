@@ -7,7 +7,7 @@ module ardlam_scene_tb;
     parameter real PERIOD = 2.0e-6;
     parameter real IBG = 1.0e-9;
     parameter real CONTRAST = 0.5;
-    parameter real VM = 0.0174;
+    parameter real VM = 0.27455;  // middle setting at tt
     parameter real T_EDGE = 5.0e-3;
     parameter real T_BAR = 100.0e-3;
     parameter real T_REPEAT = 500.0e-3;

@@ -7,7 +7,7 @@ module ardlam_step_tb;
 
     parameter real IBG = 1.0e-10;
     parameter real RATIO = 10.0;
-    parameter real VM = 0.0174;
+    parameter real VM = 0.27455;  // middle setting at tt
     parameter real T_STEP = 100.0e-6;
     parameter real T_EDGE = 10.0e-6;
     parameter real T_FINE = 2.0e-3;

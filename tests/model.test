@@ -615,7 +615,7 @@ test icarus-1 {the adapted state holds with a steady photocurrent} -body {
 } -result ok
 
 test icarus-2 {midband transimpedance from the model's own parameters} -body {
-    # 5 kHz lies between the default corner (about 700 Hz) and the receptor (40 kHz)
+    # 5 kHz lies between the default corner (about 330 Hz) and the receptor (40 kHz)
     set depth 0.001
     lassign [run_model [file join $work midband] PERIOD 3.125e-6 FREQ 5000.0 DEPTH $depth \
         SETTLE 4000 RECORD 256] times outs
@@ -647,18 +647,18 @@ test icarus-5 {after a decade step down OUT adapts back by one decade} -body {
 } -result ok
 
 # The decade steps of the adapt bench at the middle setting, against the
-# extracted tile's figures at tt: V1's excursion 0.368 V up and -0.424 V
-# down, OUT within 10 mV after 41 us and 233 us. The model must stay within
+# extracted tile's figures at tt: V1's excursion 0.413 V up and -0.406 V
+# down, OUT within 10 mV after 606 us and 559 us. The model must stay within
 # the step rows' bounds of these (10 % and a factor of 2), and V1 must not
 # ring after its extreme beyond 0.1 V of its final level, as a model whose
 # charge reaches V1 only through the receptor does, down to its clamp.
 proc decade_step {tag ratio ibg} {
-    set record [lindex [run_step [file join $::work $tag] IBG $ibg RATIO $ratio VM 0.0174 T_STOP 1.1e-3] 0]
+    set record [lindex [run_step [file join $::work $tag] IBG $ibg RATIO $ratio VM [dict get $::defaults VM_REF] T_STOP 2.2e-3] 0]
     set times [measure::column $record time]
     set v1s [measure::column $record v1]
     set outs [measure::column $record out]
     set edge [expr {$ratio > 1 ? "up" : "down"}]
-    set figures [model::step_figures $times $v1s $outs 100e-6 1.1e-3 $edge 0.01]
+    set figures [model::step_figures $times $v1s $outs 100e-6 2.2e-3 $edge 0.01]
     set turn [lsearch -exact -real $v1s [dict get $figures peak]]
     set after [lrange $v1s $turn end]
     set final [lindex $v1s end]
@@ -668,15 +668,15 @@ proc decade_step {tag ratio ibg} {
 
 test step-model-1 {a decade step up at the middle setting stays within the step rows} -body {
     set figures [decade_step decade_up 10.0 1e-10]
-    list [near_relative [dict get $figures excursion] 0.368 0.10] \
-        [expr {[dict get $figures settle_out] > 41.3e-6 / 2 && [dict get $figures settle_out] < 41.3e-6 * 2}] \
+    list [near_relative [dict get $figures excursion] 0.413 0.10] \
+        [expr {[dict get $figures settle_out] > 606e-6 / 2 && [dict get $figures settle_out] < 606e-6 * 2}] \
         [expr {[dict get $figures ring] < 0.1}]
 } -result {ok 1 1}
 
 test step-model-2 {a decade step down at the middle setting stays within the step rows} -body {
     set figures [decade_step decade_down 0.1 1e-8]
-    list [near_relative [dict get $figures excursion] -0.424 0.10] \
-        [expr {[dict get $figures settle_out] > 233e-6 / 2 && [dict get $figures settle_out] < 233e-6 * 2}] \
+    list [near_relative [dict get $figures excursion] -0.406 0.10] \
+        [expr {[dict get $figures settle_out] > 559e-6 / 2 && [dict get $figures settle_out] < 559e-6 * 2}] \
         [expr {[dict get $figures ring] < 0.1}]
 } -result {ok 1 1}
 
@@ -684,7 +684,7 @@ test step-model-2 {a decade step down at the middle setting stays within the ste
 # slows down after the step, gives the same response, where a model that
 # advanced by a fixed DT on each edge would stretch it with the period.
 proc step_at {tag at args} {
-    set record [lindex [run_step [file join $::work $tag] IBG 1e-10 RATIO 10.0 VM 0.0174 {*}$args] 0]
+    set record [lindex [run_step [file join $::work $tag] IBG 1e-10 RATIO 10.0 VM [dict get $::defaults VM_REF] {*}$args] 0]
     set times [measure::column $record time]
     set outs [measure::column $record out]
     set result {}
@@ -719,7 +719,7 @@ test clock-2 {the response is the same at a tenth of the clock period} -body {
 # at the range's edge, here 10 pA and 100 nA. The photocurrent jumps within
 # one clock, and the record lasts ten of 10 pA's adaptation time constants.
 proc held_run {tag ibg ratio} {
-    lassign [run_step [file join $::work $tag] IBG $ibg RATIO $ratio VM 0.0174 T_EDGE 0.1e-6 T_STOP 50e-3 \
+    lassign [run_step [file join $::work $tag] IBG $ibg RATIO $ratio VM [dict get $::defaults VM_REF] T_EDGE 0.1e-6 T_STOP 50e-3 \
         PERIOD 0.5e-6 T_FINE 0.5e-3 PERIOD_TAIL 20e-6] record log
     set reports [regexp -all {lies outside the characterised} $log]
     return [list [lindex [measure::column $record out] end] $reports $log]
