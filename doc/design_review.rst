@@ -428,3 +428,16 @@ the extracted tile of the current design unless the row names another run.
        same counts in the last whole run) and that the adapted check before every stimulus
        guards the figures. The VM settings and contrast figures come from the current runs.
      - ``bash .ci/run`` (signoff's notes, the runs' logs)
+   * - R56
+     - The delivered model sets predated the driver, so at tt the model's corner at 1 nA was 94 to
+       97 % off the extracted tile.
+     - serious
+     - Fixed. The sets and defaults were written again, and the project row
+       model_shipped_highpass judges the delivered set.
+     - model at tt
+   * - R57
+     - The datasheet's main figures predated the driver, and the crossing at ff, 70 C, 1.08 V
+       fails at nominal devices.
+     - minor
+     - Fixed in the documents. The crossing is written as failing and stays listed.
+     - ``bash .ci/run``, step at ff_hot_low

@@ -47,6 +47,7 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 | Start-up | at most 1000 ms | 17.8 ms | ff_hot | met |
 | Column buffer current (project row, leaf-cell schematic) | 35 to 65 nA | 61.0 nA | ff_hot | met |
 | Model against transistors, corner at 1 nA (model bench) | at most 15 % | 2.62 % | tt | met |
+| Model as delivered (model/params tt set and the defaults), corner at 1 nA (project row) | at most 15 % | 2.62 % | tt | met |
 | Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.81 % | tt | met |
 | Model against transistors, settling after a decade step (project row) | at most 2 | 1.97 | tt | met |
 | Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 78.2 mV | ff_hot | unmet, listed |
@@ -55,6 +56,11 @@ signed off by `signoff run signoff/ardlam_tile.toml` (SIGNOFF PASS).
 | VM driver: loop phase margin (project row) | at least 45 deg | 50.6 deg | ff_hot | met |
 | VM driver: start-up (project row) | at most 1 ms | 0.61 ms | ss_cold | met |
 | VM driver: own supply current (project row) | at most 1 uA | 0.963 uA | ff_hot | met |
+
+The contrast rows step the photocurrent with a 10 us linear edge. At 10 nA and the fast setting
+the pixel adapts during a slower edge, and a 30 us edge gives 25.3 mV at tt and 14.7 mV at ff_hot,
+below the row (doc/datasheet.md). At ff, 70 C and 1.08 V, a crossing of the specification's ranges,
+the 10 nA step at the fast setting gives 24.5 mV and fails (signoff/pending).
 
 The symmetry row is out of reach in this topology (three recorded attempts in doc/attempts and the
 analysis in doc/design_notes.md), and it stays printed as unmet. The adapt bench prints beside it the

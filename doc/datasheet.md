@@ -62,10 +62,10 @@ These figures come from `signoff run signoff/ardlam.toml`, which simulates the e
 
 | Row | Limit | Worst | Corner | Margin | Status |
 |---|---|---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 36.8 mV | ss_cold | 11.8 mV | met |
-| Contrast step at 10 nA | at least 25 mV | 25.8 mV | ff_hot, fast setting | 0.8 mV | met |
-| Contrast step at 1 nA, typical | at least 25 mV | 43.3 mV | tt | 18.3 mV | met |
-| Contrast step at 1 nA, every corner | at least 25 mV | 39.8 mV | ss_cold | 14.8 mV | met |
+| Contrast step at 100 pA, 10 us edge | at least 25 mV | 36.8 mV | ss_cold | 11.8 mV | met |
+| Contrast step at 10 nA, 10 us edge | at least 25 mV | 25.8 mV | ff_hot, fast setting | 0.8 mV | met |
+| Contrast step at 1 nA, typical, 10 us edge | at least 25 mV | 43.3 mV | tt | 18.3 mV | met |
+| Contrast step at 1 nA, every corner, 10 us edge | at least 25 mV | 39.8 mV | ss_cold | 14.8 mV | met |
 | Mismatch yield of the contrast step | at least 0.98 | 0.99 | ss, 0 C and 70 C | 0.01 | met |
 | High-pass corner rise, 100 pA to 10 nA | at least 10 | 20.6 | ss_cold | 10.6 | met |
 | Midband gain | 8 to 14 | 8.50 to 12.51 | ff_hot, ss_cold | 0.50 | met |
@@ -76,10 +76,13 @@ These figures come from `signoff run signoff/ardlam.toml`, which simulates the e
 | Start-up | at most 1000 ms | 17.8 ms | ff_hot | 982 ms | met |
 | Column buffer current (project row, leaf cells) | 35 nA to 65 nA | 61.0 nA | ff_hot | 4.0 nA | met |
 | Model against transistors, corner at 1 nA | at most 15 % | 2.62 % | tt | 12.4 % | met |
+| Model as delivered (model/params tt set and the defaults), corner at 1 nA (project row) | at most 15 % | 2.62 % | tt | 12.4 % | met |
 | Model against transistors, V1's peak after a decade step (project row) | at most 10 % | 2.81 % | tt | 7.2 % | met |
 | Model against transistors, settling after a decade step (project row) | at most 2 | 1.97 | tt | 0.03 | met |
 | Overshoot of OUT after a decade step (project row) | at most 12.5 mV | 78.2 mV | ff_hot | | unmet, listed |
 | Mismatch sigma of the corner at 1 nA (stretch) | at most 0.25 | not measured | tt | | 3 of 100 samples stopped in the fallback |
+
+Every contrast row steps the photocurrent by 0.15 with a 10 us linear edge. The pixel adapts during a slower edge, and at 10 nA and the fast setting a 30 us edge already gives less than 25 mV: the step up there gives 25.3 mV at tt and 14.7 mV at ff_hot (the step deck with its edge set to 30 us in a scratch copy, `signoff sim signoff/ardlam.toml step --corner tt|ff_hot --samples 0`, extracted tile). The edge curve under Curves gives the response against the edge time at 1 nA and tt.
 
 The sections below that name the bench's rsil generator (the schematic and model tables, the main figures, the decade-step table and the curves) were made before the pixel moved onto the driver and are still to be redrawn.
 
@@ -108,26 +111,26 @@ These come from `make schematic-rows`, which runs each bench with `signoff sim s
 
 ## Results of the model
 
-The model (model/ardlam_pixel.sv) writes PD, V1, VPL and VB as charge balances with each device's law, and takes its parameters from the leaf cells at each corner, as the model bench characterises them (model/params holds the sets for tt, ss_cold and ff_hot, written by `make model-params`). Its agreement with the transistors is judged by the locked row and the two project rows above. The figures below come from `make model-rows`, which puts the benches' stimuli on the model in Icarus with the tt parameters of `signoff sim signoff/ardlam.toml model --corner tt`. They are the model's, not the transistors', and judge nothing.
+The model (model/ardlam_pixel.sv) writes PD, V1, VPL and VB as charge balances with each device's law, and takes its parameters from the leaf cells at each corner, as the model bench characterises them (model/params holds the sets for tt, ss_cold and ff_hot, written by `make model-params`). Its agreement with the transistors is judged by the locked row and the three project rows above, one of which runs the committed tt set and the module's defaults. The figures below come from `make model-rows`, which puts the benches' stimuli on the model in Icarus with the tt parameters of `signoff sim signoff/ardlam.toml model --corner tt`. They are the model's, not the transistors', and judge nothing.
 
 | Row | Limit | Model, worst over the settings | Transistors at tt (extracted tile) |
 |---|---|---|---|
-| Contrast step at 100 pA | at least 25 mV | 37.6 mV (fast, down) | 38.7 mV |
-| Contrast step at 1 nA, middle setting | at least 25 mV | 42.2 mV (up) | 43.3 mV |
-| Contrast step at 10 nA | at least 25 mV | 35.8 mV (fast, up) | 34.7 mV |
-| High-pass corner rise, 100 pA to 10 nA | at least 10 | 17.2 (slow) | 17.8 |
-| Midband gain | 8 to 14 | 9.32 to 10.0 | 9.89 to 10.75 |
-| Corner at 1 nA against the transistors | at most 15 % | 2.26 % (fast) | |
-| V1's peak after a decade step to 1 nA | within 10 % | 2.03 % (fast, down) | |
-| Settling after a decade step to 1 nA, larger over smaller | at most 2 | 1.21 (middle, up) | |
+| Contrast step at 100 pA | at least 25 mV | 37.0 mV (fast, down) | 38.2 mV |
+| Contrast step at 1 nA, middle setting | at least 25 mV | 42.3 mV (down) | 43.3 mV |
+| Contrast step at 10 nA | at least 25 mV | 34.1 mV (fast, up) | 33.2 mV |
+| High-pass corner rise, 100 pA to 10 nA | at least 10 | 19.8 (slow) | 20.8 |
+| Midband gain | 8 to 14 | 9.30 to 9.84 | 9.89 to 10.65 |
+| Corner at 1 nA against the transistors | at most 15 % | 2.62 % (fast) | |
+| V1's peak after a decade step to 1 nA | within 10 % | 2.81 % (slow, down) | |
+| Settling after a decade step to 1 nA, larger over smaller | at most 2 | 1.97 (fast, up) | |
 
 | Corner (Hz), model / transistors at tt | 100 pA | 1 nA | 10 nA |
 |---|---|---|---|
-| slow setting | 18.8 / 18.1 | 75.2 / 75.6 | 323 / 322 |
-| middle setting | 152 / 154 | 726 / 712 | 3177 / 3243 |
-| fast setting | 198 / 199 | 970 / 992 | 4185 / 4317 |
+| slow setting | 23.2 / 22.0 | 99.7 / 100.1 | 460 / 458 |
+| middle setting | 70.6 / 70.3 | 326 / 331 | 1533 / 1533 |
+| fast setting | 227 / 224 | 1137 / 1168 | 5115 / 5277 |
 
-The transistors' figures come from `signoff run signoff/ardlam.toml` (contrast steps, corners and midband gain, extracted tile), and the decade-step figures from the model bench in the same run. The model's corners lie within 4 % of the transistors' at every background and setting. Its midband gain lies up to 8 % below the transistors', and its worst contrast steps lie within 1.2 mV of theirs. The symmetry row, the mismatch rows, the loop's phase margin, the supply current, the start-up and the buffer current were not run on the model. The model has no loop to break, no supply current and no mismatch.
+Both sides take VM from ardlam_vmdrv at tt (0.352, 0.275 and 0.198 V at the slow, middle and fast settings), and the model's tt set from that run is the same, figure for figure, as model/params/ardlam_params_tt.svh. The transistors' figures come from `signoff sim signoff/ardlam.toml hipass|step|function --corner tt --samples 0` (corners, midband gain and contrast steps, extracted tile), and the three agreement rows from `signoff sim signoff/ardlam.toml model --corner tt`. The model's corners lie within 5.4 % of the transistors' at every background and setting, and within 2.7 % at 1 nA. Its midband gain lies up to 8 % below the transistors', and its worst contrast steps lie within 1.2 mV of theirs. The symmetry row, the mismatch rows, the loop's phase margin, the supply current, the start-up and the buffer current were not run on the model. The model has no loop to break, no supply current and no mismatch.
 
 ## Main figures
 
@@ -180,11 +183,11 @@ ardlam_vmdrv holds VM for a whole 16-by-16 array, sinking every pixel's pair cur
 |---|---|---|---|---|
 | VM under 0 to 5 uA of load, worst setting (mV) | at most 1 | 0.104 | 0.043 | 0.609 |
 | VM during a whole-array decade step, worst setting (mV) | at most 5 | 4.22 | 3.18 | 10.88 (fast setting, unmet) |
-| Loop phase margin, least over three loads and settings (deg) | at least 45 | 65.3 | 50.9 | 50.6 |
+| Loop phase margin, least over the settings with the tile's four pixels alone, 4 pF, and 4 pF with 5 uA (deg) | at least 45 | 65.3 | 50.9 | 50.6 |
 | Start-up from a 10 us supply ramp, worst setting (ms) | at most 1 | 0.477 | 0.612 | 0.281 |
 | Own supply current (uA) | at most 1 | 0.942 | 0.933 | 0.963 |
 
-These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0`. The crossings were not run on the driver. The driver is not drawn yet.
+These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loop|vmdrv_startup --corner tt,ss_cold,ff_hot --samples 0`. The loop margin was not run at the 16 uA peak after a brightening, which none of its three loads reaches. Of the crossings of the specification's ranges only the step bench at ff, 70 C, 1.08 V has been run on the driver, and the pixel fails there: the step up at 10 nA and the fast setting gives 24.5 mV at nominal devices, below 25 mV (`signoff sim char/crossings.toml step --corner ff_hot_low --samples 0`, extracted tile). The driver is not drawn yet.
 
 | Area and layout rule | Value | Source |
 |---|---|---|
@@ -228,11 +231,11 @@ The contrast step at 1 nA over 100 mismatch samples at tt, extracted tile (`sign
 
 ![Model, drifting bar](plots/model_scene.png)
 
-The model over two seconds of a bar 1.5 times the 1 nA background drifting across the pixel, at each setting (`make model-plots`, tt parameters). At the slow setting OUT overshoots by about 29 mV as the bar arrives and by 42 mV as it leaves, and recovers within a few milliseconds. At the middle and fast settings OUT follows the 5 ms edges with 2 to 6 mV of overshoot. What stays while the bar covers the pixel is the adapted logarithmic response, 12 mV for a factor of 1.5.
+The model over two seconds of a bar 1.5 times the 1 nA background drifting across the pixel, at each setting (`make model-plots`, tt parameters, VM from ardlam_vmdrv). At the slow setting OUT overshoots by about 22 mV as the bar arrives and by 35 mV as it leaves, and is back within 1 mV 4 to 6 ms after the edge ends. At the middle setting the overshoot is 7 and 13 mV and at the fast setting 2 and 4 mV. What stays while the bar covers the pixel is the adapted logarithmic response, 12 mV for a factor of 1.5.
 
 ![Model, corner against VM](plots/model_corner.png)
 
-The model's high-pass corner against VM at the three backgrounds, tt parameters (`make model-plots`).
+The model's high-pass corner against VM at the three backgrounds, tt parameters, over the range that the driver's settings span at tt (`make model-plots`).
 
 ![The 2-by-2 tile](ardlam_tile.png)
 

@@ -221,7 +221,11 @@ Note that the extracted capacitor units carry no `mm_ok=1`, so the mismatch runs
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once on the extracted tile (the buffer bench on its leaf cells) at the crossings of the specification's ranges that the locked corners leave out (char/crossings.toml, which CI does not run). Every result is kept here, failures too. The figures are for the current design (settings 7.5 uA, 0.87 uA and 0.1 uA).
+`make crossings` runs each block's shortest bench once on the extracted tile (the buffer bench on its leaf cells) at the crossings of the specification's ranges that the locked corners leave out (char/crossings.toml, which CI does not run). Every result is kept here, failures too.
+
+With VM from ardlam_vmdrv only the step bench has been run at a crossing, at ff, 70 C, 1.08 V (`signoff sim char/crossings.toml step --corner ff_hot_low --samples 0`, extracted tile). The step up at 10 nA and the fast setting gives 24.5 mV at nominal devices, so the pixel fails the contrast row there. The other steps give 28.0 mV (10 nA, fast, down) to 44.7 mV. The case stays listed in signoff/pending.
+
+The table and the paragraphs below were run before the pixel moved onto the driver, with the bench's rsil generator on VM (settings 7.5 uA, 0.87 uA and 0.1 uA), and are kept as history until `make crossings` is run on the driver.
 
 | Crossing | function (mV) | highpass_rise | midband_gain | loop pm at 10 nA (deg) | buffer_current (nA) | startup (ms) |
 |---|---|---|---|---|---|---|
@@ -281,7 +285,7 @@ Every deck runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLI
 | I_S4, VT4, U4G, U4S, I3_REF, U3, U3M, VB_REF | adapt.sp, the pair's current through VM in the same sweeps | Q3 by least squares in VB and VM, Q4 by EKV fit |
 | CC, C_VB | adapt.sp, AC of VB against V1 at 1 nA and the middle setting, plus pixel 0's VB wiring from the extraction | VB over V1 far above the pair's pole gives CC over the total, and the pole gives the total |
 
-At tt (`signoff sim signoff/ardlam.toml model --corner tt`) the fits leave an rms error in ln I of 0.043 for Q5, 0.011 for Q2 and 0.052 for Q4. The calibration gives C_PD 233 fF (the bench's photodiode alone is 100 fF), C_V1 24.6 fF and C_M 3.5 fF. The model's receptor then has 12.89 kHz and a damping of 1.07 at 100 pA (transistors 12.83 kHz and 1.12), and 126.7 kHz at 10 nA (127.8 kHz). CC comes out at 101 fF and C_VB at 38 fF. The bench refuses a law sweep whose VPL is more than 1 mV from its background's adapted level.
+At tt (`signoff sim signoff/ardlam.toml model --corner tt`, VM from ardlam_vmdrv) the fits leave an rms error in ln I of 0.043 for Q5, 0.011 for Q2 and 0.040 for Q4. The calibration gives C_PD 222 fF (the bench's photodiode alone is 100 fF), C_V1 41.5 fF and C_M 4.3 fF. The model's receptor then has 13.15 kHz and a damping of 1.19 at 100 pA (transistors 12.99 kHz and 1.24), and 130.9 kHz at 10 nA (134.8 kHz). CC comes out at 77 fF and C_VB at 10 fF, each with pixel 0's wiring. The bench refuses a law sweep whose VPL is more than 1 mV from its background's adapted level.
 
 ### The step comparison
 
@@ -291,28 +295,28 @@ model::step_figures reads V1 at the step, V1's extreme in the edge's direction, 
 
 ### Result
 
-`signoff sim signoff/ardlam.toml model --corner tt`, the model against the extracted tile. The excursion is V1's peak less its level at the step. Settling is to 10 mV of the last sample, counted from the step.
+`signoff sim signoff/ardlam.toml model --corner tt`, the model against the extracted tile, both with VM from ardlam_vmdrv at each setting (0.352, 0.275 and 0.198 V). The excursion is V1's peak less its level at the step. Settling is to 10 mV of the last sample, counted from the step.
 
 | Setting, step | V1 peak, transistors / model (V) | Excursion, transistors / model (V) | Peak error | OUT settles, transistors / model (us) | Ratio | V1 settles, transistors / model (us) |
 |---|---|---|---|---|---|---|
-| slow, up | 1.0099 / 1.0143 | +0.4961 / +0.4963 | 0.04 % | 4052 / 4180 | 1.03 | 4332 / 4475 |
-| slow, down | 0.1954 / 0.1885 | -0.4768 / -0.4851 | 1.74 % | 4192 / 4150 | 1.01 | 4492 / 4460 |
-| middle, up | 0.8839 / 0.8873 | +0.3684 / +0.3696 | 0.33 % | 41.3 / 34.2 | 1.21 | 41.7 / 62.4 |
-| middle, down | 0.2480 / 0.2408 | -0.4243 / -0.4328 | 2.02 % | 233.3 / 257.4 | 1.10 | 265.9 / 290.6 |
-| fast, up | 0.8688 / 0.8719 | +0.3532 / +0.3542 | 0.28 % | 49.7 / 45.0 | 1.10 | 74.5 / 45.8 |
-| fast, down | 0.2532 / 0.2459 | -0.4192 / -0.4277 | 2.03 % | 151.9 / 174.8 | 1.15 | 176.5 / 199.8 |
+| slow, up | 0.9897 / 0.9906 | +0.4753 / +0.4727 | 0.55 % | 2832 / 3010 | 1.06 | 3032 / 3230 |
+| slow, down | 0.2569 / 0.2465 | -0.4153 / -0.4270 | 2.81 % | 2132 / 2115 | 1.01 | 2352 / 2350 |
+| middle, up | 0.9280 / 0.9263 | +0.4126 / +0.4086 | 0.98 % | 606 / 684 | 1.13 | 668 / 747 |
+| middle, down | 0.2662 / 0.2593 | -0.4061 / -0.4142 | 2.00 % | 559 / 539 | 1.04 | 626 / 608 |
+| fast, up | 0.8656 / 0.8607 | +0.3501 / +0.3430 | 2.01 % | 101.9 / 51.6 | 1.97 | 122.1 / 66.4 |
+| fast, down | 0.2744 / 0.2714 | -0.3978 / -0.4021 | 1.08 % | 159.3 / 142.4 | 1.12 | 179.5 / 163.0 |
 
-The worst peak error is 2.03 % (fast, down) and the worst settle ratio 1.21 (middle, up), against 10 % and 2. The corner at 1 nA (model_highpass) is in the same run:
+The worst peak error is 2.81 % (slow, down) and the worst settle ratio 1.97 (fast, up), against 10 % and 2. The corner at 1 nA is in the same run, where model_highpass judges the set that the bench has just characterised and model_shipped_highpass judges the committed tt set and the module's defaults:
 
 | Setting | Model (Hz) | Transistors (Hz) | Error |
 |---|---|---|---|
-| slow | 75.2 | 75.6 | 0.55 % |
-| middle | 726.0 | 712.2 | 1.94 % |
-| fast | 969.9 | 992.3 | 2.26 % |
+| slow | 99.7 | 100.1 | 0.43 % |
+| middle | 325.5 | 330.8 | 1.62 % |
+| fast | 1137 | 1168 | 2.62 % |
 
-The worst, 2.26 %, meets the limit of 15 % and the design target of 5 %. At ss_cold and ff_hot (`make model-params`, the same bench at those corners, which compares the corner but runs no steps) the errors are 0.38, 2.06 and 2.17 % and 1.52, 2.78 and 2.95 %.
+The committed set and the defaults give the same corners as the fresh set. The worst, 2.62 %, meets the limit of 15 % and the design target of 5 %. At ss_cold and ff_hot (`signoff sim signoff/ardlam.toml model --corner ss_cold` and `make model-params`, the same bench at those corners, which compares the corner but runs no steps) the errors are 2.34, 0.66 and 1.75 % (model 59.1, 197.3 and 703 Hz) and 1.54, 2.23 and 3.57 % (model 221.2, 738.7 and 3302 Hz).
 
-Note that the settle time is a sensitive figure. After the step up at the middle setting, V1 ends its fast recovery 13 mV below its final level in the transistors and rings back to within 3 mV by 50 us. A landing 15 mV off instead leaves OUT outside the 10 mV band until the small-signal tail (about 0.2 ms) brings it in, so about 2 fC of charge moved by Q1 in the first 30 us decides between 40 us and 200 us.
+Note that the settle time is a sensitive figure, and the fast setting's step up sits at 1.97 against 2: the model's OUT stays within 10 mV from 52 us after the step, the transistors' from 102 us. Where V1 lands after its fast recovery, within a few millivolts of the band's edge or outside it, decides whether OUT settles then or only with the small-signal tail.
 
 ### Attempts
 
@@ -347,7 +351,7 @@ In attempt 1 V1 fell from its peak as soon as Q1 moved charge, while in the tran
 
 ### The planted circuit fault
 
-tests/cases/faults/c1_plate_on_vss.patch wires the second C1 unit's bottom plate to VSS in the divider and in the layout, so C1 is one unit and Cd is 24. The [[fault]] entry rebuilds everything (make all) and the midband_gain row catches it. The model follows the fault, because its C1 comes from the faulty divider. The runs below are `signoff sim signoff/ardlam.toml model --corner tt` and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` in a patched clone after `make all`, so the transistors' figures are on the faulty tile's extraction.
+tests/cases/faults/c1_plate_on_vss.patch wires the second C1 unit's bottom plate to VSS in the divider and in the layout, so C1 is one unit and Cd is 24. The [[fault]] entry rebuilds everything (make all) and the midband_gain row catches it. The model follows the fault, because its C1 comes from the faulty divider. The runs below are `signoff sim signoff/ardlam.toml model --corner tt` and `signoff sim signoff/ardlam.toml hipass --corner tt --samples 0` in a patched clone after `make all`, so the transistors' figures are on the faulty tile's extraction. They were run before the pixel moved onto ardlam_vmdrv, with the bench's rsil generator on VM, and have not been repeated since.
 
 | | C1 (model) | Corner at 1 nA, slow / middle / fast, model (Hz) | The same, transistors (Hz) | fhp_error_pct | Midband gain (transistors, tt) |
 |---|---|---|---|---|---|
@@ -366,7 +370,7 @@ ardlam_pixel #(
 ) pixel (.clk(clk), .rst_n(rst_n), .iph(iph), .vm(vm), .out(out));
 ```
 
-with model/params on the include path. The model's defaults are the tt file's figures, which tests/model.test checks, and it also checks that the model holds its adapted state with every corner's file.
+with model/params on the include path. The same target writes the tt file's figures into the model's defaults (scripts/model_defaults.tcl), and tests/model.test checks that they agree and that the model holds its adapted state with every corner's file. At tt the model bench also runs the corner at 1 nA on the committed tt file and on the defaults, and the project row model_shipped_highpass holds both to 15 % of the extracted tile, so a design change that moves the corner fails CI until the sets are written again.
 
 | Test (tests/model.test) | What it checks |
 |---|---|
@@ -381,7 +385,7 @@ with model/params on the include path. The model's defaults are the tt file's fi
 
 ### Run time
 
-At tt the model bench took 3 min 27 s in its last run (`time signoff sim signoff/ardlam.toml model --corner tt`, beside two other simulations on the machine, and 3 min 8 s in a quieter run), of which about 110 s is the steps deck on the extracted tile, 16 s the model's steps in Icarus and 40 s the corners in Icarus. Before this change it took 6 min 8 s on the same machine, almost all of it in Icarus. At ss_cold and ff_hot, where the steps do not run, it took 57 s and 46 s (`make model-params`). tests/model.test takes 27 s, against 3.5 s before.
+At tt the model bench took 5 min 8 s in its last run (`time signoff sim signoff/ardlam.toml model --corner tt`, alone on the machine), of which about 170 s is the steps deck on the extracted tile, 12 s the model's steps in Icarus, 24 s the fresh set's corners and 66 s the corners of the committed set and the defaults in Icarus. `make model-params` took 6 min 4 s for the three corners. tests/model.test takes 20 s (`time tclsh tests/model.test`).
 
 ## Bench resolution and record coverage
 
