@@ -98,11 +98,13 @@ signoff/pending, and CI accepts it. ngspice, xschem, Magic, KLayout, Tcl 8.6 wit
 IHP SG13G2 PDK under `$PDK_ROOT` are needed as well, and Icarus Verilog for the model. The datasheet's
 plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
-A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 1958 s on 8 cores, over the 30 minutes aimed at (about 1830 s of it in `signoff run signoff/ardlam.toml`, where the step bench's fallback now runs in 0.1 ms steps), most of it
-in the 200 mismatch samples of the step bench on the extracted tile, in the adapt bench (its step held
-at 0.2 us for 2 ms after each decade step) and in the model bench (the decade steps on the tile and
-the model at tt). ngspice's transient fallback ran in 59 and 44 of those 100 step samples at 0 C and
-70 C and in a few nominal runs at ss_cold. Every bench checks that pixel 0 is adapted before its
+A whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) took 2251 s on 8 cores, over
+the 30 minutes aimed at (2103 s of it in the rows of `signoff run signoff/ardlam.toml`, where the
+step bench's fallback runs in 0.1 ms steps), most of it in the 200 mismatch samples of the step
+bench on the extracted tile, in the adapt bench (its step held at 0.2 us for 2 ms after each decade
+step) and in the model bench (the decade steps on the tile, and the model at tt on the fresh and the
+delivered parameter sets). ngspice's transient fallback ran in 81 and 95 of those 100 step samples
+at 0 C and 70 C and in a few nominal runs at ss_cold. Every bench checks that pixel 0 is adapted before its
 stimulus, so a state that the fallback left unsettled stops the run or fails its sample.
 
 While designing, one bench at one corner is run with

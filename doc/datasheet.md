@@ -84,9 +84,9 @@ These figures come from `signoff run signoff/ardlam.toml`, which simulates the e
 
 Every contrast row steps the photocurrent by 0.15 with a 10 us linear edge. The pixel adapts during a slower edge, and at 10 nA and the fast setting a 30 us edge already gives less than 25 mV: the step up there gives 25.3 mV at tt and 14.7 mV at ff_hot (the step deck with its edge set to 30 us in a scratch copy, `signoff sim signoff/ardlam.toml step --corner tt|ff_hot --samples 0`, extracted tile). The edge curve under Curves gives the response against the edge time at 1 nA and tt.
 
-The sections below that name the bench's rsil generator (the schematic and model tables, the main figures, the decade-step table and the curves) were made before the pixel moved onto the driver and are still to be redrawn.
+The schematic table and the transistor curves below (`make schematic-rows`, `make plots`, `make edge-plot`) were made before the pixel moved onto the driver, with the bench's rsil generator on VM and the thick-oxide Q3, and are still to be redrawn. The model's results, the main figures and the decade-step table are from the current design.
 
-The symmetry row is out of reach in this topology and is printed as unmet. It is met at tt (1.03 to 1.16) and at the middle and fast settings of ss_cold (1.22 and 1.12), but not at the slow setting at ss_cold (51.1) and ff_hot (21.0), nor at ff_hot's middle and fast settings (2.36 and 2.16). A decade step asks V1 for 0.9 to 1.1 V of swing. At ss_cold the slow setting's step up is held by the 1.08 V rail only 0.34 V above V1's adapted level, and at ff_hot V1 adapts only 0.39 V above ground, so those records end in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md and in the limits file, and the row stays listed in signoff/pending. What the pixel does after a decade step is tabled under the main figures below. The stretch row is set by the short Q1 (0.03 um^2 of gate).
+The symmetry row is out of reach in this topology and is printed as unmet. It is met at tt (1.08 to 1.29) and at ss_cold's fast setting (1.23), but not at ss_cold's slow and middle settings (38.0 and 6.85) nor at any setting at ff_hot (79.5, 15.6 and 2.62 at the slow, middle and fast settings). A decade step asks V1 for 0.9 to 1.1 V of swing. At ss_cold the slow setting's step up is held by the 1.08 V rail only 0.34 V above V1's adapted level, and at ff_hot V1 adapts only 0.39 V above ground, so those records end in Q1's small-signal tail. Three attempts are recorded in doc/design_notes.md and in the limits file, and the row stays listed in signoff/pending. What the pixel does after a decade step is tabled under the main figures below. The stretch row is set by the short Q1 (0.03 um^2 of gate).
 
 `signoff run signoff/ardlam_tile.toml` signs off the drawn tile (SIGNOFF PASS): zero DRC errors in the kit's KLayout deck, LVS matching 144 devices and 16 ports, and the contrast step at 1 nA on the extracted tile at least 39.9 mV (ss_cold). signoff runs no antenna rules on a drawn analog block, so `make antenna` runs the kit's antenna deck on the tile in CI: it finds no violation, and VPL's metal stands at a ratio of about 178 to Q5's gate against the rule's 200.
 
@@ -136,32 +136,34 @@ Both sides take VM from ardlam_vmdrv at tt (0.352, 0.275 and 0.198 V at the slow
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 75.6, 712, 992 | 44.6, 622, 868 | 158, 1152, 1491 | extracted tile, `signoff run signoff/ardlam.toml` (hipass) |
-| The same from the model (Hz) | 75.2, 726, 970 | | | model, same run (model bench at tt) |
-| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.60, 0.114 | 2.90, 0.135 | 0.790, 0.074 | extracted tile, same run (tuning) |
-| Supply current a pixel (uA) | 0.155 | | | extracted tile, same run (supply) |
+| High-pass corner at 1 nA, slow, middle, fast setting (Hz) | 100, 331, 1168 | 60.5, 199, 716 | 225, 755, 3424 | extracted tile, `signoff run signoff/ardlam.toml` (hipass) |
+| The same from the model (Hz) | 99.7, 326, 1137 | | | model, same run (model bench at tt) |
+| Adaptation time constant for a contrast step at 1 nA, slow and fast setting (ms) | 1.18, 0.093 | 2.13, 0.159 | 0.513, 0.028 | extracted tile, same run (tuning) |
+| Supply current a pixel, worst setting (uA) | 0.152 | | | extracted tile, same run (supply) |
+
+These come from the whole run in CI (`bash .ci/run`), with VM from ardlam_vmdrv at IM of 2.2, 7.4 and 26 nA. The settings are the same currents at every corner, so the corner at 1 nA moves with the corner: at the fast setting it is 0.61 times tt's at ss_cold and 2.9 times at ff_hot.
 
 After a one-decade step of the photocurrent ending at 1 nA (up from 100 pA, down from 10 nA, 10 us edges), the pixel is blind to a contrast step until V1 is back within 3 mV of its final value. The tail's time constant is fitted where V1 is within 50 mV of its final value and no longer crosses it, and the overshoot is how far V1 goes past its final value. The figures come from the same run (adapt, extracted tile), up / down.
 
 | Decade step to 1 nA | Setting | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Time constant, last sample within 2 mV of the extreme to 63 % (us) | slow | 14.4 / 12.4 | 574 / 11.2 | 13.6 / 287 |
-| | middle | 10.2 / 10.5 | 11.5 / 9.38 | 10.4 / 24.7 |
-| | fast | 9.78 / 10.4 | 10.4 / 9.30 | 10.1 / 21.8 |
-| Blind time (ms) | slow | 6.73 / 6.95 | 11.6 / 10.8 | 3.27 / 3.96 |
-| | middle | 0.061 / 0.540 | 0.655 / 0.374 | 0.352 / 0.572 |
-| | fast | 0.278 / 0.382 | 0.303 / 0.201 | 0.329 / 0.444 |
-| Tail time constant (ms) | slow | 1.92 / 2.07 | 3.27 / 3.41 | 0.948 / 0.996 |
-| | middle | 0.200 / 0.231 | 0.270 / 0.251 | 0.136 / 0.141 |
-| | fast | 0.164 / 0.175 | 0.196 / 0.181 | 0.107 / 0.110 |
+| Time constant, last sample within 2 mV of the extreme to 63 % (us) | slow | 13.7 / 10.6 | 362 / 9.54 | 12.8 / 1017 |
+| | middle | 11.5 / 10.4 | 62.8 / 9.17 | 11.1 / 172 |
+| | fast | 9.73 / 10.5 | 11.1 / 9.03 | 9.16 / 24.0 |
+| Blind time (ms) | slow | 4.83 / 4.22 | 8.44 / 5.22 | 2.07 / 3.90 |
+| | middle | 1.24 / 1.25 | 2.52 / 1.26 | 0.057 / 1.01 |
+| | fast | 0.293 / 0.348 | 0.479 / 0.322 | 0.191 / 0.215 |
+| Tail time constant (ms) | slow | 1.37 / 1.64 | 2.41 / 2.51 | 0.669 / 0.736 |
+| | middle | 0.450 / 0.500 | 0.744 / 0.712 | 0.164 / 0.211 |
+| | fast | 0.138 / 0.143 | 0.227 / 0.226 | 0.044 / 0.045 |
 | Overshoot (mV) | slow | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| | middle | 16.0 / 0.0 | 0.0 / 2.4 | 46.4 / 0.1 |
-| | fast | 31.2 / 0.0 | 1.9 / 6.5 | 60.4 / 0.1 |
+| | middle | 0.0 / 0.0 | 0.0 / 0.0 | 17.9 / 0.1 |
+| | fast | 33.0 / 0.0 | 0.0 / 0.1 | 91.1 / 0.0 |
 | Overshoot at OUT (mV) | slow | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| | middle | 13.8 / 0.0 | 0.0 / 2.1 | 39.9 / 0.1 |
-| | fast | 27.0 / 0.0 | 1.6 / 5.6 | 51.8 / 0.0 |
+| | middle | 0.0 / 0.0 | 0.0 / 0.0 | 15.4 / 0.1 |
+| | fast | 28.5 / 0.0 | 0.0 / 0.1 | 78.2 / 0.0 |
 
-The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting is blind for 6.7 to 11.6 ms at tt and ss_cold, and the step up overshoots by 31 mV at tt's fast setting and by 46 and 60 mV at ff_hot's middle and fast settings, so a change detector after the pixel would see a false event of the opposite sign there. Both targets are missed for now. The overshoot at OUT is judged by a project row against 12.5 mV, half the contrast floor, and is missed at tt and ff_hot (`signoff sim signoff/ardlam.toml adapt --corner CORNER --samples 0`, extracted tile).
+The design targets are a blind time of 5 ms or less each way at the slow setting and an overshoot under half the contrast response (about 20 mV). The slow setting is blind for 8.4 ms after the step up and 5.2 ms after the step down at ss_cold, and the step up overshoots by 33 mV at tt's fast setting and by 91 mV at ff_hot's, so a change detector after the pixel would see a false event of the opposite sign there. Both targets are missed for now. The overshoot at OUT is judged by a project row against 12.5 mV, half the contrast floor, and is missed at tt's fast setting and at ff_hot's middle and fast settings.
 
 ## VM driver
 
@@ -201,7 +203,7 @@ These come from `signoff sim signoff/ardlam.toml vmdrv_load|vmdrv_step|vmdrv_loo
 
 ## Curves
 
-The PNGs below are drawn by `make plots` (transistors) and `make model-plots` (model) with gnuplot, and doc/plots/plots.txt names the run behind each transistor plot.
+The PNGs below are drawn by `make plots` and `make edge-plot` (transistors) and `make model-plots` (model) with gnuplot, and doc/plots/plots.txt names the run behind each transistor plot. The transistor curves and their captions were drawn before the pixel moved onto the driver, with the bench's rsil generator on VM, and the model curves with VM from the driver.
 
 ![Contrast step](plots/contrast_step.png)
 
@@ -211,7 +213,7 @@ The contrast step at the three backgrounds, middle setting, tt, extracted tile. 
 
 ![Transimpedance at three settings](plots/transimpedance_vm.png)
 
-The transimpedance from PD to OUT, at the three backgrounds (middle setting) and at 1 nA for the three settings, tt, extracted tile. The corner at 1 nA is 75.6 Hz, 712 Hz and 992 Hz at the slow, middle and fast setting.
+The transimpedance from PD to OUT, at the three backgrounds (middle setting) and at 1 nA for the three settings, tt, extracted tile, drawn before the pixel moved onto the driver. The corners at 1 nA with the driver are in the main figures.
 
 ![Contrast against edge time](plots/edges.png)
 

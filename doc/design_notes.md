@@ -159,13 +159,13 @@ VM takes the pair's current, and the tracking of V1's level is done inside the p
 
 Note that the fallback cannot settle a pixel whose Q1 is weaker than about 0.02 pA (g_a U_T), because C1 over Q1's conductance is then a second or more. Such a point shows V1 still moving after the fallback, and the 30 mV check stops the run. At ss, 0 C, 1.32 V and 9 uA, a 200 s transient leaves V1 between 37 and 58 mV above VPL from 1 s on, so there the offset is real and not the solver's.
 
-**Fallback steps with the driver.** With VM from the driver, the step bench's one-second fallback in 0.3 ms steps stopped with "timestep too small" in 5 of the 100 mismatch samples at ss_cold and 70 C (samples 32, 49, 60, 79 and 80), which voided the yield row. The same runs pass in 0.1 ms steps (each gives meets = 1), so the step bench now takes its fallback in 0.1 ms steps. That roughly tripled the step bench's share of CI, which now takes 1958 s in all. The hipass bench keeps 0.3 ms steps, and 3 of its 100 samples at tt stop the same way, so its stretch row on the corner's spread was not measured in that run.
+**Fallback steps with the driver.** With VM from the driver, the step bench's one-second fallback in 0.3 ms steps stopped with "timestep too small" in 5 of the 100 mismatch samples at ss_cold and 70 C (samples 32, 49, 60, 79 and 80), which voided the yield row. The same runs pass in 0.1 ms steps (each gives meets = 1), so the step bench now takes its fallback in 0.1 ms steps. That roughly tripled the step bench's share of CI, which took 1958 s in all in that run. The hipass bench keeps 0.3 ms steps, and 3 of its 100 samples at tt stop the same way, so its stretch row on the corner's spread was not measured in that run.
 
 **The tile's configuration and the driver.** signoff/ardlam_tile.toml lists only the tile, so its function run stopped with "unknown subckt ardlam_vmdrv" once the benches took VM from the driver. benches/function.sp now includes the driver's schematic itself. Under signoff/ardlam.toml, which lists the driver, signoff drops that copy and supplies its own.
 
 **Netlists with missing symbols.** The first `make netlist` wrote subcircuits whose MOS devices were marked missing, because the environment's PDK variable named another kit and the kit's xschemrc built its library path from it. The Makefile now sets PDK to ihp-sg13g2 itself, and the netlist rule fails on a missing symbol.
 
-**Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). That fixed the first ff_hot runs, and `make leakage` uses the same setting, but it does not make every operating point converge. In the last whole run (`bash .ci/run` in a fresh clone, `signoff run signoff/ardlam.toml`, extracted tile) ngspice's transient fallback ran in 59 of the 100 mismatch samples of the step bench at ss_cold and 0 C and in 44 of 100 at 70 C, and in the nominal step, hipass and adapt runs at ss_cold, the hipass run at tt and the driver's step bench at ss_cold (counted from the runs' logs, "Transient op started"). signoff notes each such bench. What guards the figures is the one-second fallback (`optran 1 1 1 300u 1 0`) and the adapted check before every stimulus (V1 within 30 mV of VPL), which stops a run, or fails a mismatch sample of the step bench, whose pixel has not settled. The fallback's state is therefore never taken for adapted without that check.
+**Operating points fell back to a transient.** The first step runs at ff_hot converged only through ngspice's transient operating point, after gmin and source stepping failed, and signoff noted a node that might float. VPL is held only by femtoampere currents, and the default gmin of 1e-12 S puts a picoampere across a node at 0.5 V, more than Q1 carries. The configuration sets `gmin=1e-15` for every simulation ([spice] in signoff/ardlam.toml). That fixed the first ff_hot runs, and `make leakage` uses the same setting, but it does not make every operating point converge. In the last whole run (`bash .ci/run` in a fresh clone, `signoff run signoff/ardlam.toml`, extracted tile, VM from the driver) ngspice's transient fallback ran in 81 of the 100 mismatch samples of the step bench at ss_cold and 0 C and in 95 of 100 at 70 C, in 13 of the 100 hipass samples at tt, and in the nominal step, hipass, adapt and tuning runs and the driver's step bench at ss_cold (counted from the runs' logs, "Transient op started"). signoff notes each such bench. What guards the figures is the one-second fallback (`optran 1 1 1 300u 1 0`) and the adapted check before every stimulus (V1 within 30 mV of VPL), which stops a run, or fails a mismatch sample of the step bench, whose pixel has not settled. The fallback's state is therefore never taken for adapted without that check.
 
 **VM was a plain bench voltage.** With a fixed VM, each corner could have been run at a VM of its own, and every ratio row would have passed on a hidden trim. VM now comes from one bench model of the bias generator (a kit rsil resistor fed by a bench current, then the bias line) with the same three settings at every corner, and the step, hipass and adapt benches run at all three and print a value for each, so the worst one is judged.
 
