@@ -24,9 +24,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv params_path source_path
     if {[catch {
-        set channel [open $source_path r]
-        set text [read $channel]
-        close $channel
+        set text [model::read_text $source_path "the model source"]
         set updated [model::set_defaults [model::read_params $params_path] $text]
         if {$updated ne $text} {
             set channel [open $source_path w]

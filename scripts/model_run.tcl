@@ -18,14 +18,20 @@ proc model::write_params {folder params {title {}}} {
     close $channel
 }
 
-# parameters back from an ardlam_params.svh
-proc model::read_params {path} {
+# a whole file, or an error that names what it should have held
+proc model::read_text {path what} {
     if {![file isfile $path]} {
-        error "model: cannot read parameters $path"
+        error "model: cannot read $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# parameters back from an ardlam_params.svh
+proc model::read_params {path} {
+    set text [read_text $path parameters]
     set params [dict create]
     set lines [split [string trimright $text] \n]
     set last [expr {[llength $lines] - 1}]
@@ -47,12 +53,7 @@ proc model::read_params {path} {
 
 # the module's own defaults, as model/ardlam_pixel.sv declares them
 proc model::read_defaults {path} {
-    if {![file isfile $path]} {
-        error "model: cannot read the model source $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "the model source"]
     set defaults [dict create]
     foreach {- name value} [regexp -all -inline {parameter real (\w+) = ([-+0-9.eE]+)} $text] {
         dict set defaults $name $value

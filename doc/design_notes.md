@@ -347,6 +347,8 @@ In attempt 1 V1 fell from its peak as soon as Q1 moved charge, while in the tran
 
 **The corner measurement's clock rule.** The corner's runs put the clock at a 64th of the period and at most tau/200, and waited at least 3 tau, which the old model's backward Euler needed. With BDF2 a 64th of the period is enough. Above the corner the start-up transient leaks into the lock-in by (f_corner/f)^2 only, so the wait is tau ln(1e4 min(1, (f_corner/f)^2)) plus 50 us and four periods for the receptor. At the middle setting this gives 726.04 Hz in 15 s of Icarus against 728.30 Hz in 164 s with the old rule, and the three settings' corners take about 40 s at tt instead of about 6 minutes.
 
+**The delivered set read the fresh one.** The first run of the comparison on the committed tt set gave exactly the fresh set's corners, because iverilog finds an include in the working folder before its -I path, and the bench's run folder holds the fresh ardlam_params.svh. Each delivered set now runs in a folder of its own (shipped_file, shipped_defaults), and on the old files the row then failed as it should (94.5 to 97.0 %).
+
 **A NaN passed the sample check.** `string is double` accepts `nan`, so the first model::step_figures tested every sample itself. The shared sample check, measure::CheckSeries, now refuses nan and inf for every measurement (tests/model.test, step-6).
 
 ### The planted circuit fault
